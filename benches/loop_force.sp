@@ -1,0 +1,54 @@
+* DOGTS forcing loop gain, Tian's method at the operating point
+
+.include $ROOT/circuits/dogts_core.spice
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+ven enp 0 {vddd}
+ren enp en 2k
+
+* dogts_top, with the loop opened at VG between the forcing amplifier and the mirror
+xls en enh enhb ack hold vddd vdda 0 dogts_lshift
+xbias enh enhb ib1 ib2 ib3 isu vdda 0 dogts_bias
+xcore va vb voutc vgo ib1 enh vdda 0 dogts_core
+vprobe vgo vg dc 0 ac 1
+iprobe 0 vgo dc 0 ac 0
+xmir vg ib3 va vb voutc isu enh vdda 0 dogts_mirror
+xbuf voutc vout vout ib2 enh vdda 0 dogts_opamp
+xhold vout hold 0 0 sg13_hv_nmos w=2e-6 l=0.5e-6
+xwva va 0 cparasitic c=8e-15
+xwvb vb 0 cparasitic c=8e-15
+xwvg vg 0 cparasitic c=10e-15
+xwvoutc voutc 0 cparasitic c=15e-15
+xwvout vout 0 cparasitic c=20e-15
+rsw vout vadc 500
+cadc vadc 0 10p
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+op
+let vg_v = v(vg)
+echo "vg_v = $&vg_v"
+
+* voltage injection, then current injection
+ac dec 20 10 1e9
+let vinj = v(vgo)
+let iinj = i(vprobe)
+alter vprobe ac = 0
+alter iprobe ac = 1
+ac dec 20 10 1e9
+let gain = -1/(1 - 1/(2*(ac1.iinj*v(vgo) - ac1.vinj*i(vprobe)) + ac1.vinj + i(vprobe)))
+let gain_db = db(gain)
+let phase = 180/pi*cph(gain)
+let dc_gain_db = gain_db[0]
+let dc_phase = phase[0]
+meas ac ugf_hz when gain_db=0
+meas ac phase_ugf find phase when gain_db=0
+let pm_deg = 180 + phase_ugf
+echo "dc_gain_db = $&dc_gain_db"
+echo "dc_phase_deg = $&dc_phase"
+echo "ugf_hz = $&ugf_hz"
+echo "pm_deg = $&pm_deg"
+.endc
+.end

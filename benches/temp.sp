@@ -1,0 +1,22 @@
+* DOGTS output against temperature, -40 to 125 C
+
+.include $ROOT/circuits/dogts_top.spice
+.include $ROOT/circuits/dogts_core.spice
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+ven enp 0 {vddd}
+ren enp en 2k
+xdut vdda vddd 0 en ack vout dogts_top
+
+* ADC sampling input behind its switch
+rsw vout vadc 500
+cadc vadc 0 10p
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+dc temp -40 125 5
+write temp.raw v(vout)
+.endc
+.end

@@ -1,0 +1,29 @@
+* DOGTS current mirror: three cascoded PTAT sources, core start-up and VG pull-up
+
+.subckt dogts_mirror vg vcasp va vb voutc isu enh vdda vss
+
+* PTAT sources, gm/Id about 5 at 5.2 uA, 250 um2 so that mismatch stays small after the trim
+xpa na vg vdda vdda sg13_hv_pmos w=25e-6 l=10e-6
+xpb nb vg vdda vdda sg13_hv_pmos w=25e-6 l=10e-6
+xpo no vg vdda vdda sg13_hv_pmos w=25e-6 l=10e-6
+
+* cascodes, shorter because their mismatch barely reaches the current
+xca va vcasp na vdda sg13_hv_pmos w=25e-6 l=4e-6
+xcb vb vcasp nb vdda sg13_hv_pmos w=25e-6 l=4e-6
+xco voutc vcasp no vdda sg13_hv_pmos w=25e-6 l=4e-6
+
+* wide-swing cascode bias, fed by a 1 uA sink of the bias block; the weak diode puts VCASP one VSD of the sources below their gate
+xpc vcasp vcasp vdda vdda sg13_hv_pmos w=2e-6 l=40e-6
+
+* core start-up: a quarter copy of the PTAT current against isu
+* while the copy is the smaller, su is high and VG is pulled down
+xps sd vg vdda vdda sg13_hv_pmos w=6e-6 l=10e-6
+xpsd sd enh vdda vdda sg13_hv_pmos w=1e-6 l=1e-6
+xpi su sd vdda vdda sg13_hv_pmos w=1e-6 l=2e-6
+xni su sd vss vss sg13_hv_nmos w=1e-6 l=2e-6
+xnpd vg su vss vss sg13_hv_nmos w=1e-6 l=4e-6
+
+* power-down: VG to VDDA while enh is low
+xpu vg enh vdda vdda sg13_hv_pmos w=1e-6 l=1e-6
+
+.ends dogts_mirror

@@ -1,0 +1,29 @@
+* DOGTS temperature sensor macro
+
+.subckt dogts_top vdda vddd vss en ack vout
+
+xls en enh enhb ack hold vddd vdda vss dogts_lshift
+xbias enh enhb ib1 ib2 ib3 isu vdda vss dogts_bias
+xcore va vb voutc vg ib1 enh vdda vss dogts_core
+xmir vg ib3 va vb voutc isu enh vdda vss dogts_mirror
+xbuf voutc vout vout ib2 enh vdda vss dogts_opamp
+
+* VOUT hold while disabled; its gate is driven from VDDD, so it never sees VDDA
+xhold vout hold vss vss sg13_hv_nmos w=2e-6 l=0.5e-6
+
+* estimated wiring, 0.1 fF per um of Metal2, removed once a block is extracted
+xwenh enh vss cparasitic c=30e-15
+xwenhb enhb vss cparasitic c=30e-15
+xwhold hold vss cparasitic c=10e-15
+xwack ack vss cparasitic c=10e-15
+xwib1 ib1 vss cparasitic c=15e-15
+xwib2 ib2 vss cparasitic c=15e-15
+xwib3 ib3 vss cparasitic c=15e-15
+xwisu isu vss cparasitic c=15e-15
+xwva va vss cparasitic c=8e-15
+xwvb vb vss cparasitic c=8e-15
+xwvg vg vss cparasitic c=10e-15
+xwvoutc voutc vss cparasitic c=15e-15
+xwvout vout vss cparasitic c=20e-15
+
+.ends dogts_top
