@@ -1,0 +1,28 @@
+dogts op-amp input offset, unity follower at the forcing common mode
+* Ideal sources feed the supply, the enable and the 0.86 V common mode.
+
+vdda vdda 0 {vdd}
+venh enhsrc 0 {vdd}
+renh enhsrc enh 2k
+
+xbias enh 0 ib1 ib2 ib3 isu vdda 0 dogts_bias
+* unused bias outputs
+vib2 vdda ib2 0
+vib3 vdda ib3 0
+visu vdda isu 0
+
+vcm cm 0 0.86
+xrin cm inp 0 rppd w=2e-6 l=80e-6
+
+xamp inp out out ib1 enh vdda 0 dogts_opamp
+* three mirror gates
+cload out 0 1p
+
+.control
+set num_threads=1
+op
+let force_mv = (v(out)-v(inp))*1000
+let iamp_ua = -i(vdda)*1e6
+echo "force_mv = $&force_mv"
+.endc
+.end

@@ -1,0 +1,65 @@
+* dogts_opamp: PMOS-input two-stage Miller op-amp, forcing amplifier and output buffer
+.subckt dogts_opamp inp inn out ib enh vdda vss
+
+* bias diode, 1 uA sunk by the bias block
+xpd   ib   ib vdda vdda sg13_hv_pmos w=4u l=5u ng=1    ; unit source, gm/Id 6, long for output resistance
+
+* tail, two units
+xpt1  tail ib vdda vdda sg13_hv_pmos w=4u l=5u ng=1
+xpt2  tail ib vdda vdda sg13_hv_pmos w=4u l=5u ng=1
+
+* second-stage source, ten units
+xps1  out  ib vdda vdda sg13_hv_pmos w=4u l=5u ng=1
+xps2  out  ib vdda vdda sg13_hv_pmos w=4u l=5u ng=1
+xps3  out  ib vdda vdda sg13_hv_pmos w=4u l=5u ng=1
+xps4  out  ib vdda vdda sg13_hv_pmos w=4u l=5u ng=1
+xps5  out  ib vdda vdda sg13_hv_pmos w=4u l=5u ng=1
+xps6  out  ib vdda vdda sg13_hv_pmos w=4u l=5u ng=1
+xps7  out  ib vdda vdda sg13_hv_pmos w=4u l=5u ng=1
+xps8  out  ib vdda vdda sg13_hv_pmos w=4u l=5u ng=1
+xps9  out  ib vdda vdda sg13_hv_pmos w=4u l=5u ng=1
+xps10 out  ib vdda vdda sg13_hv_pmos w=4u l=5u ng=1
+
+* input pair
+* The pair's bulk goes to VDDA, not to the tail. In weak inversion most of the gate
+* capacitance is to the bulk, and on the tail it couples the loop into the 170 kohm
+* source of the buffer input (about 20 degrees of margin).
+xp1 d1 inn tail vdda sg13_hv_pmos w=390u l=3.6u ng=39   ; 1400 um2 for 0.17 mV, gm/Id 25
+xp2 x  inp tail vdda sg13_hv_pmos w=390u l=3.6u ng=39
+
+* NMOS mirror load, three in series per side
+* Each stack acts as one 12/30 device in strong inversion (gm/Id 7, 360 um2), which the
+* kit's 10 um length limit does not allow as a single device.
+xn3a d1  d1 s3a vss sg13_hv_nmos w=12u l=10u ng=1
+xn3b s3a d1 s3b vss sg13_hv_nmos w=12u l=10u ng=1
+xn3c s3b d1 vss vss sg13_hv_nmos w=12u l=10u ng=1
+xn4a x   d1 s4a vss sg13_hv_nmos w=12u l=10u ng=1
+xn4b s4a d1 s4b vss sg13_hv_nmos w=12u l=10u ng=1
+xn4c s4b d1 vss vss sg13_hv_nmos w=12u l=10u ng=1
+
+* second stage
+xn6 out x vss vss sg13_hv_nmos w=24u l=1u ng=3          ; gm 155 uS at 10 uA
+
+* Miller capacitor and nulling resistor
+xcc x cz cap_cmim w=60u l=60u                           ; 5.4 pF, slew 2 uA / Cc = 0.37 V/us
+xrz1  cz  rz1 vss rppd w=2e-6 l=20e-6                  ; 12 units, 31 kohm
+xrz2  rz1 rz2 vss rppd w=2e-6 l=20e-6
+xrz3  rz2 rz3 vss rppd w=2e-6 l=20e-6
+xrz4  rz3 rz4 vss rppd w=2e-6 l=20e-6
+xrz5  rz4 rz5 vss rppd w=2e-6 l=20e-6
+xrz6  rz5 rz6 vss rppd w=2e-6 l=20e-6
+xrz7  rz6 rz7 vss rppd w=2e-6 l=20e-6
+xrz8  rz7 rz8 vss rppd w=2e-6 l=20e-6
+xrz9  rz8 rz9 vss rppd w=2e-6 l=20e-6
+xrz10 rz9 rz10 vss rppd w=2e-6 l=20e-6
+xrz11 rz10 rz11 vss rppd w=2e-6 l=20e-6
+xrz12 rz11 out vss rppd w=2e-6 l=20e-6
+
+* power-down
+* ib is pulled to VDDA, which turns off every PMOS source, and a local inverter of enh
+* clamps the second-stage gate, so the output floats and draws nothing while disabled.
+xpe ib  enh vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
+xpi enl enh vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
+xni enl enh vss  vss  sg13_hv_nmos w=1u l=0.6u ng=1
+xnc x   enl vss  vss  sg13_hv_nmos w=1u l=0.6u ng=1
+.ends dogts_opamp
