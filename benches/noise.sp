@@ -11,9 +11,13 @@ xdut vdda vddd 0 en ack vout dogts_top
 rsw vout vadc 500
 cadc vadc 0 10p
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
+
+* operating point from a 300 us power-up at full supply, because Newton
+* from zero lands in the zero-current states or stops on the R1 and Re resistors
+optran 0 0 0 100n 300u 0
 noise v(vout) vddd dec 20 1 10k
 setplot noise2
 let out_rms_uv = 1e6*onoise_total

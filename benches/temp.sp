@@ -13,9 +13,13 @@ xdut vdda vddd 0 en ack vout dogts_top
 rsw vout vadc 500
 cadc vadc 0 10p
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
+
+* operating point from a 300 us power-up at full supply, because Newton
+* from zero lands in the zero-current states or stops on the R1 and Re resistors
+optran 0 0 0 100n 300u 0
 dc temp -40 125 5
 write temp.raw v(vout)
 .endc
