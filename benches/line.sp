@@ -3,7 +3,8 @@
 .include $ROOT/circuits/dogts_top.spice
 .include $ROOT/circuits/dogts_core.spice
 
-vdda vdda 0 {vdd}
+.param supply = {vdd}
+vdda vdda 0 pwl(0 0 10u {supply})
 vddd vddd 0 {vddd}
 ven enp 0 {vddd}
 ren enp en 2k
@@ -11,18 +12,39 @@ xdut vdda vddd 0 en ack vout dogts_top
 rsw vout vadc 500
 cadc vadc 0 10p
 
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
+save v(vout)
 
-* operating point from a 300 us power-up at full supply, because Newton
-* from zero lands in the zero-current states or stops on the R1 and Re resistors
-optran 0 0 0 100n 300u 0
-dc vdda 2.5 3.6 0.02
-let top = vecmax(v(vout))
-let bottom = vecmin(v(vout))
-let delta = 1000*(top - bottom)
+* settled output 80 us after power-up at the corner's supply, then at each
+* supply from 2.5 to 3.6 V, as in the temp bench
+let points = 12
+let k = 0
+tran 200n 80u
+meas tran settled find v(vout) at=80u
+while k < points
+  let volts = 2.5 + 0.1*k
+  alterparam supply = $&volts
+  reset
+  tran 200n 80u
+  meas tran settled find v(vout) at=80u
+  let k = k + 1
+end
+
+setplot new
+let vout = vector(points + 1)
+let k = 0
+while k <= points
+  let plot_index = k + 1
+  set point = tran$&plot_index
+  let vout[k] = {$point}.settled
+  let k = k + 1
+end
+let top = vecmax(vout)
+let bottom = vecmin(vout)
+let delta_mv = 1000*(top - bottom)
 echo "vout_min_v = $&bottom"
-echo "delta_mv = $&delta"
+echo "delta_mv = $&delta_mv"
 .endc
 .end

@@ -24,13 +24,13 @@ xwvout vout 0 cparasitic c=20e-15
 rsw vout vadc 500
 cadc vadc 0 10p
 
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 
-* operating point from a 300 us power-up at full supply, because Newton
-* from zero lands in the zero-current states or stops on the R1 and Re resistors
-optran 0 0 0 100n 300u 0
+* Operating point from a 150 us power-up at full supply (ngspice's transient op).
+* Newton from zero lands in the zero-current states or diverges on the OSDI devices.
+optran 0 0 0 50n 150u 0
 op
 let vg_v = v(vg)
 echo "vg_v = $&vg_v"

@@ -5,20 +5,20 @@
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-ven enp 0 {vddd}
+ven enp 0 dc {vddd} ac 1
 ren enp en 2k
 xdut vdda vddd 0 en ack vout dogts_top
 rsw vout vadc 500
 cadc vadc 0 10p
 
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 
-* operating point from a 300 us power-up at full supply, because Newton
-* from zero lands in the zero-current states or stops on the R1 and Re resistors
-optran 0 0 0 100n 300u 0
-noise v(vout) vddd dec 20 1 10k
+* Operating point from a 150 us power-up at full supply (ngspice's transient op).
+* Newton from zero lands in the zero-current states or diverges on the OSDI devices.
+optran 0 0 0 50n 150u 0
+noise v(vout) ven dec 20 1 10k
 setplot noise2
 let out_rms_uv = 1e6*onoise_total
 let out_rms_c = onoise_total/3.0e-3

@@ -18,13 +18,13 @@ xamp inp out out ib1 enh vdda 0 dogts_opamp
 * three mirror gates
 cload out 0 1p
 
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 
-* operating point from a 300 us power-up at full supply, because Newton
-* from zero lands in the zero-current states or stops on the R1 and Re resistors
-optran 0 0 0 100n 300u 0
+* Operating point from a 150 us power-up at full supply (ngspice's transient op).
+* Newton from zero lands in the zero-current states or diverges on the OSDI devices.
+optran 0 0 0 50n 150u 0
 op
 let force_mv = (v(out)-v(inp))*1000
 let iamp_ua = -i(vdda)*1e6

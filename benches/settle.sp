@@ -11,13 +11,12 @@ xdut vdda vddd 0 en ack vout dogts_top
 rsw vout vadc 500
 cadc vadc 0 10p
 
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 
-* operating point from a 300 us power-up at full supply, because Newton
-* from zero lands in the zero-current states or stops on the R1 and Re resistors
-optran 0 0 0 100n 300u 0
+* Newton first for the disabled state, then a long transient op if it fails
+optran 1 1 1 50n 150u 0
 tran 20n 81u
 meas tran vout_21us find v(vout) at=21u
 meas tran vout_final avg v(vout) from=76u to=81u

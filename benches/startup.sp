@@ -14,13 +14,9 @@ cadc vadc 0 10p
 * ideal 3.0 mV/K output at this temperature, for the ratio only
 bideal ideal 0 v = 3.0e-3*(temper + 273.15)
 
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
-
-* operating point from a 300 us power-up at full supply, because Newton
-* from zero lands in the zero-current states or stops on the R1 and Re resistors
-optran 0 0 0 100n 300u 0
 tran 20n 50u
 meas tran vout_50us find v(vout) at=50u
 meas tran ideal_v find v(ideal) at=50u

@@ -21,17 +21,25 @@ xrc rb rc vss rppd w=1e-6 l=139.5e-6
 xrd rc vss vss rppd w=1e-6 l=139.5e-6
 
 * PMOS cascode bias, 0.5 uA
-xmdp pcas pcas vdda vdda sg13_hv_pmos w=1u l=12u ng=1 ; weak diode, Vsg 1.3 V
+* weak diode, Vsg 1.3 V, a 1/12 stack of two (the kit draws 10 um at most)
+xmdpa pcas pcas pdp vdda sg13_hv_pmos w=1u l=6u ng=1
+xmdpb pdp pcas vdda vdda sg13_hv_pmos w=1u l=6u ng=1
 xmnp pcas nbias vss vss sg13_hv_nmos w=1u l=10u ng=1
 
 * NMOS cascode bias, 0.5 uA
 xmpn pn pbias vdda vdda sg13_hv_pmos w=2u l=4u ng=1
 xmpcn ncas pcas pn vdda sg13_hv_pmos w=2u l=2u ng=1
-xmdn ncas ncas vss vss sg13_hv_nmos w=1u l=40u ng=1 ; weak diode, Vgs 1.3 V
+* weak diode, Vgs 1.3 V, a 1/40 stack of four
+xmdna ncas ncas dn1 vss sg13_hv_nmos w=1u l=10u ng=1
+xmdnb dn1 ncas dn2 vss sg13_hv_nmos w=1u l=10u ng=1
+xmdnc dn2 ncas dn3 vss sg13_hv_nmos w=1u l=10u ng=1
+xmdnd dn3 ncas vss vss sg13_hv_nmos w=1u l=10u ng=1
 
 * start-up
 xmse sa enhb vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
-xmsl sb ncas sa vdda sg13_hv_pmos w=0.5u l=20u ng=1 ; weak, so the detector wins once the core runs
+* weak, so the detector wins once the core runs, a 0.5/20 stack of two
+xmsla sl ncas sa vdda sg13_hv_pmos w=0.5u l=10u ng=1
+xmslb sb ncas sl vdda sg13_hv_pmos w=0.5u l=10u ng=1
 xmss start latch sb vdda sg13_hv_pmos w=1u l=0.5u ng=1
 xmsd start nbias vss vss sg13_hv_nmos w=2u l=10u ng=1
 xmsi pbias start nbias vss sg13_hv_nmos w=1u l=1u ng=1 ; gate sees VDDA

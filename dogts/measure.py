@@ -12,7 +12,8 @@ ZERO_CELSIUS = 273.15
 TRIM_C = 27.0
 SPAN_C = (-40.0, 125.0)
 SPAN_TOLERANCE_C = 0.5
-SWEEP = "temp-sweep"
+# a .dc temp sweep, or the plot that the temp bench gathers from its operating points
+SWEEPS = ("temp-sweep", "temperature")
 
 
 class MeasureError(ValueError):
@@ -111,11 +112,11 @@ def trimmed_error_c(temperature_c, volts, trim_c=TRIM_C, span=SPAN_C):
 
 def temperature_sweep(path, vector):
     for plot in rawfile.read(path):
-        if plot.names[0] == SWEEP:
+        if plot.names[0] in SWEEPS:
             if plot.complex:
                 raise MeasureError(f"{path}: the temperature sweep holds complex data")
             return plot.scale, plot.vector(vector)
-    raise MeasureError(f"{path}: no plot has the scale {SWEEP!r}, so it is no .dc temp sweep")
+    raise MeasureError(f"{path}: no plot has a temperature scale ({' or '.join(SWEEPS)})")
 
 
 def temp_figures(path, vector):

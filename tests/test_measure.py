@@ -26,9 +26,9 @@ def ngspice_cases(tmp_path_factory):
     return folder
 
 
-def write_raw(path, temperature_c, vectors, binary=True):
+def write_raw(path, temperature_c, vectors, binary=True, scale="temp-sweep"):
     """A real .dc temp plot laid out as ngspice writes it."""
-    names = ["temp-sweep"] + list(vectors)
+    names = [scale] + list(vectors)
     table = np.column_stack([temperature_c] + list(vectors.values())).astype(float)
     lines = ["Title: * synthetic sweep", "Date: none", "Plotname: DC transfer characteristic",
              "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {len(table)}",
@@ -74,6 +74,14 @@ def assert_fails(result):
 def test_ideal_line(tmp_path, binary):
     path = write_raw(tmp_path / "temp.raw", SWEEP, {"v(vout)": ideal_volts(SWEEP)}, binary)
     assert figures(run_cli(path)) == approx(dict(zip(FIGURES, [3.0, 0.0, 0.0])), abs=2e-6)
+
+
+def test_gathered_temperature_plot(tmp_path):
+    volts = 1.01 * ideal_volts(SWEEP)
+    path = write_raw(tmp_path / "temp.raw", SWEEP, {"vout": volts}, scale="temperature")
+    assert figures(run_cli(path, "vout"))["error_c"] == approx(3.9815, abs=1e-5)
+    assert_fails(run_cli(write_raw(tmp_path / "other.raw", SWEEP, {"vout": volts},
+                                   scale="frequency"), "vout"))
 
 
 def test_line_one_percent_steep(tmp_path):
