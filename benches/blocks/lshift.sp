@@ -38,7 +38,6 @@ xls_c 0 enh_c enhb_c ack_c hold_c 0 vdda_c 0 dogts_lshift
 .nodeset v(xls_c.qa)=0 v(xls_c.qb)={vdd} v(enh_c)={vdd} v(enhb_c)=0 v(xls_c.absent)=0
 
 .options method=gear reltol=1e-4
-.option seed=1
 
 .control
 set num_threads=1
