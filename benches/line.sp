@@ -21,13 +21,13 @@ save v(vout)
 * supply from 2.5 to 3.6 V, as in the temp bench
 let points = 12
 let k = 0
-tran 200n 80u
+tran 50n 80u
 meas tran settled find v(vout) at=80u
 while k < points
   let volts = 2.5 + 0.1*k
   alterparam supply = $&volts
   reset
-  tran 200n 80u
+  tran 50n 80u
   meas tran settled find v(vout) at=80u
   let k = k + 1
 end

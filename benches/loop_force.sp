@@ -13,7 +13,7 @@ xbias enh enhb ib1 ib2 ib3 isu vdda 0 dogts_bias
 xcore va vb voutc vgo ib1 enh vdda 0 dogts_core
 vprobe vgo vg dc 0 ac 1
 iprobe 0 vgo dc 0 ac 0
-xmir vg ib3 va vb voutc isu enh vdda 0 dogts_mirror
+xmir vg ib3 va vb voutc isu enh enhb vdda 0 dogts_mirror
 xbuf voutc vout vout ib2 enh vdda 0 dogts_opamp
 xhold vout hold 0 0 sg13_hv_nmos w=2e-6 l=0.5e-6
 xwva va 0 cparasitic c=8e-15

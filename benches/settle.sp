@@ -22,6 +22,10 @@ meas tran vout_21us find v(vout) at=21u
 meas tran vout_final avg v(vout) from=76u to=81u
 meas tran idd avg i(vdda) from=76u to=81u
 let error_mv = 1000*abs(vout_21us - vout_final)
+let distance = abs(v(vout) - vout_final)
+meas tran last_out when distance=0.4e-3 cross=last
+let settle_us = 1e6*(last_out - 1u)
+echo "settle_us = $&settle_us"
 let idd_ua = -1e6*idd
 echo "vout_final_v = $&vout_final"
 echo "error_mv = $&error_mv"

@@ -21,12 +21,13 @@ save v(vout)
 * Each point is the output 80 us after a 10 us supply ramp at that temperature.
 * Newton from zero lands in the zero-current states or diverges on the OSDI
 * devices, and the transient op fails at scattered temperatures on the supply step.
+* Steps above 50 ns stop on the npn13G2 during the ramp at a few temperatures.
 let points = 34
 let k = 0
 while k < points
   let celsius = -40 + 5*k
   set temp = $&celsius
-  tran 200n 80u
+  tran 50n 80u
   meas tran settled find v(vout) at=80u
   let k = k + 1
 end

@@ -61,6 +61,6 @@ xmoffnc ncas enhb vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
 xmo1 ib1 nbias vss vss sg13_hv_nmos w=2u l=10u ng=1
 xmo2 ib2 nbias vss vss sg13_hv_nmos w=2u l=10u ng=1
 xmo3 ib3 nbias vss vss sg13_hv_nmos w=2u l=10u ng=1
-xmsu isu nbias vss vss sg13_hv_nmos w=1u l=10u ng=1
+xmsu isu nbias vss vss sg13_hv_nmos w=0.5u l=10u ng=1 ; 0.25 uA, so the core start-up releases near a fifth of the PTAT current
 
 .ends dogts_bias

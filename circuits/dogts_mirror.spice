@@ -1,6 +1,6 @@
 * DOGTS current mirror: three cascoded PTAT sources, core start-up and VG pull-up
 
-.subckt dogts_mirror vg vcasp va vb voutc isu enh vdda vss
+.subckt dogts_mirror vg vcasp va vb voutc isu enh enhb vdda vss
 
 * PTAT sources, gm/Id about 5 at 5.2 uA, 250 um2 so that mismatch stays small after the trim
 xpa na vg vdda vdda sg13_hv_pmos w=25e-6 l=10e-6
@@ -19,13 +19,19 @@ xpc2 pc1 vcasp pc2 vdda sg13_hv_pmos w=2e-6 l=10e-6
 xpc3 pc2 vcasp pc3 vdda sg13_hv_pmos w=2e-6 l=10e-6
 xpc4 pc3 vcasp vdda vdda sg13_hv_pmos w=2e-6 l=10e-6
 
-* core start-up: a quarter copy of the PTAT current against isu
-* while the copy is the smaller, su is high and VG is pulled down
-xps sd vg vdda vdda sg13_hv_pmos w=6e-6 l=10e-6
-xpsd sd enh vdda vdda sg13_hv_pmos w=1e-6 l=1e-6
-xpi su sd vdda vdda sg13_hv_pmos w=1e-6 l=2e-6
-xni su sd vss vss sg13_hv_nmos w=1e-6 l=2e-6
-xnpd vg su vss vss sg13_hv_nmos w=1e-6 l=4e-6
+* core start-up: a quarter copy of the PTAT current against isu (0.25 uA from the bias)
+* While the copy is the smaller, su is high and VG is pulled down. Once the copy wins,
+* xpl latches isu high until the next disable, because the forcing loop overshoots
+* to near zero current on its way in and would otherwise fire the start-up again.
+xps isu vg vdda vdda sg13_hv_pmos w=6e-6 l=10e-6
+xpl isu su vdda vdda sg13_hv_pmos w=1e-6 l=2e-6
+xpi su isu vdda vdda sg13_hv_pmos w=1e-6 l=2e-6
+xni su isu vss vss sg13_hv_nmos w=1e-6 l=2e-6
+xnpd vg su npd vss sg13_hv_nmos w=1e-6 l=10e-6
+xnpe npd enh vss vss sg13_hv_nmos w=2e-6 l=1e-6
+
+* disabled: isu held low, so the start-up is armed for the next enable
+xnsr isu enhb vss vss sg13_hv_nmos w=1e-6 l=1e-6
 
 * power-down: VG to VDDA while enh is low
 xpu vg enh vdda vdda sg13_hv_pmos w=1e-6 l=1e-6

@@ -5,7 +5,7 @@
 xls en enh enhb ack hold vddd vdda vss dogts_lshift
 xbias enh enhb ib1 ib2 ib3 isu vdda vss dogts_bias
 xcore va vb voutc vg ib1 enh vdda vss dogts_core
-xmir vg ib3 va vb voutc isu enh vdda vss dogts_mirror
+xmir vg ib3 va vb voutc isu enh enhb vdda vss dogts_mirror
 xbuf voutc vout vout ib2 enh vdda vss dogts_opamp
 
 * VOUT hold while disabled; its gate is driven from VDDD, so it never sees VDDA

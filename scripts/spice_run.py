@@ -82,7 +82,7 @@ def main():
         handle.write(result.stdout + result.stderr)
     sys.stdout.write(result.stdout)
     errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if "rror" in line and "rror(s)" not in line]
+              if line.lstrip().lower().startswith("error") and " = " not in line]
     if result.returncode or errors:
         sys.stderr.write("\n".join(errors) + f"\nngspice failed, see {out}/run.log\n")
         return 1
