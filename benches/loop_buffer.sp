@@ -50,6 +50,7 @@ let ti = (1 - iload)/iload
 let tloop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let mag = db(tloop)
 let phase = 180/pi*cph(tloop)
+wrdata loop_buffer.txt mag phase
 
 * first falling 0 dB crossing, interpolated in log frequency
 let npts = length(mag)

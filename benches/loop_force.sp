@@ -45,6 +45,7 @@ ac dec 20 10 1e9
 let gain = -1/(1 - 1/(2*(ac1.iinj*v(vgo) - ac1.vinj*i(vprobe)) + ac1.vinj + i(vprobe)))
 let gain_db = db(gain)
 let phase = 180/pi*cph(gain)
+wrdata loop_force.txt gain_db phase
 let dc_gain_db = gain_db[0]
 let dc_phase = phase[0]
 meas ac ugf_hz when gain_db=0

@@ -18,6 +18,7 @@ set num_threads=1
 * Newton first for the disabled state, then a long transient op if it fails
 optran 1 1 1 50n 150u 0
 tran 20n 81u
+wrdata settle.txt v(vout) v(xdut.vg) v(xdut.isu) v(xdut.enh) v(xdut.voutc)
 meas tran vout_21us find v(vout) at=21u
 meas tran vout_final avg v(vout) from=76u to=81u
 meas tran idd avg i(vdda) from=76u to=81u

@@ -13,11 +13,10 @@ xcb vb vcasp nb vdda sg13_hv_pmos w=25e-6 l=4e-6
 xco voutc vcasp no vdda sg13_hv_pmos w=25e-6 l=4e-6
 
 * wide-swing cascode bias from a 1 uA sink of the bias block
-* the weak diode, a 2/40 stack of four (the kit draws 10 um at most), puts VCASP one VSD below VG
+* the weak diode, a 2/30 stack of three (the kit draws 10 um at most), puts VCASP one VSD below VG
 xpc1 vcasp vcasp pc1 vdda sg13_hv_pmos w=2e-6 l=10e-6
 xpc2 pc1 vcasp pc2 vdda sg13_hv_pmos w=2e-6 l=10e-6
-xpc3 pc2 vcasp pc3 vdda sg13_hv_pmos w=2e-6 l=10e-6
-xpc4 pc3 vcasp vdda vdda sg13_hv_pmos w=2e-6 l=10e-6
+xpc3 pc2 vcasp vdda vdda sg13_hv_pmos w=2e-6 l=10e-6
 
 * core start-up: a quarter copy of the PTAT current against isu (0.25 uA from the bias)
 * While the copy is the smaller, su is high and VG is pulled down. Once the copy wins,
