@@ -5,7 +5,7 @@ CONFIG := signoff/dogts.toml
 BENCHES := temp line loop_force loop_buffer settle startup offset noise
 CORNER ?= tt
 
-.PHONY: all bench test gmid signoff layout model datasheet clean
+.PHONY: all bench test gmid plots operating-points signoff layout model datasheet clean
 
 all: test bench
 
@@ -21,8 +21,19 @@ test:
 gmid:
 	$(PYTHON) scripts/gmid.py
 
+plots:
+	$(PYTHON) scripts/design_plots.py
+
+operating-points:
+	$(PYTHON) scripts/op_report.py --corner tt
+	$(PYTHON) scripts/op_report.py --corner ss_cold --process ss --passives wcs --vdd 2.5 --vddd 1.08 --temp -40
+	$(PYTHON) scripts/op_report.py --corner ff_hot --process ff --passives bcs --vdd 3.6 --vddd 1.32 --temp 125
+	$(PYTHON) scripts/op_report.py --corner sf_hot --process sf --vdd 2.5 --temp 125
+
 signoff:
-	signoff run $(CONFIG)
+	@set -e; for config in signoff/dogts.toml signoff/dogts_crossings.toml; do \
+		signoff run $$config; \
+	done
 
 # not built yet: each stands in signoff/pending
 layout model datasheet:
