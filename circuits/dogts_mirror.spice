@@ -2,7 +2,7 @@
 
 .subckt dogts_mirror vg vcasp va vb voutc isu enh enhb vdda vss
 
-* PTAT sources, gm/Id about 5 at 5.2 uA, 250 um2 so that mismatch stays small after the trim
+* PTAT sources, gm/Id about 5 at 5 uA, 250 um2 so that mismatch stays small after the trim
 xpa na vg vdda vdda sg13_hv_pmos w=25e-6 l=10e-6
 xpb nb vg vdda vdda sg13_hv_pmos w=25e-6 l=10e-6
 xpo no vg vdda vdda sg13_hv_pmos w=25e-6 l=10e-6
@@ -22,11 +22,11 @@ xpc3 pc2 vcasp vdda vdda sg13_hv_pmos w=2e-6 l=10e-6
 * While the copy is the smaller, su is high and VG is pulled down. Once the copy wins,
 * xpl latches isu high until the next disable, because the forcing loop overshoots
 * to near zero current on its way in and would otherwise fire the start-up again.
-xps isu vg vdda vdda sg13_hv_pmos w=6e-6 l=10e-6
+xps isu vg vdda vdda sg13_hv_pmos w=6e-6 l=10e-6 ; 0.24 of a source, releases near 1 uA of PTAT current
 xpl isu su vdda vdda sg13_hv_pmos w=1e-6 l=2e-6
 xpi su isu vdda vdda sg13_hv_pmos w=1e-6 l=2e-6
 xni su isu vss vss sg13_hv_nmos w=1e-6 l=2e-6
-xnpd vg su npd vss sg13_hv_nmos w=1e-6 l=10e-6
+xnpd vg su npd vss sg13_hv_nmos w=1e-6 l=10e-6 ; overcomes the forcing amplifier's 10 uA output source
 xnpe npd enh vss vss sg13_hv_nmos w=2e-6 l=1e-6
 
 * disabled: isu held low, so the start-up is armed for the next enable
