@@ -217,6 +217,11 @@ The bias block has its own latched start-up. The core start-up in the mirror com
 
 From an enable edge at 1 us the output is within 0.4 mV after 10.3 us at tt, 15.4 us at ss_cold and 5.7 us at ff_hot (``signoff run``, settle bench, ``settle_us``). At ss_cold most of that is the forcing amplifier slewing VG down from VDDA at the tail current over Cc, with its inputs only 37 mV apart near zero current. This leaves 4.6 us of margin on the 20 us row. The waveforms are in ``doc/plots/settle.png``. After a 10 us supply ramp with EN high, the output at 50 us is within 0.4 % of the ideal value at all three corners (startup bench).
 
+Power-down
+----------
+
+``benches/blocks/powerdown.sp`` holds a dogts_top disabled for 60 us, and powers a second one up with EN high. Disabled, the macro draws 2.7 nA from VDDA at tt, 2.2 nA at ss_cold and 26 nA at ff_hot (average from 40 to 60 us), and VOUT stays within 4 uV of VSS. On the 10 us supply ramp the core start-up releases at 4.0, 4.8 and 3.3 us (tt, ss_cold, ff_hot), with VDDA near 1.2 to 1.3 V, and the output settles to the same value as in the settle bench.
+
 Noise
 -----
 
