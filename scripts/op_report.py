@@ -38,6 +38,13 @@ op
 """
 
 
+def microns(value):
+    """A SPICE length such as 25e-6 or 0.45u, in um."""
+    if value.lower().endswith("u"):
+        return float(value[:-1])
+    return 1e6 * float(value)
+
+
 def subcircuits():
     """MOS devices and subcircuit instances of each of our cells."""
     cells = {}
@@ -124,8 +131,7 @@ def main():
             current = on["ids"]
             writer.writerow([
                 path.removeprefix("xdut."), cell,
-                f"{float(sizes['w'].rstrip('u').replace('e-6', '')):g}",
-                f"{float(sizes['l'].rstrip('u').replace('e-6', '')):g}",
+                f"{microns(sizes['w']):g}", f"{microns(sizes['l']):g}",
                 f"{1e6 * current:.4g}", f"{on['vgs']:.3f}", f"{on['vds']:.3f}", f"{on['vdss']:.3f}",
                 f"{on['vds'] - on['vdss']:.3f}",
                 f"{on['gm'] / current:.2f}" if current > 1e-12 else "",

@@ -8,9 +8,11 @@ import sys
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from dogts import measure  # noqa: E402
+
 RUN = os.path.join(ROOT, "build", "runs", "dvbe")
-SLOPE = 3.0e-3  # V/K
-KELVIN = 273.15
 
 
 def simulate():
@@ -19,15 +21,6 @@ def simulate():
                    check=True, stdout=subprocess.DEVNULL)
     table = np.loadtxt(os.path.join(RUN, "dvbe.txt"))
     return table[:, 0], table[:, 1], table[:, 3], table[:, 5]
-
-
-def figures(temperature, output):
-    """Best-fit slope, residual and error after a gain trim at 27 C, in C."""
-    slope, intercept = np.polyfit(temperature, output, 1)
-    residual = np.max(np.abs(output - (slope * temperature + intercept))) / slope
-    trimmed = output * SLOPE * (27 + KELVIN) / np.interp(27, temperature, output)
-    error = trimmed / SLOPE - KELVIN - temperature
-    return slope, residual, error[np.argmax(np.abs(error))]
 
 
 def main():
@@ -42,8 +35,10 @@ def main():
     best = None
     for share in np.arange(0.0, 0.0801, 0.005):
         ratio = rppd_rel / ((1 - share) * rppd_rel + share * rsil_rel)
-        gain = SLOPE * (27 + KELVIN) / np.interp(27, temperature, ratio * dvbe)
-        _, residual, error = figures(temperature, gain * ratio * dvbe)
+        output = ratio * dvbe
+        gain = measure.trim_gain(temperature, output)
+        residual = measure.residual_c(temperature, output)
+        error = measure.trimmed_error_c(temperature, output)
         print(f"{share:10.3f}   {residual:10.3f}   {error:15.3f}   {gain:12.3f}")
         if best is None or abs(error) < abs(best[1]):
             best = (share, error)
