@@ -11,19 +11,19 @@ Blocks and currents
 
    * - Cell
      - Contents
-     - Current at tt, 3.0 V, 27 C
+     - Current at tt, 3.0 V, 27 C (run)
    * - dogts_bias
      - cascoded beta-multiplier, rppd 145 kohm, latched start-up, four sinks (1, 1, 1 and 0.25 uA)
-     - 3.0 uA in its own branches
+     - 3.0 uA in its own branches (``benches/blocks/bias.sp``)
    * - dogts_core
      - Q1, eight Q2, R1 (4 rppd + 4 rsil), R2 (69 rppd units), Re (6 units), forcing amplifier
-     - 2 x 5.0 uA in the npn branches
+     - 2 x 5.0 uA in the npn branches (``scripts/op_report.py``)
    * - dogts_mirror
      - three 25/10 um PMOS sources with 25/4 um cascodes, wide-swing cascode diode, latched core start-up, VG pull-up
-     - 5.0 uA into R2, 1 uA cascode bias, 0.25 uA start-up reference
+     - 5.0 uA into R2, 1 uA cascode bias, 0.25 uA start-up reference (``scripts/op_report.py``)
    * - dogts_opamp (x2)
      - PMOS-input two-stage Miller op-amp, Cc 5.4 pF cap_cmim, Rz 31 kohm rppd
-     - 13 uA each
+     - 13.0 uA each (``scripts/op_report.py``)
    * - dogts_lshift
      - VDDD to VDDA shifter with ACK and HOLD, VDDD-absent detector
      - leakage only

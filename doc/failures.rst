@@ -23,6 +23,16 @@ Operating points
 
 Newton from zero diverged on the whole circuit (every node NaN), and ngspice's default 10 us transient op left Miller capacitors charging, which gave outputs that were several millivolts wrong. A ``.dc temp`` sweep cannot start from a transient op. Fix: the DC benches take each point from a power-up transient (temp, line) or from a 150 us transient op (loop, noise, offset benches). ``rshunt`` made the transients stop, so it is not used. Steps above 50 ns also stopped the power-up transients at scattered temperatures, so the power-up benches step at 50 ns.
 
+Line bench on a supply ramp
+---------------------------
+
+A 1 ms ramp of VDDA from 2.5 to 3.6 V gave 3.5 to 5.2 mV of output change, where settled points give 0.03 mV, because the ramp couples through the bias and Miller capacitors. Fix: the line bench settles the output after a power-up at each supply.
+
+Bias block bench
+----------------
+
+After the bias devices were split into stacks of 10 um, the block bench's .dc sweeps of the supply and of the sink drains stopped at tt, because Newton lost the bench's other copies of the block and a .dc sweep cannot fall back to a transient op. Fix: the static figures moved to ``benches/blocks/bias_static.sp``, where each point is its own transient op.
+
 Kit length limit
 ----------------
 

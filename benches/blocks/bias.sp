@@ -1,4 +1,4 @@
-* dogts_bias block bench: currents, line, output range, start-up
+* dogts_bias block bench: currents, start-up from an ENH edge and from a supply ramp
 
 * Ideal sources feed the supplies and the enables (ENH, ENHB would come from
 * dogts_lshift) and hold the sink drains in the sweeps.
@@ -36,57 +36,15 @@ cw2_r ib2_r 0 20f
 cw3_r ib3_r 0 20f
 cwsu_r isu_r 0 20f
 
-* supply value for the control section
-vref ref 0 {vdd}
-
-* sweeps: supply, and IB1 drain held by a source
-vsup vdda_s 0 {vdd}
-vblk_s vdda_s blk_s 0
-vsink ib1_s 0 2
-vsu isu_s 0 1
-xbs vdda_s 0 ib1_s ib2_s ib3_s isu_s blk_s 0 dogts_bias
-xl2_s ib2_s ib2_s vdda_s vdda_s sg13_hv_pmos w=2u l=4u
-xl3_s ib3_s ib3_s vdda_s vdda_s sg13_hv_pmos w=2u l=4u
-
-* Guide the sweeps' operating point to the running state, because at -40 C
-* the solver otherwise stops in a half-started core.
-.nodeset v(xbs.nbias)=0.9 v(xbs.pcas)={vdd-1.3} v(xbs.latch)={vdd} v(xbs.start)=0
-
 
 .options method=gear reltol=1e-4 itl1=1000 itl6=1000
-.option seed=1
 
 .control
 set num_threads=1
-op
-let vd = v(ref)
-let vtop = vd - 0.7
-set vd = $&vd
-set vtop = $&vtop
+
+* operating point of the edge copy from a 150 us transient op
+optran 0 0 0 50n 150u 0
 save i(vblk_e) i(vl1_e) i(vblk_r) i(vl1_r) @n.xbe.xmse.nsg13_hv_pmos[ids] @n.xbe.xmlc.nsg13_hv_pmos[ids]
-save i(vblk_s) i(vsink) i(vsu)
-
-* line
-dc vsup 2.5 3.6 0.1
-meas dc blk_lo find i(vblk_s) at=2.5
-meas dc blk_hi find i(vblk_s) at=3.6
-meas dc ib_lo find i(vsink) at=2.5
-meas dc ib_hi find i(vsink) at=3.6
-let line_block_pct = 100*(blk_hi-blk_lo)/blk_lo
-let line_ib1_pct = 100*(ib_hi-ib_lo)/ib_lo
-print line_block_pct line_ib1_pct
-
-* sink range, 1.3 V to VDDA - 0.7 V
-dc vsink 1.3 $vtop 0.05
-meas dc ib_min find i(vsink) at=1.3
-let ib_max = i(vsink)[length(i(vsink))-1]
-let sink_range_pct = 100*(ib_max-ib_min)/ib_min
-print sink_range_pct
-dc vsu $vd 0.3 -0.05
-let isu_min = i(vsu)[length(i(vsu))-1]
-meas dc isu_mid find i(vsu) at=1.5
-let isu_low_pct = 100*(isu_min-isu_mid)/isu_mid
-print isu_low_pct
 
 * start-up transients
 tran 2n 30u
