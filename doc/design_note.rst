@@ -220,7 +220,7 @@ From an enable edge at 1 us the output is within 0.4 mV after 10.3 us at tt, 15.
 Power-down
 ----------
 
-``benches/blocks/powerdown.sp`` holds a dogts_top disabled for 60 us, and powers a second one up with EN high. Disabled, the macro draws 2.7 nA from VDDA at tt, 2.2 nA at ss_cold and 26 nA at ff_hot (average from 40 to 60 us), and VOUT stays within 4 uV of VSS. On the 10 us supply ramp the core start-up releases at 4.0, 4.8 and 3.3 us (tt, ss_cold, ff_hot), with VDDA near 1.2 V, and the output settles to the same value as in the settle bench.
+``benches/blocks/powerdown.sp`` holds a dogts_top disabled for 60 us, and powers a second one up with EN high. Disabled, the macro draws 2.7 nA from VDDA at tt, 2.2 nA at ss_cold and 26 nA at ff_hot (average from 40 to 60 us), and VOUT stays within 4 uV of VSS. On the 10 us supply ramp the core start-up releases at 4.0, 4.8 and 3.3 us (tt, ss_cold, ff_hot), with VDDA near 1.2 V, and the output settles to the same value as in the settle bench. At ss_cold VG is held near 0.65 V during the ramp, because the start-up has released but the forcing amplifier's bias is not yet running, so VOUTC overshoots to 2.3 V and VOUT to 1.4 V near the end of the ramp before both settle by 16 us (waveforms of this bench, read in a run with the nodes written out). The ADC must not read VOUT before ready.
 
 Noise
 -----
