@@ -4,9 +4,9 @@
 .include $ROOT/circuits/dogts_core.spice
 
 .param supply = {vdd}
-vdda vdda 0 pwl(0 0 10u {supply})
+vdda vdda 0 {supply}
 vddd vddd 0 {vddd}
-ven enp 0 {vddd}
+ven enp 0 pwl(0 0 1u 0 1.001u {vddd})
 ren enp en 2k
 xdut vdda vddd 0 en ack vout dogts_top
 rsw vout vadc 500
@@ -17,18 +17,21 @@ cadc vadc 0 10p
 set num_threads=1
 save v(vout)
 
-* settled output 80 us after power-up at the corner's supply, then at each
-* supply from 2.5 to 3.6 V, as in the temp bench
+* settled output 40 us after enable at the corner's supply, then at each
+* supply from 2.5 to 3.6 V, each from the transient op of the disabled macro as in
+* the temp bench
 let points = 12
 let k = 0
-tran 50n 80u
-meas tran settled find v(vout) at=80u
+optran 0 0 0 50n 20u 0
+tran 100n 41u
+meas tran settled find v(vout) at=41u
 while k < points
   let volts = 2.5 + 0.1*k
   alterparam supply = $&volts
   reset
-  tran 50n 80u
-  meas tran settled find v(vout) at=80u
+  optran 0 0 0 50n 20u 0
+  tran 100n 41u
+  meas tran settled find v(vout) at=41u
   let k = k + 1
 end
 

@@ -1,34 +1,110 @@
-* DOGTS settling from disabled, enable edge at 1 us, 10 pF load
+* DOGTS settling after enable from each disabled state, ADC switch open and closed
 
 .include $ROOT/circuits/dogts_top.spice
 .include $ROOT/circuits/dogts_core.spice
 
 vdda vdda 0 {vdd}
+vddaopen vddaopen 0 {vdd}
 vddd vddd 0 {vddd}
-ven enp 0 pwl(0 0 1u 0 1.001u {vddd})
+
+* enable at 1 us, disable at 60 us, enable again at 261 us after 200 us at rest
+ven enp 0 pwl(0 0 1u 0 1.001u {vddd} 60u {vddd} 60.001u 0 261u 0 261.001u {vddd})
 ren enp en 2k
+
+* ADC switch closed: 10 pF behind 500 ohm
 xdut vdda vddd 0 en ack vout dogts_top
 rsw vout vadc 500
 cadc vadc 0 10p
 
+* ADC switch open: a kit NMOS with its gate at VSS in front of 10 pF
+xopen vddaopen vddd 0 en ackopen voutopen dogts_top
+xswopen voutopen 0 adcopen 0 sg13_hv_nmos w=10e-6 l=0.5e-6
+cadcopen adcopen 0 10p
+
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
+save v(vout) v(voutopen) i(vdda)
 
-* Newton first for the disabled state, then a long transient op if it fails
-optran 1 1 1 50n 150u 0
-tran 20n 81u
-wrdata settle.txt v(vout) v(xdut.vg) v(xdut.isu) v(xdut.enh) v(xdut.voutc)
-meas tran vout_21us find v(vout) at=21u
-meas tran vout_final avg v(vout) from=76u to=81u
-meas tran idd avg i(vdda) from=76u to=81u
-let error_mv = 1000*abs(vout_21us - vout_final)
-let distance = abs(v(vout) - vout_final)
-meas tran last_out when distance=0.4e-3 cross=last
-let settle_us = 1e6*(last_out - 1u)
+* The first run starts from ngspice's ordinary operating point of the disabled macro,
+* the second from its transient one. The second enable of each run starts from a
+* disabled state reached by a transient.
+let run = 0
+while run < 2
+  if run = 0
+    optran 1 1 1 50n 150u 0
+  else
+    optran 0 0 0 50n 150u 0
+  end
+  tran 100n 341u
+  meas tran closed_final avg v(vout) from=55u to=60u
+  meas tran open_final avg v(voutopen) from=55u to=60u
+  meas tran closed_at find v(vout) at=21u
+  meas tran open_at find v(voutopen) at=21u
+  meas tran closed_final2 avg v(vout) from=336u to=341u
+  meas tran open_final2 avg v(voutopen) from=336u to=341u
+  meas tran closed_at2 find v(vout) at=281u
+  meas tran open_at2 find v(voutopen) at=281u
+  meas tran idd avg i(vdda) from=55u to=60u
+  let closed_distance = abs(v(vout) - closed_final)
+  let open_distance = abs(v(voutopen) - open_final)
+  let closed_distance2 = abs(v(vout) - closed_final2)
+  let open_distance2 = abs(v(voutopen) - open_final2)
+  meas tran closed_last when closed_distance=0.4e-3 cross=last from=1u to=60u
+  meas tran open_last when open_distance=0.4e-3 cross=last from=1u to=60u
+  meas tran closed_last2 when closed_distance2=0.4e-3 cross=last from=261u to=341u
+  meas tran open_last2 when open_distance2=0.4e-3 cross=last from=261u to=341u
+  let errors = vector(4)
+  let errors[0] = 1000*abs(closed_at - closed_final)
+  let errors[1] = 1000*abs(open_at - open_final)
+  let errors[2] = 1000*abs(closed_at2 - closed_final2)
+  let errors[3] = 1000*abs(open_at2 - open_final2)
+  let settles = vector(4)
+  let settles[0] = 1e6*(closed_last - 1u)
+  let settles[1] = 1e6*(open_last - 1u)
+  let settles[2] = 1e6*(closed_last2 - 261u)
+  let settles[3] = 1e6*(open_last2 - 261u)
+  let run = run + 1
+end
+
+* gather both runs: tran1 is the ordinary operating point, tran2 the transient one
+setplot new
+let error_op_closed_mv = tran1.errors[0]
+let error_op_open_mv = tran1.errors[1]
+let error_rest_closed_mv = tran1.errors[2]
+let error_rest_open_mv = tran1.errors[3]
+let error_optran_closed_mv = tran2.errors[0]
+let error_optran_open_mv = tran2.errors[1]
+let error_rest2_closed_mv = tran2.errors[2]
+let error_rest2_open_mv = tran2.errors[3]
+let error_mv = max(vecmax(tran1.errors), vecmax(tran2.errors))
+let settle_op_closed_us = tran1.settles[0]
+let settle_op_open_us = tran1.settles[1]
+let settle_rest_closed_us = tran1.settles[2]
+let settle_rest_open_us = tran1.settles[3]
+let settle_optran_closed_us = tran2.settles[0]
+let settle_optran_open_us = tran2.settles[1]
+let settle_rest2_closed_us = tran2.settles[2]
+let settle_rest2_open_us = tran2.settles[3]
+let settle_us = max(vecmax(tran1.settles), vecmax(tran2.settles))
+let idd_ua = -1e6*tran1.idd
+echo "error_op_closed_mv = $&error_op_closed_mv"
+echo "error_op_open_mv = $&error_op_open_mv"
+echo "error_optran_closed_mv = $&error_optran_closed_mv"
+echo "error_optran_open_mv = $&error_optran_open_mv"
+echo "error_rest_closed_mv = $&error_rest_closed_mv"
+echo "error_rest_open_mv = $&error_rest_open_mv"
+echo "error_rest2_closed_mv = $&error_rest2_closed_mv"
+echo "error_rest2_open_mv = $&error_rest2_open_mv"
+echo "settle_op_closed_us = $&settle_op_closed_us"
+echo "settle_op_open_us = $&settle_op_open_us"
+echo "settle_optran_closed_us = $&settle_optran_closed_us"
+echo "settle_optran_open_us = $&settle_optran_open_us"
+echo "settle_rest_closed_us = $&settle_rest_closed_us"
+echo "settle_rest_open_us = $&settle_rest_open_us"
+echo "settle_rest2_closed_us = $&settle_rest2_closed_us"
+echo "settle_rest2_open_us = $&settle_rest2_open_us"
 echo "settle_us = $&settle_us"
-let idd_ua = -1e6*idd
-echo "vout_final_v = $&vout_final"
 echo "error_mv = $&error_mv"
 echo "idd_ua = $&idd_ua"
 .endc

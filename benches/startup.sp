@@ -1,4 +1,4 @@
-* DOGTS start-up, VDDA ramped from 0 V in 10 us with EN high
+* DOGTS start-up, VDDA ramped from 0 V in 10 us with EN high, ADC switch closed and open
 
 .include $ROOT/circuits/dogts_top.spice
 .include $ROOT/circuits/dogts_core.spice
@@ -7,9 +7,16 @@ vdda vdda 0 pwl(0 0 10u {vdd})
 vddd vddd 0 {vddd}
 ven enp 0 {vddd}
 ren enp en 2k
+
+* ADC switch closed: 10 pF behind 500 ohm
 xdut vdda vddd 0 en ack vout dogts_top
 rsw vout vadc 500
 cadc vadc 0 10p
+
+* ADC switch open: a kit NMOS with its gate at VSS in front of 10 pF
+xopen vdda vddd 0 en ackopen voutopen dogts_top
+xswopen voutopen 0 adcopen 0 sg13_hv_nmos w=10e-6 l=0.5e-6
+cadcopen adcopen 0 10p
 
 * ideal 3.0 mV/K output at this temperature, for the ratio only
 bideal ideal 0 v = 3.0e-3*(temper + 273.15)
@@ -17,11 +24,28 @@ bideal ideal 0 v = 3.0e-3*(temper + 273.15)
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
+save v(vout) v(voutopen) v(ideal) v(xdut.voutc) v(xdut.vg)
 tran 20n 50u
-meas tran vout_50us find v(vout) at=50u
+meas tran closed_50us find v(vout) at=50u
+meas tran open_50us find v(voutopen) at=50u
 meas tran ideal_v find v(ideal) at=50u
-let vout_ratio = vout_50us/ideal_v
-echo "vout_50us_v = $&vout_50us"
+meas tran voutc_peak max v(xdut.voutc)
+meas tran vout_peak max v(vout)
+let closed_ratio = closed_50us/ideal_v
+let open_ratio = open_50us/ideal_v
+let vout_ratio = closed_ratio
+if abs(open_ratio - 1) > abs(closed_ratio - 1)
+  let vout_ratio = open_ratio
+end
+let distance = abs(v(vout) - closed_50us)
+meas tran last_out when distance=0.4e-3 cross=last
+let settle_us = 1e6*last_out
+echo "vout_50us_v = $&closed_50us"
+echo "closed_ratio = $&closed_ratio"
+echo "open_ratio = $&open_ratio"
+echo "voutc_peak_v = $&voutc_peak"
+echo "vout_peak_v = $&vout_peak"
+echo "settle_us = $&settle_us"
 echo "vout_ratio = $&vout_ratio"
 .endc
 .end

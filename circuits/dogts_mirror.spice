@@ -18,16 +18,15 @@ xpc1 vcasp vcasp pc1 vdda sg13_hv_pmos w=2e-6 l=10e-6
 xpc2 pc1 vcasp pc2 vdda sg13_hv_pmos w=2e-6 l=10e-6
 xpc3 pc2 vcasp vdda vdda sg13_hv_pmos w=2e-6 l=10e-6
 
-* core start-up: a quarter copy of the PTAT current against isu (0.25 uA from the bias)
-* While the copy is the smaller, su is high and VG is pulled down. Once the copy wins,
-* xpl latches isu high until the next disable, because the forcing loop overshoots
-* to near zero current on its way in and would otherwise fire the start-up again.
-xps isu vg vdda vdda sg13_hv_pmos w=6e-6 l=10e-6 ; 0.24 of a source, releases near 1 uA of PTAT current
-xpl isu su vdda vdda sg13_hv_pmos w=1e-6 l=2e-6
-xpi su isu vdda vdda sg13_hv_pmos w=1e-6 l=2e-6
-xni su isu vss vss sg13_hv_nmos w=1e-6 l=2e-6
-xnpd vg su npd vss sg13_hv_nmos w=1e-6 l=10e-6 ; overcomes the forcing amplifier's 10 uA output source
-xnpe npd enh vss vss sg13_hv_nmos w=2e-6 l=1e-6
+* core start-up
+* A cascoded copy, a quarter of one source, is compared with isu (0.25 uA from the bias).
+* While the copy is the smaller, isu stays low and a few uA are injected into Q1. VA then
+* sits far above VB, and the forcing amplifier pulls VG down at its own slew rate. VG is
+* never pulled from outside, because that kicks the amplifier's first stage through Cc.
+xps nsc vg vdda vdda sg13_hv_pmos w=6e-6 l=10e-6 ; 0.24 of a source, releases near 1 uA of PTAT current
+xpsc isu vcasp nsc vdda sg13_hv_pmos w=6e-6 l=4e-6 ; cascoded like the branches, so it sees only current that flows there
+xpinj ninj isu vdda vdda sg13_hv_pmos w=1e-6 l=10e-6 ; a few uA, fades out as isu rises, so Q1 sees no step
+xpine va enhb ninj vdda sg13_hv_pmos w=1e-6 l=1e-6
 
 * disabled: isu held low, so the start-up is armed for the next enable
 xnsr isu enhb vss vss sg13_hv_nmos w=1e-6 l=1e-6
