@@ -110,6 +110,15 @@ def trimmed_error_c(temperature_c, volts, trim_c=TRIM_C, span=SPAN_C):
     return worst(reading_c(gain * v) - t)
 
 
+def error_at_c(temperature_c, volts, at_c=TRIM_C, span=SPAN_C):
+    """T_read - T at one temperature of the sweep, before any trim."""
+    t, v = checked_sweep(temperature_c, volts, span)
+    matches = np.flatnonzero(np.abs(t - at_c) < 1e-6)
+    if len(matches) != 1:
+        raise MeasureError(f"the sweep has no point at {at_c:g} C")
+    return float(reading_c(v[matches[0]]) - at_c)
+
+
 def temperature_sweep(path, vector):
     for plot in rawfile.read(path):
         if plot.names[0] in SWEEPS:
@@ -126,17 +135,32 @@ def temp_figures(path, vector):
             "error_c": error_c(temperature_c, volts)}
 
 
+def mismatch_figures(path, vector):
+    """Trimmed and untrimmed error of one mismatch sample, and its output at each point."""
+    temperature_c, volts = temperature_sweep(path, vector)
+    figures = {"trimmed_error_c": trimmed_error_c(temperature_c, volts),
+               "untrimmed_error_c": error_at_c(temperature_c, volts)}
+    for celsius, value in sorted(zip(temperature_c, volts)):
+        label = f"m{-celsius:g}" if celsius < 0 else f"{celsius:g}"
+        figures[f"vout_{label}_v"] = value
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dogts.measure", description=__doc__)
     benches = parser.add_subparsers(dest="bench", required=True)
     temp = benches.add_parser("temp", help="figures of a .dc temp sweep in an ngspice raw file")
     temp.add_argument("raw", help="raw file written by the temp bench")
     temp.add_argument("--vector", default="v(vout)", help="output vector (default v(vout))")
+    mismatch = benches.add_parser("mismatch", help="trimmed and untrimmed error of a few points")
+    mismatch.add_argument("raw", help="raw file written by the mismatch bench")
+    mismatch.add_argument("--vector", default="v(vout)", help="output vector (default v(vout))")
     args = parser.parse_args(argv)
+    measures = {"temp": temp_figures, "mismatch": mismatch_figures}
 
     # RawFileError and MeasureError are both ValueErrors
     try:
-        figures = temp_figures(args.raw, args.vector)
+        figures = measures[args.bench](args.raw, args.vector)
     except (OSError, ValueError) as error:
         print(f"dogts.measure: {error}", file=sys.stderr)
         return 1

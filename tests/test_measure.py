@@ -14,6 +14,7 @@ CASES = os.path.join(ROOT, "tests", "cases")
 SWEEP = np.arange(-40.0, 125.1, 5.0)
 FINE_SWEEP = np.arange(-40.0, 125.1, 1.0)
 FIGURES = ["slope_mv_per_c", "residual_c", "error_c"]
+IDEAL = 3.0e-3
 
 
 @pytest.fixture(scope="session")
@@ -278,3 +279,64 @@ def test_ngspice_complex_and_two_plots(tmp_path, ngspice_cases):
                      + open(ngspice_cases / "ptat_resistor.raw", "rb").read())
     assert [plot.name for plot in rawfile.read(path)] == ["AC Analysis", "DC transfer characteristic"]
     assert figures(run_cli(path, "v(ptat)"))["slope_mv_per_c"] == approx(3.0, abs=2e-6)
+
+
+# mismatch bench: three points, one-point gain trim at 27 C
+
+THREE = np.array([-40.0, 27.0, 125.0])
+
+
+def run_mismatch(path):
+    return subprocess.run([sys.executable, "-m", "dogts.measure", "mismatch", str(path)],
+                          cwd=ROOT, capture_output=True, text=True,
+                          env=dict(os.environ, PYTHONPATH=ROOT))
+
+
+def mismatch_figures(result):
+    assert result.returncode == 0, result.stderr
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in result.stdout.splitlines())}
+
+
+@pytest.mark.parametrize("offset_mv, untrimmed", [(9.0, 3.0), (-9.0, -3.0)])
+def test_mismatch_offset(tmp_path, offset_mv, untrimmed):
+    # an offset reads (offset / 3 mV) high at 27 C, and after the trim the hot end is worst
+    volts = ideal_volts(THREE) + 1e-3 * offset_mv
+    path = write_raw(tmp_path / "mismatch.raw", THREE, {"v(vout)": volts}, scale="temperature")
+    result = mismatch_figures(run_mismatch(path))
+    gain = 300.15 / (300.15 + untrimmed)
+    assert result["untrimmed_error_c"] == approx(untrimmed)
+    assert result["trimmed_error_c"] == approx(98 * (gain - 1))
+    assert result["vout_m40_v"] == approx(volts[0], abs=1e-6)
+    assert result["vout_27_v"] == approx(volts[1], abs=1e-6)
+    assert result["vout_125_v"] == approx(volts[2], abs=1e-6)
+
+
+def test_mismatch_gain_error_trims_away(tmp_path):
+    volts = 1.02 * ideal_volts(THREE)
+    path = write_raw(tmp_path / "mismatch.raw", THREE[::-1], {"v(vout)": volts[::-1]})
+    result = mismatch_figures(run_mismatch(path))
+    assert result["untrimmed_error_c"] == approx(0.02 * 300.15)
+    assert result["trimmed_error_c"] == approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("cold, hot", [(0.6, -0.3), (-0.3, 0.6)])
+def test_mismatch_worst_end_either_order(cold, hot):
+    # errors in C at the two ends after the trim, with an exact reading at 27 C
+    volts = ideal_volts(THREE) + IDEAL * np.array([cold, 0.0, hot])
+    assert measure.trimmed_error_c(THREE, volts) == approx(cold if abs(cold) > abs(hot) else hot)
+
+
+@pytest.mark.parametrize("sweep", [[-40.0, 125.0], [-40.0, 25.0, 125.0], [-40.0, 27.0, 100.0]],
+                         ids=["two_points", "no_27C", "short_of_hot"])
+def test_mismatch_bad_sweep_fails(tmp_path, sweep):
+    sweep = np.asarray(sweep)
+    path = write_raw(tmp_path / "mismatch.raw", sweep, {"v(vout)": ideal_volts(sweep)})
+    assert_fails(run_mismatch(path))
+
+
+def test_mismatch_damaged_file_fails(tmp_path):
+    path = write_raw(tmp_path / "mismatch.raw", THREE, {"v(vout)": ideal_volts(THREE)})
+    path.write_bytes(path.read_bytes()[:-12])
+    assert_fails(run_mismatch(path))
+    assert_fails(run_mismatch(tmp_path / "missing.raw"))
