@@ -71,21 +71,18 @@ end
 setplot new
 let error_op_closed_mv = tran1.errors[0]
 let error_op_open_mv = tran1.errors[1]
-let error_rest_closed_mv = tran1.errors[2]
-let error_rest_open_mv = tran1.errors[3]
 let error_optran_closed_mv = tran2.errors[0]
 let error_optran_open_mv = tran2.errors[1]
-let error_rest2_closed_mv = tran2.errors[2]
-let error_rest2_open_mv = tran2.errors[3]
+let error_rest_closed_mv = max(tran1.errors[2], tran2.errors[2])
+let error_rest_open_mv = max(tran1.errors[3], tran2.errors[3])
 let error_mv = max(vecmax(tran1.errors), vecmax(tran2.errors))
+let error_uv = 1000*error_mv
 let settle_op_closed_us = tran1.settles[0]
 let settle_op_open_us = tran1.settles[1]
-let settle_rest_closed_us = tran1.settles[2]
-let settle_rest_open_us = tran1.settles[3]
 let settle_optran_closed_us = tran2.settles[0]
 let settle_optran_open_us = tran2.settles[1]
-let settle_rest2_closed_us = tran2.settles[2]
-let settle_rest2_open_us = tran2.settles[3]
+let settle_rest_closed_us = max(tran1.settles[2], tran2.settles[2])
+let settle_rest_open_us = max(tran1.settles[3], tran2.settles[3])
 let settle_us = max(vecmax(tran1.settles), vecmax(tran2.settles))
 let idd_ua = -1e6*tran1.idd
 echo "error_op_closed_mv = $&error_op_closed_mv"
@@ -94,17 +91,14 @@ echo "error_optran_closed_mv = $&error_optran_closed_mv"
 echo "error_optran_open_mv = $&error_optran_open_mv"
 echo "error_rest_closed_mv = $&error_rest_closed_mv"
 echo "error_rest_open_mv = $&error_rest_open_mv"
-echo "error_rest2_closed_mv = $&error_rest2_closed_mv"
-echo "error_rest2_open_mv = $&error_rest2_open_mv"
 echo "settle_op_closed_us = $&settle_op_closed_us"
 echo "settle_op_open_us = $&settle_op_open_us"
 echo "settle_optran_closed_us = $&settle_optran_closed_us"
 echo "settle_optran_open_us = $&settle_optran_open_us"
 echo "settle_rest_closed_us = $&settle_rest_closed_us"
 echo "settle_rest_open_us = $&settle_rest_open_us"
-echo "settle_rest2_closed_us = $&settle_rest2_closed_us"
-echo "settle_rest2_open_us = $&settle_rest2_open_us"
 echo "settle_us = $&settle_us"
+echo "error_uv = $&error_uv"
 echo "error_mv = $&error_mv"
 echo "idd_ua = $&idd_ua"
 .endc
