@@ -4,9 +4,9 @@
 .include $ROOT/circuits/dogts_core.spice
 
 .param supply = {vdd}
-vdda vdda 0 {supply}
-vddd vddd 0 {vddd}
-ven enp 0 pwl(0 0 1u 0 1.001u {vddd})
+vdda vdda 0 pwl(0 0 5u {supply})
+vddd vddd 0 pwl(0 0 2u {vddd})
+ven enp 0 pwl(0 0 10u 0 10.001u {vddd})
 ren enp en 2k
 xdut vdda vddd 0 en ack vout dogts_top
 rsw vout vadc 500
@@ -18,20 +18,17 @@ set num_threads=1
 save v(vout)
 
 * settled output 40 us after enable at the corner's supply, then at each
-* supply from 2.5 to 3.6 V, each from the transient op of the disabled macro as in
-* the temp bench
+* supply from 2.5 to 3.6 V, each powered up disabled from zero as in the temp bench
 let points = 12
 let k = 0
-optran 0 0 0 50n 20u 0
-tran 100n 41u
-meas tran settled find v(vout) at=41u
+tran 100n 50u uic
+meas tran settled find v(vout) at=50u
 while k < points
   let volts = 2.5 + 0.1*k
   alterparam supply = $&volts
   reset
-  optran 0 0 0 50n 20u 0
-  tran 100n 41u
-  meas tran settled find v(vout) at=41u
+  tran 100n 50u uic
+  meas tran settled find v(vout) at=50u
   let k = k + 1
 end
 

@@ -3,9 +3,9 @@
 .include $ROOT/circuits/dogts_top.spice
 .include $ROOT/circuits/dogts_core.spice
 
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-ven enp 0 pwl(0 0 1u 0 1.001u {vddd})
+vdda vdda 0 pwl(0 0 5u {vdd})
+vddd vddd 0 pwl(0 0 2u {vddd})
+ven enp 0 pwl(0 0 10u 0 10.001u {vddd})
 ren enp en 2k
 xdut vdda vddd 0 en ack vout dogts_top
 rsw vout vadc 500
@@ -16,8 +16,7 @@ cadc vadc 0 10p
 set num_threads=1
 save v(vout)
 
-* enabled after the supply is up, from the transient op of the disabled macro,
-* as in the temp bench
+* powered up disabled from zero and enabled at 10 us, as in the temp bench
 let celsius = vector(3)
 let celsius[0] = -40
 let celsius[1] = 27
@@ -26,10 +25,9 @@ let k = 0
 while k < 3
   let point = celsius[k]
   reset
-  optran 0 0 0 50n 20u 0
   set temp = $&point
-  tran 100n 41u
-  meas tran settled find v(vout) at=41u
+  tran 100n 50u uic
+  meas tran settled find v(vout) at=50u
   let k = k + 1
 end
 

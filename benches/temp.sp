@@ -3,9 +3,9 @@
 .include $ROOT/circuits/dogts_top.spice
 .include $ROOT/circuits/dogts_core.spice
 
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-ven enp 0 pwl(0 0 1u 0 1.001u {vddd})
+vdda vdda 0 pwl(0 0 5u {vdd})
+vddd vddd 0 pwl(0 0 2u {vddd})
+ven enp 0 pwl(0 0 10u 0 10.001u {vddd})
 ren enp en 2k
 xdut vdda vddd 0 en ack vout dogts_top
 
@@ -18,21 +18,20 @@ cadc vadc 0 10p
 set num_threads=1
 save v(vout)
 
-* Each point is the output 40 us after an enable edge at 1 us, from the disabled
-* state at that temperature, as a user would enable the macro. The disabled state is
-* ngspice's transient operating point, from zero after reset: Newton from the last
-* enabled state, or from zero after reset, gave NaN at some temperatures, and the
-* transient op could not start from that.
+* Each point starts from zero (uic), ramps the supplies with the macro disabled and
+* enables it at 10 us, as a user would. The output is read 40 us after the enable.
+* An operating point of the disabled macro is not used: Newton gave NaN at some
+* temperatures, and the transient op then failed at its first time point on Q1 in a
+* few mismatch samples at ff_hot.
 let points = 34
 let k = 0
 while k < points
   let celsius = -40 + 5*k
   reset
-  optran 0 0 0 50n 20u 0
   set temp = $&celsius
-  tran 100n 41u
-  meas tran settled find v(vout) at=41u
-  meas tran earlier find v(vout) at=31u
+  tran 100n 50u uic
+  meas tran settled find v(vout) at=50u
+  meas tran earlier find v(vout) at=40u
   let k = k + 1
 end
 
