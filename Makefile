@@ -35,8 +35,12 @@ signoff:
 		signoff run $$config; \
 	done
 
+# the drawn core; add --png to redraw doc/plots/layout_core.png
+layout:
+	$(PYTHON) scripts/layout_core.py
+
 # not built yet: each stands in signoff/pending
-layout model datasheet:
+model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

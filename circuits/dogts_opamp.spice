@@ -24,18 +24,29 @@ xps10 out  ib vdda vdda sg13_hv_pmos w=4u l=5u ng=1
 * The pair's bulk goes to VDDA, not to the tail. In weak inversion most of the gate
 * capacitance is to the bulk, and on the tail it couples the loop into the 170 kohm
 * source of the buffer input (about 20 degrees of margin).
-xp1 d1 inn tail vdda sg13_hv_pmos w=390u l=3.6u ng=39   ; 1400 um2 for 0.17 mV, gm/Id 25
-xp2 x  inp tail vdda sg13_hv_pmos w=390u l=3.6u ng=39
+* Each side is two halves of 195/3.6 (1400 um2 a side for 0.17 mV, gm/Id 25), drawn
+* as an ABBA row.
+xp1a d1 inn tail vdda sg13_hv_pmos w=195u l=3.6u ng=5
+xp2a x  inp tail vdda sg13_hv_pmos w=195u l=3.6u ng=5
+xp2b x  inp tail vdda sg13_hv_pmos w=195u l=3.6u ng=5
+xp1b d1 inn tail vdda sg13_hv_pmos w=195u l=3.6u ng=5
 
 * NMOS mirror load, three in series per side
 * Each stack acts as one 12/30 device in strong inversion (gm/Id 7, 360 um2), which the
-* kit's 10 um length limit does not allow as a single device.
-xn3a d1  d1 s3a vss sg13_hv_nmos w=12u l=10u ng=1
-xn3b s3a d1 s3b vss sg13_hv_nmos w=12u l=10u ng=1
-xn3c s3b d1 vss vss sg13_hv_nmos w=12u l=10u ng=1
-xn4a x   d1 s4a vss sg13_hv_nmos w=12u l=10u ng=1
-xn4b s4a d1 s4b vss sg13_hv_nmos w=12u l=10u ng=1
-xn4c s4b d1 vss vss sg13_hv_nmos w=12u l=10u ng=1
+* kit's 10 um length limit does not allow as a single device. Every 12/10 level is two
+* 6/10 halves, so the two stacks form an ABBA row like the pair.
+xn3a1 d1  d1 s3a vss sg13_hv_nmos w=6u l=10u ng=1
+xn3b1 s3a d1 s3b vss sg13_hv_nmos w=6u l=10u ng=1
+xn3c1 s3b d1 vss vss sg13_hv_nmos w=6u l=10u ng=1
+xn4a1 x   d1 s4a vss sg13_hv_nmos w=6u l=10u ng=1
+xn4b1 s4a d1 s4b vss sg13_hv_nmos w=6u l=10u ng=1
+xn4c1 s4b d1 vss vss sg13_hv_nmos w=6u l=10u ng=1
+xn4a2 x   d1 s4a vss sg13_hv_nmos w=6u l=10u ng=1
+xn4b2 s4a d1 s4b vss sg13_hv_nmos w=6u l=10u ng=1
+xn4c2 s4b d1 vss vss sg13_hv_nmos w=6u l=10u ng=1
+xn3a2 d1  d1 s3a vss sg13_hv_nmos w=6u l=10u ng=1
+xn3b2 s3a d1 s3b vss sg13_hv_nmos w=6u l=10u ng=1
+xn3c2 s3b d1 vss vss sg13_hv_nmos w=6u l=10u ng=1
 
 * second stage
 xn6 out x vss vss sg13_hv_nmos w=24u l=1u ng=3          ; gm 155 uS at 10 uA
