@@ -15,7 +15,8 @@ bench:
 		signoff sim $(CONFIG) $$bench --corner $(CORNER); \
 	done
 
-test:
+# the drawn core's own rule measurement is one of the tests
+test: layout
 	$(PYTHON) -m pytest -q tests
 
 gmid:
