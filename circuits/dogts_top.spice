@@ -2,7 +2,8 @@
 
 .subckt dogts_top vdda vddd vss en ack vout
 
-xls en enh enhb ack hold vddd vdda vss dogts_lshift
+xls en enh enhb ackls hold vddd vdda vss dogts_lshift
+xdet enh enhb ackls ack vddd vdda vss dogts_vdet
 xbias enh enhb ib1 ib2 ib3 isu vdda vss dogts_bias
 xcore va vb voutc vg ib1 enh vdda vss dogts_core
 xmir vg ib3 va vb voutc isu enh enhb vdda vss dogts_mirror
@@ -16,6 +17,9 @@ xwenh enh vss cparasitic c=30e-15
 xwenhb enhb vss cparasitic c=30e-15
 xwhold hold vss cparasitic c=10e-15
 xwack ack vss cparasitic c=10e-15
+xwackls ackls vss cparasitic c=10e-15
+xwdetenh enh vss cparasitic c=10e-15
+xwdetenhb enhb vss cparasitic c=10e-15
 xwib1 ib1 vss cparasitic c=15e-15
 xwib2 ib2 vss cparasitic c=15e-15
 xwib3 ib3 vss cparasitic c=15e-15

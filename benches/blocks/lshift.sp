@@ -1,14 +1,22 @@
 * dogts_lshift block bench: switching, static current, VDDD absent
 
 * Ideal sources feed the supplies and EN (1 ns edges behind 2 kohm). ENH and
-* ENHB drive a dogts_bias, HOLD drives the VOUT hold device of dogts_top.
+* ENHB drive a dogts_bias, HOLD drives the VOUT hold device of dogts_top, and
+* ACK comes through the dogts_vdet gate as in dogts_top.
+
+.include $ROOT/circuits/dogts_vdet.spice
 
 * switching, EN high at 2 us and low at 12 us
 vdda_a vdda_a 0 {vdd}
 vddd_a vddd_a 0 {vddd}
 vsrc_a src_a 0 pulse(0 {vddd} 2u 1n 1n 10u 40u)
 rsrc_a src_a en_a 2k
-xls_a en_a enh_a enhb_a ack_a hold_a vddd_a vdda_a 0 dogts_lshift
+xls_a en_a enh_a enhb_a ackls_a hold_a vddd_a vdda_a 0 dogts_lshift
+* The detector runs from supplies of its own. Only its pull-up on ENH, under
+* 1 uA, shows in the shifter's VDDA current while enabled.
+vdet_a vdet_a 0 {vdd}
+vdetd_a vdetd_a 0 {vddd}
+xdet_a enh_a enhb_a ackls_a ack_a vdetd_a vdet_a 0 dogts_vdet
 vbias_a bias_a 0 {vdd}
 xbias_a enh_a enhb_a ib1_a ib2_a ib3_a isu_a bias_a 0 dogts_bias
 xl1_a ib1_a ib1_a bias_a bias_a sg13_hv_pmos w=2u l=4u
@@ -22,6 +30,7 @@ cack_a ack_a 0 10f
 cw1_a enh_a 0 30f
 cw2_a enhb_a 0 30f
 cw3_a hold_a 0 30f
+cw4_a ackls_a 0 10f
 
 * VDDD collapsing to 0 V while enabled. Leakage clears the latch, which takes
 * about 11 us at ff 125 C and milliseconds at 27 C and below.
