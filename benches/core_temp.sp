@@ -18,7 +18,7 @@ xdut vdda vddd 0 en ack vout dogts_top
 rsw vout vadc 500
 cadc vadc 0 10p
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=1000 itl4=50
 .control
 set num_threads=1
 save v(xdut.voutc)

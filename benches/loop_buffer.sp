@@ -28,13 +28,14 @@ xwvout out 0 cparasitic c=20e-15
 rswitch out adc 500
 cadc adc 0 10p
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=1000 itl4=50
 .control
 set num_threads=1
 
-* Operating point from a 150 us power-up at full supply (ngspice's transient op).
+* Operating point from a 40 us power-up at full supply (ngspice's transient op).
 * Newton from zero lands in the zero-current states or diverges on the OSDI devices.
-optran 0 0 0 50n 150u 0
+* Steps of 50 ns stopped the power-up at its first time point at ff, 3.6 V, -40 C.
+optran 0 0 0 10n 40u 0
 op
 let vos_mv = (v(out)-v(inp))*1000
 echo "vout_v = $&v(out)"

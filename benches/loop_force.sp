@@ -8,7 +8,8 @@ ven enp 0 {vddd}
 ren enp en 2k
 
 * dogts_top, with the loop opened at VG between the forcing amplifier and the mirror
-xls en enh enhb ack hold vddd vdda 0 dogts_lshift
+xls en enh enhb ackls hold vddd vdda 0 dogts_lshift
+xdet enh enhb ackls ack vddd vdda 0 dogts_vdet
 xbias enh enhb ib1 ib2 ib3 isu vdda 0 dogts_bias
 xcore va vb voutc vgo ib1 enh vdda 0 dogts_core
 vprobe vgo vg dc 0 ac 1
@@ -16,21 +17,18 @@ iprobe 0 vgo dc 0 ac 0
 xmir vg ib3 va vb voutc isu enh enhb vdda 0 dogts_mirror
 xbuf voutc vout vout ib2 enh vdda 0 dogts_opamp
 xhold vout hold 0 0 sg13_hv_nmos w=2e-6 l=0.5e-6
-xwva va 0 cparasitic c=8e-15
-xwvb vb 0 cparasitic c=8e-15
-xwvg vg 0 cparasitic c=10e-15
-xwvoutc voutc 0 cparasitic c=15e-15
 xwvout vout 0 cparasitic c=20e-15
 rsw vout vadc 500
 cadc vadc 0 10p
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=1000 itl4=50
 .control
 set num_threads=1
 
-* Operating point from a 150 us power-up at full supply (ngspice's transient op).
+* Operating point from a 40 us power-up at full supply (ngspice's transient op).
 * Newton from zero lands in the zero-current states or diverges on the OSDI devices.
-optran 0 0 0 50n 150u 0
+* Steps of 50 ns stopped the power-up at its first time point at ff, 3.6 V, -40 C.
+optran 0 0 0 10n 40u 0
 op
 let vg_v = v(vg)
 echo "vg_v = $&vg_v"

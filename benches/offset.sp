@@ -18,13 +18,14 @@ xamp inp out out ib1 enh vdda 0 dogts_opamp
 * three mirror gates
 cload out 0 1p
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=1000 itl4=50
 .control
 set num_threads=1
 
-* Operating point from a 150 us power-up at full supply (ngspice's transient op).
+* Operating point from a 40 us power-up at full supply (ngspice's transient op).
 * Newton from zero lands in the zero-current states or diverges on the OSDI devices.
-optran 0 0 0 50n 150u 0
+* Steps of 50 ns stopped the power-up at its first time point at ff, 3.6 V, -40 C.
+optran 0 0 0 10n 40u 0
 op
 let force_mv = (v(out)-v(inp))*1000
 let iamp_ua = -i(vdda)*1e6

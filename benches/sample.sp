@@ -3,35 +3,35 @@
 .include $ROOT/circuits/dogts_top.spice
 .include $ROOT/circuits/dogts_core.spice
 
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-ven enp 0 pwl(0 0 1u 0 1.001u {vddd})
+* powered up disabled from zero and enabled at 10 us, as in the temp bench
+vdda vdda 0 pwl(0 0 5u {vdd})
+vddd vddd 0 pwl(0 0 2u {vddd})
+ven enp 0 pwl(0 0 10u 0 10.001u {vddd})
 ren enp en 2k
 xdut vdda vddd 0 en ack vout dogts_top
 
-* ADC input: a kit NMOS switch closes at 40 us onto 10 pF, which a second switch
+* ADC input: a kit NMOS switch closes at 50 us onto 10 pF, which a second switch
 * holds at 0 V until just before
-vsample samplep 0 pwl(0 0 40u 0 40.001u {vdd})
+vsample samplep 0 pwl(0 0 50u 0 50.001u {vdd})
 rsample samplep sample 100
 xswitch vout sample adc 0 sg13_hv_nmos w=20e-6 l=0.5e-6
-vclear clearp 0 pwl(0 {vdd} 39.99u {vdd} 39.991u 0)
+vclear clearp 0 pwl(0 0 5u {vdd} 49.99u {vdd} 49.991u 0)
 rclear clearp clear 100
 xclear adc clear 0 0 sg13_hv_nmos w=4e-6 l=0.5e-6
 cadc adc 0 10p
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=1000 itl4=50
 .control
 set num_threads=1
 save v(vout) v(adc)
-optran 0 0 0 50n 20u 0
-tran 20n 70u
-meas tran before avg v(vout) from=38u to=40u
-meas tran final avg v(adc) from=65u to=70u
-meas tran dip min v(vout) from=40u to=70u
-meas tran peak max v(vout) from=40u to=70u
+tran 20n 80u uic
+meas tran before avg v(vout) from=48u to=50u
+meas tran final avg v(adc) from=75u to=80u
+meas tran dip min v(vout) from=50u to=80u
+meas tran peak max v(vout) from=50u to=80u
 let distance = abs(v(adc) - final)
-meas tran last_out when distance=0.4e-3 cross=last from=40u to=70u
-let acquisition_us = 1e6*(last_out - 40u)
+meas tran last_out when distance=0.4e-3 cross=last from=50u to=80u
+let acquisition_us = 1e6*(last_out - 50u)
 let shift_mv = 1000*(final - before)
 let overshoot_mv = 1000*(peak - final)
 echo "vout_dip_v = $&dip"

@@ -21,22 +21,26 @@ xopen vddaopen vddd 0 en ackopen voutopen dogts_top
 xswopen voutopen 0 adcopen 0 sg13_hv_nmos w=10e-6 l=0.5e-6
 cadcopen adcopen 0 10p
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=1000 itl4=50
 .control
 set num_threads=1
-save v(vout) v(voutopen) i(vdda)
+save v(vout) v(voutopen) i(vdda) v(xdut.vg) v(xdut.isu) v(xdut.enh) v(xdut.voutc)
 
 * The first run starts from ngspice's ordinary operating point of the disabled macro,
-* the second from its transient one. The second enable of each run starts from a
+* the second from its transient one (10 ns steps; 50 ns stopped it at its first time
+* point at ff, 3.6 V, -40 C). The second enable of each run starts from a
 * disabled state reached by a transient.
 let run = 0
 while run < 2
   if run = 0
-    optran 1 1 1 50n 150u 0
+    optran 1 1 1 10n 20u 0
   else
-    optran 0 0 0 50n 150u 0
+    optran 0 0 0 10n 20u 0
   end
   tran 100n 341u
+  if run = 0
+    wrdata settle.txt v(vout) v(xdut.vg) v(xdut.isu) v(xdut.enh) v(xdut.voutc)
+  end
   meas tran closed_final avg v(vout) from=55u to=60u
   meas tran open_final avg v(voutopen) from=55u to=60u
   meas tran closed_at find v(vout) at=21u

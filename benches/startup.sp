@@ -3,9 +3,10 @@
 .include $ROOT/circuits/dogts_top.spice
 .include $ROOT/circuits/dogts_core.spice
 
+* from zero (uic): VDDD up in 1 us with EN on it, VDDA up in 10 us
 vdda vdda 0 pwl(0 0 10u {vdd})
-vddd vddd 0 {vddd}
-ven enp 0 {vddd}
+vddd vddd 0 pwl(0 0 1u {vddd})
+ven enp 0 pwl(0 0 1u {vddd})
 ren enp en 2k
 
 * ADC switch closed: 10 pF behind 500 ohm
@@ -21,11 +22,11 @@ cadcopen adcopen 0 10p
 * ideal 3.0 mV/K output at this temperature, for the ratio only
 bideal ideal 0 v = 3.0e-3*(temper + 273.15)
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=1000 itl4=50
 .control
 set num_threads=1
 save v(vout) v(voutopen) v(ideal) v(xdut.voutc) v(xdut.vg)
-tran 20n 50u
+tran 20n 50u uic
 meas tran closed_50us find v(vout) at=50u
 meas tran open_50us find v(voutopen) at=50u
 meas tran ideal_v find v(ideal) at=50u

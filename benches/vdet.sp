@@ -9,25 +9,26 @@
 * back up in 10 us
 vdda vdda 0 pwl(0 0 1m {vdd} 1.1m {vdd} 1.101m 1.5 1.121m 1.5 1.122m {vdd}
 + 1.2m {vdd} 1.201m 1.0 1.221m 1.0 1.222m {vdd} 1.3m {vdd} 1.47m 1.9 1.48m {vdd})
-vddd vddd 0 {vddd}
+vddd vddd 0 pwl(0 0 2u {vddd})
 
-* EN high from the start, low at 1.52 ms
-ven enp 0 pwl(0 {vddd} 1.52m {vddd} 1.520001m 0)
+* EN high with VDDD from the start, low at 1.52 ms; the run starts from zero (uic),
+* because ngspice's operating point with VDDA at 0 V failed at ff, 3.6 V, -40 C
+ven enp 0 pwl(0 0 2u {vddd} 1.52m {vddd} 1.520001m 0)
 ren enp en 2k
 xdut vdda vddd 0 en ack vout dogts_top
 rsw vout vadc 500
 cadc vadc 0 10p
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=1000 itl4=50
 .control
 set num_threads=1
 save v(vdda) v(ack) v(vout) v(vddd) i(vdda)
 
 * 100 ns steps resolve the 1 us dip edges. The figures agree with 50 ns steps
 * within 0.1 mV at ss_cold and ff_hot.
-tran 100n 1.58m
+tran 100n 1.58m uic
 
-let half = v(vddd)[0]/2
+let half = v(vddd)[length(v(vddd)) - 1]/2
 set half = $&half
 meas tran supply find v(vdda) at=1.09m
 meas tran vout_final avg v(vout) from=1.09m to=1.1m

@@ -12,7 +12,8 @@ xbuf voutc vout vout ib2 enh vdda vss dogts_opamp
 * VOUT hold while disabled; its gate is driven from VDDD, so it never sees VDDA
 xhold vout hold vss vss sg13_hv_nmos w=2e-6 l=0.5e-6
 
-* estimated wiring, 0.1 fF per um of Metal2, removed once a block is extracted
+* estimated wiring, 0.1 fF per um of Metal2
+* VA, VB, VG and VOUTC have none, because their wiring is the drawn core's own.
 xwenh enh vss cparasitic c=30e-15
 xwenhb enhb vss cparasitic c=30e-15
 xwhold hold vss cparasitic c=10e-15
@@ -24,10 +25,6 @@ xwib1 ib1 vss cparasitic c=15e-15
 xwib2 ib2 vss cparasitic c=15e-15
 xwib3 ib3 vss cparasitic c=15e-15
 xwisu isu vss cparasitic c=15e-15
-xwva va vss cparasitic c=8e-15
-xwvb vb vss cparasitic c=8e-15
-xwvg vg vss cparasitic c=10e-15
-xwvoutc voutc vss cparasitic c=15e-15
 xwvout vout vss cparasitic c=20e-15
 
 .ends dogts_top

@@ -26,10 +26,12 @@ CROSSINGS = {
 # the whole circuit's benches, then each block's shortest one
 BENCHES = ["temp", "settle", "startup", "loop_force", "loop_buffer", "sample",
            "blocks/bias", "blocks/opamp_poles", "blocks/lshift", "blocks/powerdown",
-           "blocks/vdet_trip"]
+           "blocks/vdet_trip", "vdet"]
 POST = {"temp": ["-m", "dogts.measure", "temp", "{out}/temp.raw", "--vector", "vout"]}
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
-TROUBLE = re.compile(r"timestep too small|singular matrix|simulation\(s\) aborted|^error", re.I | re.M)
+# a run that stops, an ngspice error or a measure that finds nothing; singular-matrix
+# warnings on the way to an operating point are not failures by themselves
+TROUBLE = re.compile(r"timestep too small|simulation\(s\) aborted|^Error:|^\s*meas .* failed!", re.I | re.M)
 
 
 def run(bench, crossing, folder):

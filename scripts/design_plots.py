@@ -94,7 +94,8 @@ def settle_plot(folders):
     axes[0].set_ylabel("VOUT (V)")
     axes[1].set_ylabel("VG (V)")
     axes[2].set_ylabel("start-up node (V)")
-    axes[2].set_xlabel("time (us), enable at 1 us")
+    axes[2].set_xlabel("time (us), enable at 1 us from ngspice's ordinary operating point")
+    axes[2].set_xlim(0, 40)
     axes[0].set_title(f"Enable from disabled, 10 pF behind 500 ohm ({NOTE})", fontsize=9)
     for axis in axes:
         axis.grid(True, alpha=0.3)

@@ -10,7 +10,7 @@ xbs vdda_s 0 ib1_s ib2_s ib3_s isu_s blk_s 0 dogts_bias
 xl2_s ib2_s ib2_s vdda_s vdda_s sg13_hv_pmos w=2u l=4u
 xl3_s ib3_s ib3_s vdda_s vdda_s sg13_hv_pmos w=2u l=4u
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=1000 itl4=50
 .control
 set num_threads=1
 

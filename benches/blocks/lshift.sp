@@ -4,8 +4,6 @@
 * ENHB drive a dogts_bias, HOLD drives the VOUT hold device of dogts_top, and
 * ACK comes through the dogts_vdet gate as in dogts_top.
 
-.include $ROOT/circuits/dogts_vdet.spice
-
 * switching, EN high at 2 us and low at 12 us
 vdda_a vdda_a 0 {vdd}
 vddd_a vddd_a 0 {vddd}
@@ -46,7 +44,7 @@ vdda_c vdda_c 0 {vdd}
 xls_c 0 enh_c enhb_c ack_c hold_c 0 vdda_c 0 dogts_lshift
 .nodeset v(xls_c.qa)=0 v(xls_c.qb)={vdd} v(enh_c)={vdd} v(enhb_c)=0 v(xls_c.absent)=0
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=1000 itl4=50
 
 .control
 set num_threads=1

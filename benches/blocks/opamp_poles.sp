@@ -39,10 +39,10 @@ xsb sb sa sc 0 sg13_hv_nmos w=12u l=10u
 xsc sc sa 0 0 sg13_hv_nmos w=12u l=10u
 xcc ccp 0 cap_cmim w=60e-6 l=60e-6
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=1000 itl4=50
 .control
 set num_threads=1
-optran 0 0 0 50n 150u 0
+optran 0 0 0 10n 40u 0
 op
 let rz = -1/i(vrz)
 set rz_value = "$&rz"
@@ -52,17 +52,23 @@ set gmstack_value = "$&gmstack"
 ac lin 1 1meg 1meg
 let rz = $rz_value
 let gmstack = $gmstack_value
-let gm1 = @n.xamp.xp2.nsg13_hv_pmos[gm]
+* each pair side and each load level is two parallel halves
+let gm1 = @n.xamp.xp2a.nsg13_hv_pmos[gm] + @n.xamp.xp2b.nsg13_hv_pmos[gm]
 let gm6 = @n.xamp.xn6.nsg13_hv_nmos[gm]
-let r1 = 1/(@n.xamp.xp2.nsg13_hv_pmos[gds] + @n.xamp.xn4a.nsg13_hv_nmos[gds])
+let gds1 = @n.xamp.xp2a.nsg13_hv_pmos[gds] + @n.xamp.xp2b.nsg13_hv_pmos[gds]
+let gds4 = @n.xamp.xn4a1.nsg13_hv_nmos[gds] + @n.xamp.xn4a2.nsg13_hv_nmos[gds]
+let r1 = 1/(gds1 + gds4)
 let r2 = 1/(@n.xamp.xn6.nsg13_hv_nmos[gds] + 10*@n.xamp.xps1.nsg13_hv_pmos[gds])
 
 * first-stage output: pair and load drains, second-stage gate, clamp
-let c1 = @n.xamp.xp2.nsg13_hv_pmos[cjd] + @n.xamp.xp2.nsg13_hv_pmos[cgdol] + @n.xamp.xn4a.nsg13_hv_nmos[cjd] + @n.xamp.xn4a.nsg13_hv_nmos[cgdol] + @n.xamp.xn6.nsg13_hv_nmos[cgg] + @n.xamp.xnc.nsg13_hv_nmos[cjd]
-* mirror node: the six load gates and the pair drain
-let cmirror = 3*@n.xamp.xn3a.nsg13_hv_nmos[cgg] + 3*@n.xamp.xn4a.nsg13_hv_nmos[cgg] + @n.xamp.xp1.nsg13_hv_pmos[cjd]
+let cpair = @n.xamp.xp2a.nsg13_hv_pmos[cjd] + @n.xamp.xp2a.nsg13_hv_pmos[cgdol] + @n.xamp.xp2b.nsg13_hv_pmos[cjd] + @n.xamp.xp2b.nsg13_hv_pmos[cgdol]
+let cload = @n.xamp.xn4a1.nsg13_hv_nmos[cjd] + @n.xamp.xn4a1.nsg13_hv_nmos[cgdol] + @n.xamp.xn4a2.nsg13_hv_nmos[cjd] + @n.xamp.xn4a2.nsg13_hv_nmos[cgdol]
+let c1 = cpair + cload + @n.xamp.xn6.nsg13_hv_nmos[cgg] + @n.xamp.xnc.nsg13_hv_nmos[cjd]
+* mirror node: the twelve load gates and the pair drain
+let cgload = @n.xamp.xn3a1.nsg13_hv_nmos[cgg] + @n.xamp.xn3a2.nsg13_hv_nmos[cgg] + @n.xamp.xn4a1.nsg13_hv_nmos[cgg] + @n.xamp.xn4a2.nsg13_hv_nmos[cgg]
+let cmirror = 3*cgload + @n.xamp.xp1a.nsg13_hv_pmos[cjd] + @n.xamp.xp1b.nsg13_hv_pmos[cjd]
 * output: ADC, the inverting input's gate and the output devices
-let cl = 10e-12 + @n.xamp.xp1.nsg13_hv_pmos[cgg] + @n.xamp.xn6.nsg13_hv_nmos[cjd] + @n.xhold.nsg13_hv_nmos[cjd]
+let cl = 10e-12 + @n.xamp.xp1a.nsg13_hv_pmos[cgg] + @n.xamp.xp1b.nsg13_hv_pmos[cgg] + @n.xamp.xn6.nsg13_hv_nmos[cjd] + @n.xhold.nsg13_hv_nmos[cjd]
 
 let cc = abs(imag(i(vcc)))/(2*pi*1e6)
 

@@ -38,7 +38,7 @@ cack_w ack_w 0 10f
 cack_g ack_g 0 10f
 cack_l ack_l 0 10f
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=1000 itl4=50
 .control
 set num_threads=1
 save v(vdda) v(ack) v(vddd) i(vdda) v(ack_w) v(ack_g) v(ack_l)
