@@ -2,14 +2,14 @@
 
 PYTHON ?= python3
 CONFIG := signoff/dogts.toml
-BENCHES := temp line loop_force loop_buffer settle startup offset noise
+BENCHES := temp line loop_force loop_buffer settle startup offset noise mismatch sample vdet
 CORNER ?= tt
 
 .PHONY: all bench test gmid plots operating-points signoff layout model datasheet clean
 
 all: test bench
 
-bench:
+bench: layout
 	@set -e; for bench in $(BENCHES); do \
 		echo "== $$bench at $(CORNER)"; \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER); \
@@ -31,8 +31,8 @@ operating-points:
 	$(PYTHON) scripts/op_report.py --corner ff_hot --process ff --passives bcs --vdd 3.6 --vddd 1.32 --temp 125
 	$(PYTHON) scripts/op_report.py --corner sf_hot --process sf --vdd 2.5 --temp 125
 
-signoff:
-	@set -e; for config in signoff/dogts.toml signoff/dogts_crossings.toml; do \
+signoff: layout
+	@set -e; for config in signoff/dogts.toml signoff/dogts_core.toml signoff/dogts_crossings.toml; do \
 		signoff run $$config; \
 	done
 

@@ -1,7 +1,7 @@
 DOGTS design note
 =================
 
-DOGTS forces the delta Vbe of a 1:8 npn13G2 pair across R1 and copies the resulting PTAT current into R2, so the output is (R2/R1) times delta Vbe, 3.0 mV/K, buffered into the ADC's 10 pF. Every figure below is from the schematic (no block is drawn yet) and names the run that made it. Runs under ``scripts/spice_run.py`` are design runs outside sign-off; ``signoff run`` figures come from ``signoff/dogts.toml``.
+DOGTS forces the delta Vbe of a 1:8 npn13G2 pair across R1 and copies the resulting PTAT current into R2, so the output is (R2/R1) times delta Vbe, 3.0 mV/K, buffered into the ADC's 10 pF. The core (the npn array, R1, R2, Re and the forcing amplifier) is drawn, and sign-off simulates its extracted netlist with the other blocks as schematics. Every figure below names the run that made it and says whether the core was extracted. Runs under ``scripts/spice_run.py`` are design runs outside sign-off on the schematic; ``signoff run`` figures come from ``signoff/dogts.toml`` (core extracted), ``signoff/dogts_core.toml`` (core extracted, alone) and ``signoff/dogts_crossings.toml`` (schematic).
 
 Blocks and currents
 -------------------
@@ -16,22 +16,25 @@ Blocks and currents
      - cascoded beta-multiplier, rppd 145 kohm, latched start-up, four sinks (1, 1, 1 and 0.25 uA)
      - 3.0 uA in its own branches (``benches/blocks/bias.sp``)
    * - dogts_core
-     - Q1, eight Q2, R1 (4 rppd + 4 rsil), R2 (69 rppd units), Re (6 units), forcing amplifier
+     - Q1, eight Q2, R1 (4 rppd + 4 rsil), R2 (69 rppd units), Re (6 units), forcing amplifier; drawn
      - 2 x 5.0 uA in the npn branches (``scripts/op_report.py``)
    * - dogts_mirror
-     - three 25/10 um PMOS sources with 25/4 um cascodes, wide-swing cascode diode, latched core start-up, VG pull-up
+     - three 25/10 um PMOS sources with 25/4 um cascodes, wide-swing cascode diode, core start-up (cascoded copy and injector into Q1), VG pull-up
      - 5.0 uA into R2, 1 uA cascode bias, 0.25 uA start-up reference (``scripts/op_report.py``)
    * - dogts_opamp (x2)
      - PMOS-input two-stage Miller op-amp, Cc 5.4 pF cap_cmim, Rz 31 kohm rppd
      - 13.0 uA each (``scripts/op_report.py``)
+   * - dogts_vdet
+     - VDDA detector with its own 1:8 npn13G2 pair and rhigh ratios, hysteresis, ACK gate on VDDD
+     - about 6.6 uA (``benches/vdet.sp``, ``idd_on_ua``, less the macro without it)
    * - dogts_lshift
      - VDDD to VDDA shifter with ACK and HOLD, VDDD-absent detector
      - leakage only
    * - dogts_top
-     - instances, VOUT hold NMOS on VDDD, estimated wire loads
+     - instances, VOUT hold NMOS on VDDD, estimated wire loads on the nets outside the core
      -
 
-The supply current at tt is 45.1 uA (``signoff run``, settle bench at 80 us).
+The supply current at tt is 51.7 uA (``signoff run``, settle bench, ``idd_ua``, core extracted). It is 37.1 uA at ss_cold and 81.2 uA at ff_hot (``signoff sim`` of the settle bench).
 
 Curvature and the rsil section
 ------------------------------
@@ -61,7 +64,7 @@ R2/R1 therefore needs a negative temperature coefficient. rsil has TC1 3100 ppm/
 
 We use 5.5 %. R1 is four 2/20 um rppd units (2620 ohm each at 27 C) and four 1/21 um rsil segments (about 154 ohm each), 11.1 kohm in all. R2 is 69 of the same rppd units, typed out by ``scripts/core_r2.py``, so R2/R1 is 16.3 at 27 C. Identical units keep the head resistance and its coefficient in the ratio. Note that the resistor corners move rsil and rppd differently (rsil/rppd is 4 % lower at bcs and 4 % higher at wcs), which shifts the curvature correction slightly between corners.
 
-On the whole circuit the temp bench gives (``signoff run``):
+On the whole circuit the temp bench gives (``signoff run signoff/dogts.toml``, core extracted):
 
 .. list-table::
    :header-rows: 1
@@ -72,23 +75,23 @@ On the whole circuit the temp bench gives (``signoff run``):
      - untrimmed error (C)
    * - tt
      - 3.007
-     - 0.139
-     - 0.47
+     - 0.147
+     - 0.22
    * - ss_cold
-     - 2.998
-     - 0.121 (not a row)
-     - 0.41
+     - 2.997
+     - 0.128 (not a row)
+     - 0.63
    * - ff_hot
-     - 3.019
-     - 0.162 (not a row)
-     - 1.41
+     - 3.018
+     - 0.171 (not a row)
+     - 1.13
 
-Each point of the temp bench is the settled output 80 us after a 10 us supply ramp at that temperature. The curves are in ``doc/plots/vout_temperature.png`` (schematic, ``scripts/design_plots.py``).
+Each point of the temp bench starts from zero, ramps VDDD and VDDA in 2 and 5 us with the macro disabled, enables it at 10 us and reads the output 40 us later, as a user would enable it. The output moves by less than 1 uV between 30 and 40 us after the enable at every point (``drift_mv``). The curves are in ``doc/plots/vout_temperature.png`` (schematic, ``scripts/design_plots.py``).
 
 Operating points
 ----------------
 
-``scripts/op_report.py`` writes every MOS device's current, VGS, VDS, VDsat, margin and gm/Id, enabled and disabled, to ``doc/operating_points/CORNER.csv`` (generated files). The operating point is ngspice's transient op of 150 us at full supply. Selected devices at tt, 3.0 V, 27 C:
+``scripts/op_report.py`` writes every MOS device's current, VGS, VDS, VDsat, margin and gm/Id, enabled and disabled, to ``doc/operating_points/CORNER.csv`` (generated files, schematic). The operating point is ngspice's transient op of 40 us at full supply, with 1 Tohm from every node to ground. Selected devices at tt, 3.0 V, 27 C:
 
 .. list-table::
    :header-rows: 1
@@ -97,12 +100,12 @@ Operating points
      - Id (uA)
      - gm/Id (1/V)
      - VDS - VDsat (V)
-   * - forcing pair xcore.xamp.xp1/xp2
-     - 1.00
+   * - forcing pair xcore.xamp.xp1a/xp2a (one half of each side)
+     - 0.50
      - 25.8
      - 0.99 / 1.12
-   * - buffer pair xbuf.xp1/xp2
-     - 1.00
+   * - buffer pair xbuf.xp1a/xp2a
+     - 0.50
      - 25.8
      - 1.02 / 1.14
    * - mirror sources xmir.xpa/xpb/xpo
@@ -120,18 +123,18 @@ Operating points
    * - op-amp tails xpt1
      - 1.00 per unit
      - 6.25
-     - 0.88 / 0.85
+     - 0.88
 
-VA and VB sit at 0.865 V, VG at 1.96 V and VOUTC at 0.900 V. The tightest margins are at the crossings. At ss_cold the mirror sources keep 0.24 V, and at sf, 2.5 V, 125 C the R2 cascode keeps 0.26 V with VOUTC at 1.19 V. The cascode bias diode was shortened from 2/40 to 2/30 um to balance these two.
+VA and VB sit at 0.865 V, VG at 1.96 V and VOUTC at 0.900 V. The tightest margins are at the crossings. At ss_cold the mirror sources keep 0.24 V, and at sf, 2.5 V, 125 C the R2 cascode keeps 0.26 V with VOUTC at 1.19 V.
 
-At 125 C the forcing pair keeps its VSD, because Re lifts the common mode (review finding 3). At sf, 2.5 V, 125 C the pair's VSD is 0.80 and 0.97 V (margins 0.66 and 0.83 V), and at ff_hot 1.11 and 1.30 V.
+At 125 C the forcing pair keeps its VSD, because Re lifts the common mode (review finding 3). At sf, 2.5 V, 125 C the pair's VSD is 0.79 and 0.97 V (margins 0.66 and 0.83 V), and at ff_hot 1.11 and 1.29 V. In the detector the pair's one side (xdet.xp2) sits in triode while VDDA is above the trip, because the comparator has decided.
 
-Gate stress: at ff_hot, 28 of the 129 devices see more than 3.3 V on the gate, enabled or disabled, all of them power-down, level-shifter and start-up devices. Every one has L of at least 0.6 um (NMOS) or 0.5 um (PMOS), as the Process Specification (sections 2.4 and 2.5) asks for gates on the full supply. They still see up to 3.6 V, which the supply range requires.
+Gate stress: at ff_hot, 31 of the 167 devices see more than 3.3 V on the gate, enabled or disabled. They are power-down, level-shifter, start-up and detector switches, and the detector's ``good`` inverter and the ACK gate's input from it. Every one has L of at least 0.6 um (NMOS) or 0.5 um (PMOS), as the Process Specification (sections 2.4 and 2.5) asks for gates on the full supply, and every one is an hv device. They still see up to 3.6 V, which the supply range requires, and 48 devices see more than 3.3 V from drain to source. The kit's own model flags 3.0 V.
 
 Op-amp poles and zeros
 ----------------------
 
-``benches/blocks/opamp_poles.sp`` reads the small-signal values of the buffer at its operating point and derives the poles:
+``benches/blocks/opamp_poles.sp`` reads the small-signal values of the buffer at its operating point and derives the poles (schematic, ``scripts/spice_run.py`` at each corner). Each side of the input pair and each level of the load is two parallel halves, which the bench sums:
 
 .. list-table::
    :header-rows: 1
@@ -149,17 +152,17 @@ Op-amp poles and zeros
      - 5.95 / 34.2
      - 4.87 / 28.9
    * - C1 / CL (pF)
-     - 0.17 / 12.1
      - 0.18 / 12.1
-     - 0.17 / 12.2
+     - 0.19 / 12.1
+     - 0.18 / 12.2
    * - gm1/(2 pi Cc) (kHz)
      - 757
      - 662
      - 941
    * - p1 (Hz)
-     - 5.6
-     - 4.7
-     - 8.7
+     - 5.8
+     - 4.8
+     - 9.0
    * - p2 (MHz)
      - 1.98
      - 1.84
@@ -169,20 +172,22 @@ Op-amp poles and zeros
      - 0.98
      - 1.42
    * - Rz pole (MHz)
-     - 29
-     - 26
-     - 32
+     - 28
+     - 25
+     - 31
    * - mirror doublet, pole / zero (MHz)
      - 0.64 / 1.28
      - 0.70 / 1.41
      - 0.53 / 1.06
 
-Rz is larger than (1 + CL/Cc)/gm6 (21 kohm), which puts the zero slightly below p2 and leaves margin for the spread of Rz against Cc. At the measured crossing of 578 kHz (tt) these give -16 degrees from p2, +26 from the zero, -1 from the Rz pole and -18 from the doublet, so about 81 degrees of margin. The loop bench measures 73 degrees. The estimate leaves out the input pole of the 170 kohm R2 with the pair's gate capacitance, and the replica for the load's gm runs at 1 uA at every corner.
+Rz is larger than (1 + CL/Cc)/gm6 (21 kohm), which puts the zero slightly below p2 and leaves margin for the spread of Rz against Cc. At the measured crossing of 576 kHz (tt) these give -16 degrees from p2, +26 from the zero, -1 from the Rz pole and -18 from the doublet, so about 81 degrees of margin. The loop bench measures 73 degrees. The estimate leaves out the input pole of the 170 kohm R2 with the pair's gate capacitance, and the replica for the load's gm runs at 1 uA at every corner.
+
+The nulling resistor sets the margin. ``scripts/rz_sweep.py`` runs the buffer loop bench with Rz written as 0 to 24 rppd units, and open, at ss_cold and at tt and -40 C (schematic, ``doc/rz_sweep.csv``, ``doc/plots/rz_margin.png``). The margin rises from 43.5 and 40.6 degrees with no Rz to 76.4 and 73.1 degrees at the chosen 12 units, and it passes 55 degrees near 4 units at ss_cold and 5 units at tt, -40 C. With Rz open, Cc hangs on one unit and the buffer oscillates between 0.36 and 0.92 V, so the loop has no crossing at all. That case is the planted fault ``rz_open``.
 
 Loops
 -----
 
-Both loops are measured by Tian's method at the operating point, with the load of the product. The curves are in ``doc/plots/loop_gain.png``.
+Both loops are measured by Tian's method at the operating point, with the load of the product, from a 40 us transient op at 10 ns steps (``signoff run``, forcing amplifier extracted with the core, buffer schematic). The curves are in ``doc/plots/loop_gain.png`` (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -193,41 +198,240 @@ Both loops are measured by Tian's method at the operating point, with the load o
      - buffer PM (deg)
      - buffer crossing (kHz)
    * - tt
-     - 79.2
-     - 198
-     - 73.3
-     - 578
+     - 83.4
+     - 140
+     - 73.1
+     - 576
    * - ss_cold
-     - 80.7
-     - 175
-     - 76.4
-     - 524
+     - 81.0
+     - 164
+     - 76.2
+     - 522
    * - ff_hot
-     - 76.8
-     - 237
-     - 69.7
-     - 673
+     - 77.9
+     - 216
+     - 69.5
+     - 670
 
-The forcing loop includes the positive feedback through Q1, and the forcing amplifier drives the three 250 um2 mirror gates and the start-up copy. Its gain at 10 Hz is 85 to 87 dB, and its phase falls through -180 degrees near 8 MHz, about 25 dB below unity gain.
+The forcing loop includes the positive feedback through Q1, and the forcing amplifier drives the three 250 um2 mirror gates and the start-up copy. On the schematic it crosses at 197 kHz at tt with 79.9 degrees. The extracted core adds about 180 fF to VA and VB, of which about 130 fF each is the input pair's gate area that the kit's Magic extraction counts again as poly over NWell, so the extracted crossing is lower and its margin higher.
 
 Start-up and settling
 ---------------------
 
-The bias block has its own latched start-up. The core start-up in the mirror compares a quarter copy of the PTAT current with the 0.25 uA ``isu`` reference. While the copy is smaller, VG is pulled down through a 1/10 um NMOS. Once the copy wins, ``xpl`` latches the comparator until the next disable, because the forcing loop overshoots to near zero current on its way in and an unlatched start-up fired again and again (``doc/failures.rst``). The latched release is safe because delta Vbe, and so the forcing amplifier's drive, holds down to nanoamperes, so the loop cannot settle back into its zero state once current flows.
+The bias block has its own start-up, a weak pull-up that injects into the multiplier until it runs and is then cut by a latch set from the running bias. The latch is a node held by capacitance, so a dip that kills the bias takes it down with VDDA and re-arms the start-up (``benches/blocks/brownout.sp``, below).
 
-From an enable edge at 1 us the output is within 0.4 mV after 10.3 us at tt, 15.4 us at ss_cold and 5.7 us at ff_hot (``signoff run``, settle bench, ``settle_us``). At ss_cold most of that is the forcing amplifier slewing VG down from VDDA at the tail current over Cc, with its inputs only 37 mV apart near zero current. This leaves 4.6 us of margin on the 20 us row. The waveforms are in ``doc/plots/settle.png``. After a 10 us supply ramp with EN high, the output at 50 us is within 0.4 % of the ideal value at all three corners (startup bench).
+The core start-up in the mirror compares a cascoded copy of the PTAT sources, a quarter of one source, with the 0.25 uA ``isu`` reference from the bias block. The copy's cascode sits on VCASP like the three branches, so the copy carries current only when the branches do. While the copy is the smaller, ``isu`` stays low and a 1/10 um PMOS whose gate is ``isu`` injects 12 to 25 uA into Q1 (ss_cold to ff at 3.6 V and -40 C). VA then sits hundreds of millivolts above VB, and the forcing amplifier pulls VG down at its own slew rate until the branches carry current. As ``isu`` rises the injection fades out, near a fifth of the nominal current, and once the loop has settled the injector's VSG is a few tens of millivolts (1.7 fA at tt).
+
+We never pull VG from outside. The first cut did, and its fast fall of VG kicked the forcing amplifier's first stage through Cc, which left the loop crawling towards its operating point at ss_cold (``doc/failures.rst``). Nor is the release latched: the injection always pushes the loop towards more current, and with it on, the loop's only equilibrium lies above the release point, so no state holds the start-up half released.
+
+The settle bench enables the macro at 1 us from three disabled states: ngspice's ordinary operating point, its transient operating point, and a disabled state reached by a transient (enabled for 59 us, then 200 us at rest). Each runs with the ADC's switch closed (10 pF behind 500 ohm) and open (a kit NMOS with its gate at VSS). Every node carries 10 Gohm to ground in this bench, because ngspice's ordinary chain failed on the disabled macro without it. The output is within 0.4 mV of its final value after (``signoff sim signoff/dogts.toml settle``, core extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ordinary op, closed / open (us)
+     - transient op, closed / open (us)
+     - after rest, closed / open (us)
+   * - tt
+     - 9.93 / 10.05
+     - 9.28 / 9.53
+     - 9.24 / 9.50
+   * - ss_cold
+     - 13.25 / 13.38
+     - 13.45 / 13.52
+     - 12.81 / 13.01
+   * - ff_hot
+     - 6.62 / 6.27
+     - 6.57 / 6.27
+     - 6.60 / 6.27
+
+At ss_cold the first 5 us are the forcing amplifier's node x charging from its disabled clamp at 0 V, and then VG slews down from VDDA at the tail current over Cc. The 20 us row keeps 6.5 us of margin. In the first 2 us VOUT pulses to 0.4 to 0.6 V while the buffer starts (``doc/plots/settle.png``), long before ready. At the crossings ff and fs, 3.6 V, -40 C the worst case settles after 8.3 and 10.2 us (``signoff sim signoff/dogts_crossings.toml settle``, schematic).
+
+After a 10 us supply ramp with EN high, the output at 50 us is within 0.3 % of the ideal value at all three corners, with the ADC's switch closed or open (startup bench). During that ramp VG lags VDDA, so VOUTC overshoots to 2.3 V at ss_cold and 2.6 V at tt and settles 14 to 18 us after the ramp starts (schematic, ``scripts/spice_run.py``).
+
+Brown-out: ``benches/blocks/brownout.sp`` drops VDDA to 0.2 V for 1 ms with EN held high, which takes down the bias, the core and the bias start-up latch, and brings it back in 100 us and in 1 ms. At ss_cold and ff_hot VOUT is within 0.4 mV of its value before the dip no more than 4 us after VDDA has stopped rising (schematic, ``scripts/spice_run.py``). While VDDA still rises, VOUT follows it, which the sequencer must wait out (design review, case 14).
+
+VDDA detector
+-------------
+
+dogts_vdet gates ACK. Two npn13G2 branches (1 and 8 devices) hang from VDDA through Ra, with Rp across each diode and Re below VB. VB crosses VA where (Ra/Re) delta Vbe + (1 + Ra/Rp) Vbe equals VDDA, a scaled bandgap near 2.17 V. All its resistors are rhigh, so only ratios count, and the rising trip stays near 2.175 V over corners and temperature. A ninth Re unit, shorted while VDDA reads low, gives about 100 mV of hysteresis. The detector's reference is its own, because a reference taken from VA or VOUTC reads 0 V while the core is off or collapsing. A PMOS pair compares the branches, and its output pulls the node ``low`` down against 4 Mohm to ENH, with the pull-down limited so that ``low`` stays high where the comparator cannot work yet. ACK is a NAND of the shifted-down ENH and ``good`` on VDDD. The detector draws about 6.6 uA at tt and leakage only while disabled. It does not hold the analog side disabled below its trip, because the core's own start-up recovers after a dip.
+
+On an enable with VDDA up, ACK follows ENH within nanoseconds (5.6 ns at the worst crossing, ``signoff/dogts_crossings.toml``), and if VDDA is below the trip the detector pulls ACK down again once it has woken, 0.24 to 1.5 us later (``benches/blocks/vdet_trip.sp``, ``wake_1v9_us`` and ``wake_1v2_us``). The sequencer needs 25.6 us of unbroken ACK, so such a pulse only restarts its count.
+
+The window below the trip is set by the lowest VDDA at which VOUT stays within 1 C (3 mV) of its 2.5 V value: 1.74 V at ff_hot, 1.71 V at sf and ss 125 C, and below 1.6 V elsewhere (``benches/blocks/vdet_window.sp``, schematic). Trip points (schematic, ``benches/blocks/vdet_trip.sp`` on a 2 mV/us ramp, ``scripts/spice_run.py``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - rising trip (V)
+     - falling trip (V)
+     - hysteresis (mV)
+     - window low end (V)
+   * - tt, 27 C
+     - 2.175
+     - 2.080
+     - 95
+     - below 1.5
+   * - ss, wcs, -40 C
+     - 2.181
+     - 2.095
+     - 86
+     - 1.596
+   * - ff, bcs, 125 C
+     - 2.165
+     - 2.063
+     - 102
+     - 1.736
+   * - sf, 125 C
+     - 2.171
+     - 2.061
+     - 110
+     - 1.709
+   * - ss, wcs, 125 C
+     - 2.187
+     - 2.069
+     - 118
+     - 1.701
+   * - fs, -40 C
+     - 2.174
+     - 2.092
+     - 82
+     - 1.580
+   * - ff, bcs, -40 C
+     - 2.170
+     - 2.094
+     - 76
+     - below 1.5
+   * - tt, wcs / bcs
+     - 2.184 / 2.171
+     - 2.084 / 2.082
+     - 100 / 89
+     - below 1.5
+
+Over 30 mismatch samples at each sign-off corner (schematic, ``scripts/spice_run.py`` with seeds 1 to 30) the rising trip has a mean of 2.153 to 2.176 V with a sigma of 57 to 76 mV, and the falling trip 2.052 to 2.090 V with 53 to 71 mV. The kit's 10 % npn13G2 area mismatch is the largest part (47 mV sigma alone); the comparator adds about 29 mV. The worst 3 sigma points, both at ff_hot, are 2.38 V rising and 1.84 V falling, inside the window. In the whole circuit on a 1 ms ramp with two 20 us dips and a slow fall (``signoff run``, vdet bench) the trips are 2.168 to 2.183 V rising and 2.049 to 2.088 V falling, ACK stays below 1 uV in both dips, and VOUT is back within 0.4 mV 60 us after each dip.
+
+ADC sample
+----------
+
+The sample bench closes a kit NMOS switch (20/0.5 um) onto 10 pF held at 0 V, 40 us after the enable. VOUT dips to 0.12 to 0.21 V and overshoots by up to 0.21 V on the way back, and the sampled voltage is within 0.4 mV of its final value 3.19 to 3.87 us after the switch closes, the longest at ss_cold (``signoff run``, row acquisition). The ADC must allow this acquisition time.
+
+Mismatch on transistors
+-----------------------
+
+The mismatch bench reads the whole circuit at -40, 27 and 125 C with one draw of the kit's mismatch, enabled after the supply is up, and computes the error after the firmware's gain trim at 27 C and the untrimmed error at 27 C (``dogts.measure``). Over 30 samples at each corner (``signoff run`` at tt and ``signoff sim`` at ss_cold and ff_hot, core extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - trimmed error, worst sample (C)
+     - trimmed error, mean / sigma (C)
+     - untrimmed error at 27 C, sigma (C)
+   * - tt
+     - 1.50
+     - 0.52 / 0.33
+     - 15.2
+   * - ss_cold
+     - 1.33
+     - 0.32 / 0.44
+     - 15.3
+   * - ff_hot
+     - 1.73
+     - 0.64 / 0.40
+     - 15.3
+
+The trimmed error stays within the specification's 3 C in every sample. The untrimmed error comes from the kit's 10 % npn13G2 area mismatch and is PTAT, so the trim removes it, but it leaves the stretch row (10 C, 3 sigma) out of reach with nine devices (about 46 C, 3 sigma).
 
 Power-down
 ----------
 
-``benches/blocks/powerdown.sp`` holds a dogts_top disabled for 60 us, and powers a second one up with EN high. Disabled, the macro draws 2.7 nA from VDDA at tt, 2.2 nA at ss_cold and 26 nA at ff_hot (average from 40 to 60 us), and VOUT stays within 4 uV of VSS. On the 10 us supply ramp the core start-up releases at 4.0, 4.8 and 3.3 us (tt, ss_cold, ff_hot), with VDDA near 1.2 V, and the output settles to the same value as in the settle bench. At ss_cold VG is held near 0.65 V during the ramp, because the start-up has released but the forcing amplifier's bias is not yet running, so VOUTC overshoots to 2.3 V and VOUT to 1.4 V near the end of the ramp before both settle by 16 us (waveforms of this bench, read in a run with the nodes written out). The ADC must not read VOUT before ready.
+``benches/blocks/powerdown.sp`` holds a dogts_top disabled and powers a second one up from 0 V with EN high, both from zero. Disabled, the macro draws 2.2 nA from VDDA at tt, 1.7 nA at ss_cold and 29 nA at ff_hot (average from 40 to 60 us), and VOUT stays within 4 uV of VSS. On the 10 us supply ramp the core start-up releases at 6.4, 8.4 and 4.8 us (tt, ss_cold, ff_hot), and the output settles to the same value as in the settle bench (schematic, ``scripts/spice_run.py``). The vdet bench gives 1.6 to 28.6 nA disabled (``signoff run``, row disabled_current).
 
 Noise
 -----
 
-The noise bench integrates the output noise of the whole circuit from 1 Hz to 10 kHz at tt: 89.5 uV rms, 0.030 C rms. This is an estimate from .noise. ``benches/blocks/rnoise.sp`` checks that rppd makes thermal noise in .noise (6.59 nV/rtHz for one unit, equal to 4kTR).
+The noise bench integrates the output noise of the whole circuit from 1 Hz to 10 kHz at tt: 0.033 C rms (``signoff run``, core extracted). This is an estimate from .noise. ``benches/blocks/rnoise.sp`` checks that rppd makes thermal noise in .noise (6.59 nV/rtHz for one unit, equal to 4kTR).
+
+Drawn core
+----------
+
+The core is drawn by ``scripts/layout_core.py`` (``make layout``), a gdstk script that writes ``build/gds/dogts_core.gds``. The MOS devices, the rppd and rsil resistors and Cc come from the kit's KLayout PCells, which ``scripts/layout_pcells.py`` writes one GDS a device, and the npn13G2 is the kit's own cell. Every wire is drawn at explicit coordinates. The origin and orientation of each cell or row is written once, and the wiring takes its pins from the placed cells. The core is 174 x 168.5 um (29,319 um2, ``dogts_core.area_um2``). ``doc/plots/layout_core.png`` shows it.
+
+The left column holds, from the bottom, the VDDA bus beside the VSS ring, the PMOS half of the forcing amplifier in one NWell (the bias row, then the input pair), the NMOS half in a p+ ring (load stacks, second stage, enable inverter and clamp) and the resistor array in its p+ frame. The right column holds Cc (cap_cmim, 60 x 60 um), Rz above it and the npn13G2 array at the top. VA runs down between the columns on Metal4 and VB down through the resistor array on Metal3.
+
+Matching:
+
+* npn13G2: 5 x 5 cells at 9.0 x 9.4 um pitch. Q1 is the centre cell and Q2 the eight around it, so both have their centroid at the centre. The 16 outer cells are dummies with every terminal on VSS. Contacted p+ strips run between the rows, because the cells' own p+ rings have no contacts and Q1 would otherwise lie 22 um from a contacted tie.
+* R1, R2 and Re: one 2 x 20 um rppd unit in 3 rows of 31 slots, assigned point-symmetrically about the centre slot so that every resistor has its centroid there. The middle row holds R1's four units with the four rsil segments between them, and Re beside them. R2 takes the rest. The rows end in dummies.
+* Input pair: each side is two 195/3.6 um halves in an ABBA row, with n+ well ties in the gaps. NMOS load: each level of both three-device stacks is two 6/10 um halves, so the stacks form an ABBA row too.
+
+.. list-table:: Drawn core alone (``signoff run signoff/dogts_core.toml``, core extracted, rest schematic)
+   :header-rows: 1
+
+   * - Check
+     - tt
+     - ss_cold
+     - ff_hot
+   * - DRC (kit KLayout deck), LVS
+     - 0 errors, match
+     -
+     -
+   * - VOUTC slope, mV/C (2.88 to 3.12)
+     - 3.007
+     - 2.998
+     - 3.018
+   * - residual from the best-fit line, C
+     - 0.149
+     - 0.130
+     - 0.173
+
+The extraction is capacitance only. It gives 186 fF on va, 181 fF on vb, 17.8 fF on vg and 0.9 fF on voutc, 1350 fF in all (``dogts_core.wiring_fF``). Two things differ from the schematic. The extracted npn13G2 carry the kit's default self-heating (selft=1), where the schematic turns it off (4 uW gives 0.05 K). And about 130 fF each on va and vb is the input pair's gate area, counted again by the kit's Magic rules as poly over NWell.
+
+We measure two of the kit's rules again with our own script, ``python3 -m dogts.layout_rules build/gds/dogts_core.gds``, which ``make test`` runs on the drawn core. It reads the GDS with KLayout's Python module, checks the layer numbers it uses against the kit's layer map, and prints one figure per rule and layer. For LU.b (SG13G2 Layout Rules, section 7.2) the N+ area is Activ that is not under pSD or nSD:block and lies outside NWell and PWell:block. A substrate tie is pSD Activ outside NWell that carries at least one contact. The script reports the largest distance from any point of the N+ area to the nearest tie as ``lub_max_um``, against the limit of 20 um, good to a few nanometres. ``lub_kit_max_um`` repeats the measurement with every pSD Activ in PWell taken as a tie, as the kit's deck counts the uncontacted ring of the npn13G2 cell. For the wide-metal rules (sections 5.16, 5.17 and 5.25) a wide line is what remains of a metal shape after it is shrunk and regrown by half the width limit, as in the kit's deck. Pairs of facing edges count when their joined parallel run is longer than the rule's run, and the script prints the smallest margin, the space less the required space, per layer and rule. Where a layer has no wide line it prints a plain line instead of a number. On the core, ``lub_max_um`` is 13.05 um and the M1.e and M2.e margins are 0.030 and 0.000 um (the supply buses sit exactly 0.24 um apart).
+
+Our measurement is stricter than the kit's deck in three places. The deck flags an N+ shape only when all of it lies beyond 20 um of a tie, and it counts ties without contacts. With KLayout 0.30.12 it also passes two wide lines that face each other (two 2 um Metal2 lines 0.22 um apart), so a slip in the spacing of the supply buses would be caught by our script alone. The planted layout fault is therefore a slip that both see: the tie helper drawing the pSD implant on the well ties instead of the substrate ties.
+
+Crossings
+---------
+
+``scripts/crossings.py`` runs the whole circuit's temp, settle, startup, loop, sample and vdet benches and each block's shortest bench (bias, op-amp poles, level shifter, power-down, detector trip) at sf 2.5 V 125 C, ss 2.5 V 125 C (wcs), ff 2.5 V 125 C (bcs), fs 3.6 V -40 C (VDDD 1.08 V), ff 3.6 V -40 C (bcs), and tt with wcs and with bcs passives (schematic, ``doc/crossings.csv``). Every bench ran at every crossing in the last run. The whole circuit gives, at the worst crossing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst over the seven crossings
+     - Crossing
+   * - slope (mV/C)
+     - 2.998 to 3.020
+     - tt wcs / ff 2.5 V 125 C
+   * - residual from the best-fit line (C)
+     - 0.168
+     - ff 2.5 V 125 C
+   * - untrimmed error, no mismatch (C)
+     - 1.43
+     - ff 2.5 V 125 C
+   * - settling to 0.4 mV after enable, worst initial state (us)
+     - 12.7
+     - tt wcs
+   * - start-up ratio at 50 us
+     - 0.999 to 1.004
+     - tt wcs / ff 2.5 V 125 C
+   * - forcing / buffer phase margin (deg)
+     - 76.1 / 69.2
+     - ff 3.6 V -40 C
+   * - acquisition of a 10 pF sample (us)
+     - 4.06
+     - tt wcs
+   * - detector trips, rising / falling (V)
+     - 2.166 to 2.188 / 2.057 to 2.075
+     - ff 2.5 V 125 C, ss 2.5 V 125 C
+
+Every case that failed once at a crossing is a row of ``signoff/dogts_crossings.toml`` (``doc/failures.rst`` gives the causes), and ``doc/signoff_runs.rst`` records the runs.
 
 Open items
 ----------
 
-The Python model, the sequencer, the drawn core, the sample bench, the VDDA detector on ACK and the planted faults are not built. ``signoff/pending`` lists them. The corner crossings of the whole circuit (ss at 2.5 V and -40 C is a sign-off corner, but ff at 2.5 V and 125 C, sf at 125 C and fs at -40 C with 3.6 V are not) were run for the op-amp, bias and level shifter blocks only. The bias block's start-up latch has one state it does not rule out, the latch set while the core is dead, which only leakage or coupling can reach and every disable clears.
+The Python model, the sequencer, the whole-circuit run with the sequencer in d_cosim, the model's planted fault, the logic fault and the datasheet are not built. ``signoff/pending`` lists them.

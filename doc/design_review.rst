@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed twice before design work, against the requirements alone. The table keeps each failing case, its severity, what was done about it and the test or run that covers it. Rows marked "to come" have no test yet and stand in ``signoff/pending``.
+The architecture was reviewed twice before design work, against the requirements alone. The first landing was then read and run outside CI, and the changed plan reviewed again. After the start-up was changed and the VDDA detector added, both were reviewed once more by a reviewer who saw only the specification and the changed plan. The table keeps each failing case, its severity, what was done about it and the test or run that covers it. Rows marked "to come" have no test yet and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -29,16 +29,16 @@ The architecture was reviewed twice before design work, against the requirements
      - offset bench, row offset_sigma (0.21 mV over 30 samples).
    * - A shorted Rz is not a reliable planted fault (47 to 61 degrees by hand).
      - moderate
-     - The planted fault will leave Rz open.
-     - To come with the faults (pending row fault_rz_open).
+     - The planted fault leaves Rz open, so Cc hangs on one rppd unit.
+     - Fault ``rz_open`` in ``signoff/dogts.toml`` on row phase_margin_buffer. ``scripts/rz_sweep.py`` plots the margin against Rz at ss_cold and tt -40 C (``doc/plots/rz_margin.png``).
    * - ready ignored VDDA, and the level shifter kept any state without VDDD.
      - moderate
      - ACK is ENH shifted back down to VDDD. A leakage detector clears the shifter when VDDD is absent.
      - Row lshift_without_vddd in ``signoff/dogts_crossings.toml``. The sequencer cases are to come with dogts_seq.
    * - A sampling capacitor at 0 V pulls VOUT down, and the recovery is slew-limited.
      - moderate
-     - The interface assumption stands in the datasheet plan.
-     - To come: the sample bench (pending row sample).
+     - The sample bench closes a kit MOS switch onto 10 pF at 0 V after settling.
+     - Row acquisition (at most 5 us) at every corner, ``benches/sample.sp``.
    * - A req pulse shorter than a clock period, or a stopped clock, broke the sequence.
      - moderate
      - Asynchronous clear, released through the synchroniser.
@@ -57,8 +57,8 @@ The architecture was reviewed twice before design work, against the requirements
      - noise bench, row output_noise.
    * - ACK does not show that VDDA is high enough, so ready can rise with VDDA near 1.1 V, and a dip to 1.5 V leaves it high (second review, case 1).
      - serious
-     - Still open: a VDDA detector that gates ACK, tripping below 2.5 V and above the lowest supply with a correct output.
-     - To come (pending row ack_supply_detector).
+     - dogts_vdet gates ACK: a bandgap-ratio detector with about 100 mV of hysteresis, rising trip near 2.17 V.
+     - Rows vdet_* and disabled_current of ``signoff/dogts.toml`` at every corner, vdet_block_* of ``signoff/dogts_crossings.toml``.
    * - The level shifter's crossing used the easy skew. Enabling is hardest on slow NMOS at -40 C, 3.6 V and 1.08 V (second review, case 2).
      - moderate
      - Wide input NMOS (4/0.45 um) against weak 0.5/1 um PMOS.
@@ -67,3 +67,51 @@ The architecture was reviewed twice before design work, against the requirements
      - serious
      - The model will take each sample's mirror ratios and forcing offset at -40, 27 and 125 C with one draw and interpolate them.
      - To come with the model (pending rows trimmed_error and model).
+   * - Review of the first landing, case 10: the core start-up latches its release from an uncascoded copy while the branches still wait for VCASP, and the fall of VG kicks the forcing amplifier, so ss_cold settles near 75 us from ngspice's ordinary operating point with the ADC switch open.
+     - serious
+     - A copy cascoded on VCASP senses the core current; while it is low a PMOS injects into Q1 and the forcing amplifier pulls VG itself. Nothing pulls VG from outside and nothing is latched.
+     - Rows settle_op_closed, settle_op_open, settle_optran_closed, settle_optran_open, settle_rest_closed and settle_rest_open at every corner; the locked row settling takes the worst of them. Row crossing_settling at ff and fs, 3.6 V, -40 C.
+   * - Case 11: the power-up benches stop on 'timestep too small' at crossings and in mismatch samples, and loop_force's operating point fails at ff, 3.6 V, -40 C.
+     - serious
+     - The DC benches start from zero, power up disabled and enable at 10 us; transient ops step at 10 ns; ``itl1=1000 itl4=50``.
+     - Rows crossing_slope, crossing_forcing_margin, crossing_startup, crossing_vdet_rise and crossing_disabled_current of ``signoff/dogts_crossings.toml``; row mismatch_trimmed runs 30 samples at every corner.
+   * - Case 12: ACK rises at VDDA near 0.6 V on a 1 ms ramp and stays high through a dip to 1.5 V.
+     - serious
+     - dogts_vdet, as above.
+     - Rows vdet_trip_rise, vdet_trip_fall, vdet_ack_dip_1v5 and vdet_ack_dip_1v0 at every corner.
+   * - Case 13: figures for the record (trimmed error over 30 samples, acquisition, glitches, VDDD absent).
+     - record
+     - Kept as rows.
+     - Rows mismatch_trimmed and mismatch_untrimmed (stretch) at every corner, acquisition at every corner.
+   * - Case 14: ready can rise while VDDA still ramps, with VOUT about 10 mV off.
+     - serious
+     - Belongs to the sequencer: its count must cover the rest of the ramp, or the datasheet states the rise time. The vdet bench prints ``vout_at_ack_mv`` (9 to 14 mV on a 1 ms ramp), and ``benches/blocks/brownout.sp`` shows VOUT following a 1 ms return ramp until it ends.
+     - To come with dogts_seq (pending rows dogts_seq and whole_circuit_cosim).
+   * - Case 15: a sample-by-sample comparison of the model with the transistors compares different draws.
+     - serious
+     - The model will be compared in mean and sigma over 30 samples.
+     - To come with the model (pending row model); the transistor side is row mismatch_trimmed.
+   * - Case 16: removing the ties beside the npn array may not be seen, because the kit's npn13G2 cell has its own p+ ring.
+     - serious
+     - The wide-Metal2 slip of the plan is not seen by the kit's deck either (it passes two wide lines facing each other at 0.22 um). The planted fault draws the pSD implant on the well ties instead of the substrate ties.
+     - Faults ``tie_implant_swapped_drc`` (kit deck) and ``tie_implant_swapped_rules`` (``dogts.layout_rules``) in ``signoff/dogts_core.toml``.
+   * - Case 17: a dropped digit in the pair's finger count moves nothing.
+     - moderate
+     - The model's planted fault will write R1's rsil segments as rppd.
+     - To come with the model (pending row fault_rsil_as_rppd).
+   * - Case 18: a 40 MHz d_cosim run over a 1 ms ramp costs minutes of one process.
+     - moderate
+     - CI will run a slower clock with the count scaled; the 40 MHz run will be a make target.
+     - To come with dogts_seq (pending row whole_circuit_cosim).
+   * - Review of the changed start-up and dogts_vdet, fault 1: the bias start-up latch may stay cut after a dip that kills the bias, or power up cut with EN high, so ready could follow a dead or unsettled sensor.
+     - serious (as reported)
+     - Checked on our circuit: the bias latch is a node held by capacitance, set only while the bias runs, so in a deep dip it falls with VDDA and re-arms. ``benches/blocks/brownout.sp`` (dips to 0.2 V for 1 ms with 100 us and 1 ms returns, EN high) brings VOUT within 0.4 mV of its value before the dip no more than 4 us after the return ends, at ss_cold and ff_hot. What remains is the ramp of case 14.
+     - ``benches/blocks/brownout.sp`` (run outside CI, recorded in ``doc/signoff_runs.rst``); rows vdet_recover_1v5 and vdet_recover_1v0 at every corner.
+   * - Same review, fault 2: gates and drains see the full 3.6 V supply (the kit's model flags 3.0 V, the Process Specification gives 3.3 V), including the injector, the ISU clamp, the VG pull-up, the detector's switches and its ``good`` inverter.
+     - moderate
+     - The specification's 3.6 V supply on sg13_hv devices requires it. Every such gate has the minimum lengths, ``good`` drives hv devices only, and the design note lists the stress.
+     - ``scripts/op_report.py`` at ff_hot (design note, gate stress).
+   * - Same review, corrections without a failing case: the injection is 12 to 25 uA and not a few uA; the hysteresis is 65 mV at ss_cold in the reviewer's rebuild (86 mV in our trip bench); the macro draws about 52 uA.
+     - correction
+     - The design note carries these figures.
+     - settle bench (``idd_ua``), ``benches/blocks/vdet_trip.sp``.

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut of the sensor was built, with its cause and the fix.
+Each entry is a failure met while the sensor was built, with its cause and the fix.
 
 Core start-up never engaged
 ---------------------------
@@ -56,3 +56,51 @@ Level shifter
 -------------
 
 Without VDDD the cross-coupled latch kept its power-up state. Fix: a leakage-driven detector that clears the latch when VDDD is absent. At 27 C and below it takes milliseconds after VDDD is lost, because only leakage drives it.
+
+Core start-up race at ss_cold
+-----------------------------
+
+The first start-up compared an uncascoded quarter copy of the PTAT sources with ``isu``, pulled VG down through an NMOS until the copy won, and then latched the release. At ss_cold, from ngspice's ordinary operating point with the ADC switch open, VG fell to 1.4 V within 0.2 us of the enable. The copy conducted at once and latched the release while VCASP was still near 1.9 V, so the three branches carried nothing. The fast fall of VG also pulled the forcing amplifier's node x to -0.68 V through Cc, which sent VG back to VDDA. With VA and VB only tens of millivolts apart the amplifier then recovered x slowly. Our settle bench saw the output settle 15.3 to 15.4 us after the enable from each initial state, and the run of the review saw it settle near 75 us. Fix: the copy has a cascode on VCASP like the branches, so it sees only current that flows there, and the start-up no longer touches VG. While the copy is below ``isu`` a 1/10 PMOS injects current into Q1, which puts VA far above VB, and the forcing amplifier pulls VG down at its own slew rate. The release is not latched, because the injection always pushes the loop towards its operating point.
+
+Start-up injection switched by inverters
+----------------------------------------
+
+The first version of the injection drove its PMOS through two inverters from ``isu``. The step of several uA out of Q1 at the release stopped the temp bench with 'timestep too small' on Q1 at tt and 115 C. Fix: the injector's gate is ``isu`` itself, so the injection fades out as ``isu`` rises.
+
+Operating points of the disabled macro
+--------------------------------------
+
+With the DC benches enabling after the supply is up, each point first needs the disabled state. Newton from the last enabled state, and from zero after ``reset``, gave NaN at -35 C on ss with wcs passives, and ngspice's transient op then failed from that state. A 20 us transient op alone worked there, but failed at its first time point on Q1 in 3 of 30 mismatch samples at ff_hot (125 C). Note that ``reset`` also drops the ``optran`` settings. Fix: the temp, line, mismatch and sample benches start each point from zero (``uic``), ramp VDDD and VDDA in 2 and 5 us with the macro disabled, and enable it at 10 us.
+
+Transient operating points at the fast cold crossing
+----------------------------------------------------
+
+After the input pair was split into four 195/3.6 um devices of five fingers each, ngspice's transient op with 50 ns steps stopped at its first time point at ff, bcs, 3.6 V, -40 C. With the pair as two 390/3.6 um devices of 39 fingers it had run, and it ran again with 10 ns steps. At the same crossing ngspice's ordinary chain (Newton, gmin stepping, source stepping, then the transient op from the state they left) failed on the disabled macro after the VDDA detector was added, on the detector's Q1. Fix: every transient op steps at 10 ns over 40 us (20 us for the disabled macro), and the benches and sign-off options carry ``itl1=1000 itl4=50``, with which dynamic gmin stepping completes there. With the extracted core, and at fs, 3.6 V, -40 C, gmin and source stepping still failed on the disabled macro (Newton reached NaN on every node of the detector), so the settle bench gives every node 10 Gohm to ground (``rshunt=1e10``, 100 pA per volt). 1 Tohm was not enough at fs, 3.6 V, -40 C. Separately, the power-down bench stopped on the detector's Q1 at fs, 3.6 V, -40 C with 20 ns steps and ran with 5, 10 and 40 ns, so it now steps at 10 ns. The operating points of the benches whose supply starts at 0 V (startup, vdet, powerdown) failed at the same crossing, so they start from zero with ``uic``. Each case is a row of ``signoff/dogts_crossings.toml``.
+
+Op-amp pole bench after the split
+---------------------------------
+
+``benches/blocks/opamp_poles.sp`` read the small-signal values of the pair and load by device name, and stopped with 'no such variable' after the pair and the load were split into halves for the common-centroid rows. Fix: it sums both halves of each device.
+
+Buffer with Rz open
+-------------------
+
+With the nulling resistor left open, Cc hangs on one rppd unit and the buffer oscillates between 0.36 and 0.92 V at tt and -40 C (a 150 us transient of the circuit of ``benches/loop_buffer.sp``). The loop bench's operating point then lands anywhere in that cycle and its loop gain has no 0 dB crossing, so it prints no phase margin. This is the planted fault ``rz_open``.
+
+Drawn core
+----------
+
+* LU.a in four places: parts of the 39 um tall input pair lay more than 20 um from an n+ well tie. Fix: n+ ties in the three gaps of the ABBA row, with the inverting gates joined on Metal2 so the ties' Metal1 reaches the ring.
+* M1.b in 21 places: every dummy npn had a 0.01 um notch, because the kit's npn13G2 cell mirrors its base subcell. Fix: the script takes the base and collector bars from the placed cell.
+* LVS found 4 npn13G2 in the layout against 2 in the schematic, because the Metal3 spine of ``nb`` reached only one row of the array. Fix: the spine runs over all three rows.
+* Our LU.b measurement put Q1 22.35 um from a contacted substrate tie. The kit's deck passed, because it counts the npn cells' own p+ rings, which have no contacts. Fix: contacted p+ strips between the npn rows, ending at the frame's inner edge (the first ones overlapped the frame's contacts and broke CntB and M1.c1).
+* The kit's deck does not flag two wide Metal1 or Metal2 lines facing each other (two 2 um lines, 100 um long, 0.20 um apart on Metal1 or 0.22 um on Metal2 pass with KLayout 0.30.12), while it does flag a wide line beside a narrow one. A planted fault on the supply bus spacing would therefore be seen by our script alone. The planted layout fault is instead the tie helper drawing pSD on the n+ well ties and not on the substrate ties, which both see.
+
+VDDA detector
+-------------
+
+* ACK rose at 0.80 to 1.0 V on a 0.17 V/us ramp in the first detector. With the diodes off the two branches read equal, so the comparator output drifted up and pulled ``low`` down. Fix: a current-limited pull-down on ``low``, and branch B's Rp one unit shorter, which holds VB 1.6 % of VDDA below VA there.
+* A first hysteresis that shorted one Ra unit gave a second crossing at 1.36 V at -40 C. Fix: the hysteresis is in Re, which carries no current at low supply.
+* A 2/8 um comparator mirror gave 48 mV of trip sigma from MOS mismatch alone. A stacked mirror of four devices gave 18 mV, but its larger gate node lagged after power-up and about half of 30 samples at ss_cold raised ACK near 1.45 V. Fix: a 16/4 um pair with a 1/10 um mirror, 29 mV.
+* A bottom switch left the sense nodes at VDDA while disabled, so every enable drove the npn to about VDDA forward, and ngspice stopped with 'timestep too small' or failed the disabled operating point in several samples. Fix: switches at the top, the bias switch above its npn, and the bias node tied to VDDA while disabled.
+* Newton diverged on four copies of the block at 0 V supply in the trip bench. Fix: the trip bench starts from zero with ``uic``.

@@ -25,9 +25,10 @@ ren enp en 2k
 xdut vdda vddd 0 en ack vout dogts_top
 rsw vout vadc 500
 cadc vadc 0 10p
+.options method=gear reltol=1e-4 itl1=1000 itl4=50 rshunt=1e12
 .control
 set num_threads=1
-optran 0 0 0 50n 150u 0
+optran 0 0 0 10n 40u 0
 op
 {enabled}
 alter ven dc = 0

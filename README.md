@@ -19,8 +19,9 @@ The forcing amplifier holds VA equal to VB, so the delta Vbe of the 1:8 pair lie
 | Cell | File | Function |
 |---|---|---|
 | dogts_top | circuits/dogts_top.spice | instances, VOUT hold switch driven from VDDD, estimated wire loads |
-| dogts_core | circuits/dogts_core.spice | npn13G2 pair, R1, R2, Re, forcing amplifier |
+| dogts_core | circuits/dogts_core.spice | npn13G2 pair, R1, R2, Re, forcing amplifier; drawn by scripts/layout_core.py |
 | dogts_mirror | circuits/dogts_mirror.spice | cascoded PTAT sources, core start-up, VG pull-up |
+| dogts_vdet | circuits/dogts_vdet.spice | VDDA detector with hysteresis that gates ACK |
 | dogts_opamp | circuits/dogts_opamp.spice | two-stage Miller op-amp, forcing amplifier and buffer |
 | dogts_bias | circuits/dogts_bias.spice | beta-multiplier reference with start-up and power-down |
 | dogts_lshift | circuits/dogts_lshift.spice | VDDD to VDDA enable shifter, ACK and HOLD |
@@ -33,34 +34,40 @@ The forcing amplifier holds VA equal to VB, so the delta Vbe of the 1:8 pair lie
 | VDDD | supply | 1.08 to 1.32 V | logic supply of the enable |
 | VSS | ground | | ground and substrate |
 | EN | input | VDDD | analog enable |
-| ACK | output | VDDD | high while the analog side is enabled |
+| ACK | output | VDDD | high while the analog side is enabled and VDDA is above the detector's trip (2.17 V rising, 2.07 V falling) |
 | VOUT | output | VDDA | 3.0 mV/K into 10 pF, held at VSS while disabled |
 
 ## Results
 
-All figures are from the schematic (no block is drawn or extracted yet), from `signoff run signoff/dogts.toml` and `signoff run signoff/dogts_crossings.toml` in CI. "Worst" is the worst corner of tt (3.0 V, 27 C), ss_cold (ss, wcs passives, 2.5 V, -40 C) and ff_hot (ff, bcs passives, 3.6 V, 125 C).
+The core is drawn (174 x 168.5 um, 29,319 um², [doc/plots/layout_core.png](doc/plots/layout_core.png)), and sign-off simulates its extracted netlist with the other blocks as schematics. The figures below come from `signoff run signoff/dogts.toml` (core extracted, "extracted" below) and `signoff run signoff/dogts_crossings.toml` (schematic), and from `signoff sim` where marked; [doc/signoff_runs.rst](doc/signoff_runs.rst) lists the runs. "Worst" is the worst corner of tt (3.0 V, 27 C), ss_cold (ss, wcs passives, 2.5 V, -40 C) and ff_hot (ff, bcs passives, 3.6 V, 125 C).
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| slope | 2.88 to 3.12 mV/C | 3.019 mV/C | ff_hot | schematic |
-| linearity (residual from the best-fit line) | 0.5 C | 0.139 C | tt | schematic |
-| line regulation, 2.5 to 3.6 V at 27 C | 2 mV | 0.038 mV | ff_hot | schematic |
-| phase margin, forcing loop | 55 deg | 76.8 deg | ff_hot | schematic (to be extracted) |
-| phase margin, buffer with 10 pF | 55 deg | 69.7 deg | ff_hot | schematic |
-| settling 20 us after enable | 0.4 mV | 0.0003 mV (settled after 15.4 us) | ss_cold | schematic |
-| supply current, 3.0 V, 27 C | 100 uA | 45.1 uA | tt | schematic |
-| untrimmed error, no mismatch | 2 C at tt, 5 C at every corner | 0.47 C at tt, 1.41 C | ff_hot | schematic |
-| start-up, output over ideal 50 us after a supply ramp | 0.9 to 1.1 | 1.0035 | ff_hot | schematic |
-| op-amp offset sigma, 30 samples | 0.4 mV | 0.21 mV | tt | schematic |
-| output noise, 1 Hz to 10 kHz (stretch) | 0.05 C rms | 0.030 C rms | tt | schematic, estimate from .noise |
+| slope | 2.88 to 3.12 mV/C | 3.018 mV/C | ff_hot | extracted |
+| linearity (residual from the best-fit line) | 0.5 C | 0.147 C | tt | extracted |
+| line regulation, 2.5 to 3.6 V at 27 C | 2 mV | 0.036 mV | ff_hot | extracted |
+| phase margin, forcing loop | 55 deg | 77.9 deg | ff_hot | extracted |
+| phase margin, buffer with 10 pF | 55 deg | 69.5 deg | ff_hot | extracted (buffer schematic) |
+| settling 20 us after enable, worst of three initial states and the ADC switch open or closed | 0.4 mV | 0.0001 mV (settled after 13.5 us) | ss_cold | extracted, `signoff sim` |
+| supply current, 3.0 V, 27 C | 100 uA | 51.7 uA | tt | extracted, `signoff sim` |
+| untrimmed error, no mismatch | 2 C at tt, 5 C at every corner | 0.22 C at tt, 1.13 C | ff_hot | extracted |
+| start-up, output over ideal 50 us after a supply ramp | 0.9 to 1.1 | 0.998 to 1.003 | | extracted |
+| op-amp offset sigma, 30 samples | 0.4 mV | 0.18 mV | tt | schematic |
+| output noise, 1 Hz to 10 kHz (stretch) | 0.05 C rms | 0.033 C rms | tt | extracted, estimate from .noise |
+| drawn core's VOUTC slope (`signoff/dogts_core.toml`) | 2.88 to 3.12 mV/C | 3.018 mV/C | ff_hot | extracted |
+| error after trim, 30 mismatch samples on transistors (own row) | ±3 C | 1.73 C | ff_hot | extracted, `signoff sim` at ss_cold and ff_hot |
+| untrimmed error at 27 C, 3 sigma on transistors (own stretch row) | ±10 C | about 52 C | ss_cold | extracted, missed (npn13G2 area mismatch) |
+| acquisition of a 10 pF sample from 0 V (own row) | 5 us | 3.87 us | ss_cold | extracted |
+| VDDA detector, rising / falling trip (own rows) | below 2.45 V / above 1.8 V | 2.183 / 2.049 V | ss_cold / ff_hot | extracted |
+| disabled supply current (own row) | 100 nA | 28.6 nA | ff_hot | extracted |
 | error after trim, corners and mismatch | ±3 C | not built | | model (pending) |
 | untrimmed error, 3 sigma (stretch) | ±10 C | not built | | model (pending) |
 | model agreement | 0.5 C | not built | | model (pending) |
 | sequencer bench, reset, slack, routing | 0 | not built | | logic (pending) |
-| level shifter, EN to ENH rising (own row) | 20 ns | 3.1 ns | ss, 3.6 V, 1.08 V, -40 C | schematic |
-| level shifter, ENH with VDDD absent (own row) | 0.3 V | 1 nV | sf, 3.6 V, -40 C | schematic |
+| level shifter, EN to ACK rising (own row) | 20 ns | 5.6 ns | ss, 3.6 V, 1.08 V, -40 C | schematic |
+| whole circuit at seven crossings (own rows where a case once failed) | as the corners | met | ff and fs at 3.6 V -40 C, ff 2.5 V 125 C, tt wcs and bcs | schematic |
 
-What is not yet built or met stands in [signoff/pending](signoff/pending), which CI prints. The curves are in doc/plots/ (schematic, `make plots`).
+What is not yet built or met stands in [signoff/pending](signoff/pending), which CI prints. The design is explained in [doc/design_note.rst](doc/design_note.rst), its failures in [doc/failures.rst](doc/failures.rst) and the review findings with their coverage in [doc/design_review.rst](doc/design_review.rst). The curves are in doc/plots/ (schematic, `make plots`).
 
 ## Use
 
@@ -69,6 +76,6 @@ Two commands do all set-up:
     make bench    # the main job: every sign-off bench at typical
     make test     # the tests of the measurement code
 
-`make bench` and CI need the project's sign-off tool, `signoff`, which judges every figure against the specification's locked limits (`signoff help`). Only its last line SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. `make signoff` runs both configurations, `make gmid` writes the gm/Id tables in doc/gmid/, `make operating-points` the device tables in doc/operating_points/, and `make plots` the curves. ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages of requirements.txt, and `make` are needed as well. `.ci/run` installs the Python packages in a fresh environment, runs `make test`, runs `signoff run` on every configuration in signoff/ and prints the pending list.
+`make bench` and CI need the project's sign-off tool, `signoff`, which judges every figure against the specification's locked limits (`signoff help`). Only its last line SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. `make test` first draws the core (`make layout`, which needs KLayout with the kit's PCells) and then runs the tests, among them our own measurement of the kit's LU.b and wide-metal rules on the drawn core. `make signoff` runs the three configurations, `make gmid` writes the gm/Id tables in doc/gmid/, `make operating-points` the device tables in doc/operating_points/, and `make plots` the curves. ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic and Netgen (for sign-off's DRC, LVS and extraction), Python 3 with the packages of requirements.txt, and `make` are needed as well. `.ci/run` installs the Python packages in a fresh environment, runs `make test`, runs `signoff run` on every configuration in signoff/ and prints the pending list.
 
-The last `.ci/run` on a clean clone with an empty HOME (8 cores) took 2 min 34 s in all: `signoff run signoff/dogts.toml` 92 s and `signoff run signoff/dogts_crossings.toml` 46 s. The slowest benches are temp (91 s a corner, 34 power-up transients) and line (37 s a corner). [doc/signoff_runs.rst](doc/signoff_runs.rst) has the details.
+Longer runs outside CI are `python3 scripts/crossings.py` (every bench at seven crossings, doc/crossings.csv) and `python3 scripts/rz_sweep.py` (buffer margin against Rz); [doc/signoff_runs.rst](doc/signoff_runs.rst) records their last results.
