@@ -34,7 +34,7 @@ Blocks and currents
      - instances, VOUT hold NMOS on VDDD, estimated wire loads on the nets outside the core
      -
 
-The supply current at tt is 51.7 uA (``signoff run``, settle bench, ``idd_ua``, core extracted). It is 37.1 uA at ss_cold and 81.2 uA at ff_hot (``signoff sim`` of the settle bench).
+The supply current at tt is 51.9 uA (``signoff run``, settle bench, ``idd_ua``, core extracted), of which about 0.2 uA flows in the bench's 10 Gohm node shunts. It is 37.1 uA at ss_cold and 81.2 uA at ff_hot (same run).
 
 Curvature and the rsil section
 ------------------------------
@@ -224,7 +224,7 @@ The core start-up in the mirror compares a cascoded copy of the PTAT sources, a 
 
 We never pull VG from outside. The first cut did, and its fast fall of VG kicked the forcing amplifier's first stage through Cc, which left the loop crawling towards its operating point at ss_cold (``doc/failures.rst``). Nor is the release latched: the injection always pushes the loop towards more current, and with it on, the loop's only equilibrium lies above the release point, so no state holds the start-up half released.
 
-The settle bench enables the macro at 1 us from three disabled states: ngspice's ordinary operating point, its transient operating point, and a disabled state reached by a transient (enabled for 59 us, then 200 us at rest). Each runs with the ADC's switch closed (10 pF behind 500 ohm) and open (a kit NMOS with its gate at VSS). Every node carries 10 Gohm to ground in this bench, because ngspice's ordinary chain failed on the disabled macro without it. The output is within 0.4 mV of its final value after (``signoff sim signoff/dogts.toml settle``, core extracted):
+The settle bench enables the macro at 1 us from three disabled states: ngspice's ordinary operating point, its transient operating point, and a disabled state reached by a transient (enabled for 59 us, then 200 us at rest). Each runs with the ADC's switch closed (10 pF behind 500 ohm) and open (a kit NMOS with its gate at VSS). Every node carries 10 Gohm to ground in this bench, because ngspice's ordinary chain failed on the disabled macro without it. The output is within 0.4 mV of its final value after (``signoff run``, core extracted):
 
 .. list-table::
    :header-rows: 1
@@ -234,19 +234,19 @@ The settle bench enables the macro at 1 us from three disabled states: ngspice's
      - transient op, closed / open (us)
      - after rest, closed / open (us)
    * - tt
-     - 9.93 / 10.05
-     - 9.28 / 9.53
-     - 9.24 / 9.50
+     - 9.94 / 10.08
+     - 9.28 / 9.52
+     - 9.36 / 9.60
    * - ss_cold
-     - 13.25 / 13.38
-     - 13.45 / 13.52
-     - 12.81 / 13.01
+     - 13.19 / 13.31
+     - 13.47 / 13.54
+     - 13.28 / 13.39
    * - ff_hot
-     - 6.62 / 6.27
-     - 6.57 / 6.27
-     - 6.60 / 6.27
+     - 6.64 / 6.25
+     - 6.57 / 6.25
+     - 6.63 / 6.26
 
-At ss_cold the first 5 us are the forcing amplifier's node x charging from its disabled clamp at 0 V, and then VG slews down from VDDA at the tail current over Cc. The 20 us row keeps 6.5 us of margin. In the first 2 us VOUT pulses to 0.4 to 0.6 V while the buffer starts (``doc/plots/settle.png``), long before ready. At the crossings ff and fs, 3.6 V, -40 C the worst case settles after 8.3 and 10.2 us (``signoff sim signoff/dogts_crossings.toml settle``, schematic).
+At ss_cold the first 5 us are the forcing amplifier's node x charging from its disabled clamp at 0 V, and then VG slews down from VDDA at the tail current over Cc. The 20 us row keeps 6.4 us of margin. In the first 2 us VOUT pulses to 0.4 to 0.6 V while the buffer starts (``doc/plots/settle.png``), long before ready. At the crossings ff and fs, 3.6 V, -40 C the worst case settles after 8.3 and 10.2 us (``signoff sim signoff/dogts_crossings.toml settle``, schematic).
 
 After a 10 us supply ramp with EN high, the output at 50 us is within 0.3 % of the ideal value at all three corners, with the ADC's switch closed or open (startup bench). During that ramp VG lags VDDA, so VOUTC overshoots to 2.3 V at ss_cold and 2.6 V at tt and settles 14 to 18 us after the ramp starts (schematic, ``scripts/spice_run.py``).
 
@@ -320,7 +320,7 @@ The sample bench closes a kit NMOS switch (20/0.5 um) onto 10 pF held at 0 V, 40
 Mismatch on transistors
 -----------------------
 
-The mismatch bench reads the whole circuit at -40, 27 and 125 C with one draw of the kit's mismatch, enabled after the supply is up, and computes the error after the firmware's gain trim at 27 C and the untrimmed error at 27 C (``dogts.measure``). Over 30 samples at each corner (``signoff run`` at tt and ``signoff sim`` at ss_cold and ff_hot, core extracted):
+The mismatch bench reads the whole circuit at -40, 27 and 125 C with one draw of the kit's mismatch, enabled after the supply is up, and computes the error after the firmware's gain trim at 27 C and the untrimmed error at 27 C (``dogts.measure``). Over 30 samples at each corner (``signoff run``, core extracted):
 
 .. list-table::
    :header-rows: 1

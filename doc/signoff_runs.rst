@@ -1,9 +1,9 @@
 Sign-off runs
 =============
 
-The figures of the README and the design note come from ``signoff run`` of each configuration on the circuits as committed, on 8 cores, and from ``signoff sim`` of single benches where the design note says so. ``.ci/run`` runs the same three configurations after ``make test`` (which draws the core and measures its rules).
+The figures of the README and the design note come from the last ``.ci/run`` in a clean clone of main (commit "Design note, failures, review table and sign-off runs ...") with an empty HOME and nothing beside the clone, on 8 cores, and from ``signoff sim`` of single benches where the design note says so. It exited 0 after 17 min 8 s: the Python environment, ``make layout``, 172 tests in 23 s, then the three configurations below. With no lock folder beside the clone, the lock check had nothing to compare; ``signoff lock`` in the working tree passes.
 
-.. list-table:: Configurations
+.. list-table:: Configurations in that run
    :header-rows: 1
 
    * - Configuration
@@ -11,19 +11,17 @@ The figures of the README and the design note come from ``signoff run`` of each 
      - Wall time
      - Longest part
    * - ``signoff/dogts.toml``
-     - SIGNOFF OPEN: every failed item is on the pending list (model, sequencer)
-     - 11 min 6 s
+     - SIGNOFF OPEN: the 7 failed items are the model and sequencer rows on the pending list
+     - 509 s
      - mismatch, 30 samples at each of three corners, and temp (34 points) with the extracted core
    * - ``signoff/dogts_core.toml``
      - SIGNOFF PASS
-     - 4 min 16 s
-     - core_temp with the extracted core, about 230 s a corner
+     - 240 s
+     - core_temp with the extracted core, and the two planted layout faults
    * - ``signoff/dogts_crossings.toml``
      - SIGNOFF PASS
-     - 3 min 3 s
-     - temp at three crossings and the level shifter bench
-
-The runs of ``signoff/dogts.toml`` above held the mismatch rows at tt only. The rows now hold every corner, and ``signoff sim signoff/dogts.toml mismatch --corner ss_cold,ff_hot`` ran those 60 samples in 4 min on 6 cores. The settle rows were run again with ``signoff sim`` at the three corners after the bench gained its 10 Gohm node shunts.
+     - 234 s
+     - temp at three crossings, settle at two and the level shifter bench
 
 Outside CI
 ----------

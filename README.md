@@ -39,7 +39,7 @@ The forcing amplifier holds VA equal to VB, so the delta Vbe of the 1:8 pair lie
 
 ## Results
 
-The core is drawn (174 x 168.5 um, 29,319 um², [doc/plots/layout_core.png](doc/plots/layout_core.png)), and sign-off simulates its extracted netlist with the other blocks as schematics. The figures below come from `signoff run signoff/dogts.toml` (core extracted, "extracted" below) and `signoff run signoff/dogts_crossings.toml` (schematic), and from `signoff sim` where marked; [doc/signoff_runs.rst](doc/signoff_runs.rst) lists the runs. "Worst" is the worst corner of tt (3.0 V, 27 C), ss_cold (ss, wcs passives, 2.5 V, -40 C) and ff_hot (ff, bcs passives, 3.6 V, 125 C).
+The core is drawn (174 x 168.5 um, 29,319 um², [doc/plots/layout_core.png](doc/plots/layout_core.png)), and sign-off simulates its extracted netlist with the other blocks as schematics. The figures below come from the last `.ci/run`: `signoff run signoff/dogts.toml` (core extracted, "extracted" below) and `signoff run signoff/dogts_crossings.toml` (schematic); [doc/signoff_runs.rst](doc/signoff_runs.rst) lists the runs. "Worst" is the worst corner of tt (3.0 V, 27 C), ss_cold (ss, wcs passives, 2.5 V, -40 C) and ff_hot (ff, bcs passives, 3.6 V, 125 C).
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
@@ -48,14 +48,14 @@ The core is drawn (174 x 168.5 um, 29,319 um², [doc/plots/layout_core.png](doc/
 | line regulation, 2.5 to 3.6 V at 27 C | 2 mV | 0.036 mV | ff_hot | extracted |
 | phase margin, forcing loop | 55 deg | 77.9 deg | ff_hot | extracted |
 | phase margin, buffer with 10 pF | 55 deg | 69.5 deg | ff_hot | extracted (buffer schematic) |
-| settling 20 us after enable, worst of three initial states and the ADC switch open or closed | 0.4 mV | 0.0001 mV (settled after 13.5 us) | ss_cold | extracted, `signoff sim` |
-| supply current, 3.0 V, 27 C | 100 uA | 51.7 uA | tt | extracted, `signoff sim` |
+| settling 20 us after enable, worst of three initial states and the ADC switch open or closed | 0.4 mV | 0.0001 mV (settled after 13.5 us) | ss_cold | extracted |
+| supply current, 3.0 V, 27 C | 100 uA | 51.9 uA | tt | extracted |
 | untrimmed error, no mismatch | 2 C at tt, 5 C at every corner | 0.22 C at tt, 1.13 C | ff_hot | extracted |
 | start-up, output over ideal 50 us after a supply ramp | 0.9 to 1.1 | 0.998 to 1.003 | | extracted |
 | op-amp offset sigma, 30 samples | 0.4 mV | 0.18 mV | tt | schematic |
 | output noise, 1 Hz to 10 kHz (stretch) | 0.05 C rms | 0.033 C rms | tt | extracted, estimate from .noise |
 | drawn core's VOUTC slope (`signoff/dogts_core.toml`) | 2.88 to 3.12 mV/C | 3.018 mV/C | ff_hot | extracted |
-| error after trim, 30 mismatch samples on transistors (own row) | ±3 C | 1.73 C | ff_hot | extracted, `signoff sim` at ss_cold and ff_hot |
+| error after trim, 30 mismatch samples on transistors (own row) | ±3 C | 1.73 C | ff_hot | extracted |
 | untrimmed error at 27 C, 3 sigma on transistors (own stretch row) | ±10 C | about 52 C | ss_cold | extracted, missed (npn13G2 area mismatch) |
 | acquisition of a 10 pF sample from 0 V (own row) | 5 us | 3.87 us | ss_cold | extracted |
 | VDDA detector, rising / falling trip (own rows) | below 2.45 V / above 1.8 V | 2.183 / 2.049 V | ss_cold / ff_hot | extracted |
