@@ -182,7 +182,7 @@ Op-amp poles and zeros
 
 Rz is larger than (1 + CL/Cc)/gm6 (21 kohm), which puts the zero slightly below p2 and leaves margin for the spread of Rz against Cc. At the measured crossing of 576 kHz (tt) these give -16 degrees from p2, +26 from the zero, -1 from the Rz pole and -18 from the doublet, so about 81 degrees of margin. The loop bench measures 73 degrees. The estimate leaves out the input pole of the 170 kohm R2 with the pair's gate capacitance, and the replica for the load's gm runs at 1 uA at every corner.
 
-The nulling resistor sets the margin. ``scripts/rz_sweep.py`` runs the buffer loop bench with Rz written as 0 to 24 rppd units, and open, at ss_cold and at tt and -40 C (schematic, ``doc/rz_sweep.csv``, ``doc/plots/rz_margin.png``). The margin rises from 43.5 and 40.6 degrees with no Rz to 76.4 and 73.1 degrees at the chosen 12 units, and it passes 55 degrees near 4 units at ss_cold and 5 units at tt, -40 C. With Rz open, Cc hangs on one unit and the buffer oscillates between 0.36 and 0.92 V, so the loop has no crossing at all. That case is the planted fault ``rz_open``.
+The nulling resistor sets the margin. ``scripts/rz_sweep.py`` runs the buffer loop bench with Rz written as 0 to 24 rppd units, and open, at ss_cold and at tt and -40 C (schematic, ``doc/rz_sweep.csv``, ``doc/plots/rz_margin.png``). The margin rises from 43.4 and 40.5 degrees with no Rz to 76.2 and 72.9 degrees at the chosen 12 units, and it passes 55 degrees near 4 units at ss_cold and 5 units at tt, -40 C. With Rz open, Cc hangs on one unit and the buffer oscillates between 0.36 and 0.92 V. The bench's operating point then lands somewhere in that cycle, and the loop gain has no crossing at ss_cold and a margin of -2 degrees at tt, -40 C. That case is the planted fault ``rz_open``.
 
 Loops
 -----

@@ -85,7 +85,7 @@ Op-amp pole bench after the split
 Buffer with Rz open
 -------------------
 
-With the nulling resistor left open, Cc hangs on one rppd unit and the buffer oscillates between 0.36 and 0.92 V at tt and -40 C (a 150 us transient of the circuit of ``benches/loop_buffer.sp``). The loop bench's operating point then lands anywhere in that cycle and its loop gain has no 0 dB crossing, so it prints no phase margin. This is the planted fault ``rz_open``.
+With the nulling resistor left open, Cc hangs on one rppd unit and the buffer oscillates between 0.36 and 0.92 V at tt and -40 C (a 150 us transient of the circuit of ``benches/loop_buffer.sp``). The loop bench's operating point then lands anywhere in that cycle, and its loop gain has no 0 dB crossing (ss_cold) or a margin of -2 degrees (tt, -40 C). This is the planted fault ``rz_open``.
 
 Drawn core
 ----------
