@@ -21,7 +21,7 @@ A 0.5/10 pull-down could not overcome the forcing amplifier's 10 uA output sourc
 Operating points
 ----------------
 
-Newton from zero diverged on the whole circuit (every node NaN), and ngspice's default 10 us transient op left Miller capacitors charging, which gave outputs that were several millivolts wrong. A ``.dc temp`` sweep cannot start from a transient op. Fix: the DC benches take each point from a power-up transient (temp, line) or from a 150 us transient op (loop, noise, offset benches). ``rshunt`` made the transients stop, so it is not used. Steps above 50 ns also stopped the power-up transients at scattered temperatures, so the power-up benches step at 50 ns.
+Newton from zero diverged on the whole circuit (every node NaN), and ngspice's default 10 us transient op left Miller capacitors charging, which gave outputs that were several millivolts wrong. A ``.dc temp`` sweep cannot start from a transient op. Fix: the DC benches take each point from a power-up transient (temp, line) or from a 150 us transient op (loop, noise, offset benches). ``rshunt`` made the transients of that circuit stop, so it was not used then (the settle bench now carries 10 Gohm shunts, see below). Steps above 50 ns also stopped the power-up transients at scattered temperatures, so the power-up benches step at 50 ns.
 
 Line bench on a supply ramp
 ---------------------------
