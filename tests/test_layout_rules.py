@@ -97,16 +97,22 @@ def test_metal2_run_limit(tmp_path, capsys, side, run_um, counted):
         assert status == 0
 
 
-@pytest.mark.parametrize("width, wide", [(0.39, False), (0.40, True)])
-def test_metal2_width_limit(tmp_path, capsys, width, wide):
-    boxes = beside((width, 3.0), (0.2, 3.0), "right", 0.22)
-    path = draw(tmp_path, [(METALS[2], *box) for box in boxes])
+# a line just under and just over each layer's width limit, beside a narrow line
+@pytest.mark.parametrize("metal, width, wide, side, space, margin, limit", [
+    (2, 0.39, False, "right", 0.22, -0.02, "0.39"),
+    (2, 0.40, True, "right", 0.22, -0.02, "0.39"),
+    (1, 0.30, False, "below", 0.21, -0.01, "0.3"),
+    (1, 0.31, True, "below", 0.21, -0.01, "0.3"),
+])
+def test_width_limit(tmp_path, capsys, metal, width, wide, side, space, margin, limit):
+    boxes = beside((width, 3.0), (0.2, 3.0), side, space)
+    path = draw(tmp_path, [(METALS[metal], *box) for box in boxes])
     status, figures, notes, _ = run([path], capsys)
     if wide:
-        assert figures == {"m2_wide_margin_um": approx(-0.02, abs=SPACE_TOLERANCE)}
+        assert figures == {f"m{metal}_wide_margin_um": approx(margin, abs=SPACE_TOLERANCE)}
     else:
         assert figures == {}
-        assert "M2.e: no Metal2 line wider than 0.39 um" in notes
+        assert f"M{metal}.e: no Metal{metal} line wider than {limit} um" in notes
     assert status == (1 if wide else 0)
 
 
@@ -168,18 +174,6 @@ def test_each_metal_layer(tmp_path, capsys, metal, margin):
     status, figures, _, _ = run([path], capsys)
     assert figures == {f"m{metal}_wide_margin_um": approx(margin, abs=SPACE_TOLERANCE)}
     assert status == (1 if margin < 0 else 0)
-
-
-@pytest.mark.parametrize("width, wide", [(0.30, False), (0.31, True)])
-def test_metal1_width_limit(tmp_path, capsys, width, wide):
-    boxes = beside((width, 3.0), (0.2, 3.0), "below", 0.21)
-    path = draw(tmp_path, [(METALS[1], *box) for box in boxes])
-    _, figures, notes, _ = run([path], capsys)
-    if wide:
-        assert figures == {"m1_wide_margin_um": approx(-0.01, abs=SPACE_TOLERANCE)}
-    else:
-        assert figures == {}
-        assert "M1.e: no Metal1 line wider than 0.3 um" in notes
 
 
 # lines wider than 10 um over a run above 10 um
