@@ -5,7 +5,7 @@ CONFIG := signoff/dogts.toml
 BENCHES := temp line loop_force loop_buffer settle startup offset noise mismatch sample vdet
 CORNER ?= tt
 
-.PHONY: all bench test gmid plots operating-points signoff layout model datasheet clean
+.PHONY: all bench test gmid plots operating-points signoff layout model datasheet seq seq_flow clean
 
 all: test bench
 
@@ -40,9 +40,24 @@ signoff: layout
 layout:
 	$(PYTHON) scripts/layout_core.py
 
-# not built yet: each stands in signoff/pending
-model datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+# the model without mismatch at the three corners, and its agreement with the transistors
+model: layout
+	@set -e; for corner in tt ss_cold ff_hot; do \
+		signoff sim $(CONFIG) model --corner $$corner --samples 0; \
+	done
+	signoff sim $(CONFIG) agreement --corner tt
+
+# from the last sign-off run of every configuration
+datasheet:
+	$(PYTHON) scripts/datasheet.py
+
+# sequencer RTL bench and reset test in Icarus, and its stock OpenROAD flow
+seq:
+	$(PYTHON) scripts/seq_sim.py bench
+	$(PYTHON) scripts/seq_sim.py reset
+
+seq_flow:
+	scripts/seq_flow.sh
 
 clean:
 	rm -rf build
