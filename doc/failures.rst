@@ -104,3 +104,38 @@ VDDA detector
 * A 2/8 um comparator mirror gave 48 mV of trip sigma from MOS mismatch alone. A stacked mirror of four devices gave 18 mV, but its larger gate node lagged after power-up and about half of 30 samples at ss_cold raised ACK near 1.45 V. Fix: a 16/4 um pair with a 1/10 um mirror, 29 mV.
 * A bottom switch left the sense nodes at VDDA while disabled, so every enable drove the npn to about VDDA forward, and ngspice stopped with 'timestep too small' or failed the disabled operating point in several samples. Fix: switches at the top, the bias switch above its npn, and the bias node tied to VDDA while disabled.
 * Newton diverged on four copies of the block at 0 V supply in the trip bench. Fix: the trip bench starts from zero with ``uic``.
+
+Model block runs that found no operating point
+----------------------------------------------
+
+The model's block deck first took each temperature from a DC operating point. With the extracted core it failed at -40 C or at 125 C in two of the first four runs: Newton, gmin stepping, source stepping and ngspice's transient op all gave up on the npn13G2 devices, whose extracted instances carry self-heating, and on the array's dummies at zero current. A follower tied to the core's VOUTC made it worse. Fix: every temperature is a transient from zero with the supply ramped over 5 us, read at 44 us and again after the output step, as the whole-circuit benches are. The nominal outputs at -40, 27 and 125 C agree with the DC points of the runs that did converge to 10 uV.
+
+Block transient at a tight tolerance
+------------------------------------
+
+With ``reltol=1e-6`` one 60 us block transient took over 250 s, against 2.3 s at the project's ``reltol=1e-4``. The settled values did not move, so the block deck uses the project's options.
+
+Servo on VG
+-----------
+
+The first mirror fixture held branch B at the reference current with a behavioural source on VG of gain 1e8 V/A. In a power-up transient that source drove VG to -600 V while the mirror was still off. Fix: VG comes from a diode-connected copy of one mirror source on the reference current. Only the noise deck, which takes a DC point, still uses the servo, because the forcing loop holds branch B in the same way.
+
+Ringing forcing-amplifier fixture
+---------------------------------
+
+Unloaded, the forcing amplifier in its shifted follower rang after the 0.1 V output step at -40 C in one mismatch sample, and the fitted gain came out negative (-2.3). Fix: 1 pF on its output, about the three mirror gates that it drives in the circuit.
+
+Servo noise in the forcing amplifier's figure
+---------------------------------------------
+
+The noise deck's follower took VG from the mirror servo, so the servo's noise appeared as the forcing amplifier's input noise (7.1 against 4.2 uV rms). Fix: the follower's shift is a fixed value taken from the block run.
+
+ready one cycle late
+--------------------
+
+The settle counter ran to SETTLE_CYCLES and ready was set one edge later, so ready rose SETTLE_CYCLES + 1 edges after the synchronised ack. Fix: the counter compares against SETTLE_CYCLES - 1 and is $clog2(SETTLE_CYCLES) bits wide.
+
+Short settle counts and the detector's wake-up
+----------------------------------------------
+
+When EN rises below the detector's trip, ACK pulses for up to 1.5 us while the detector wakes up. With SETTLE_CYCLES of 16 at 40 MHz, the sequencer bench saw ready rise with VDDA at 1.9 V and at 0.6 V. A count must therefore cover more than 1.5 us, about 61 cycles at 40 MHz. The default of 1024 does, and the scaled count of the short co-simulation is kept at the same time.
