@@ -431,6 +431,30 @@ Crossings
 
 Every case that failed once at a crossing is a row of ``signoff/dogts_crossings.toml`` (``doc/failures.rst`` gives the causes), and ``doc/signoff_runs.rst`` records the runs.
 
+Model
+-----
+
+``dogts/model.py`` predicts the output from block runs. It writes
+
+    VOUT(T) = (VOUTC(T) + Vos_b(T)) / (1 + 1/A_b(T)),  VOUTC = m_o(T) I_B(T) R2(T)
+
+    I_B(T) R1(T) = nf(T) kT/q ln(8 s(T) m_a(T)) + VG(T)/A_f(T) - Vos_f(T)
+
+where m_a and m_o are the mirror's branch A (into Q1) and output branch over branch B (into R1 and the eight npn), s is the pair's saturation-current mismatch, nf(T) = 1.018 (1 + 150 ppm/K (T - 27 C)) is the kit's emission coefficient, Vos and A are each amplifier's offset and gain in Vout = A (V+ - V- + Vos), and R1 is the sum of its rppd and rsil parts, each with its own R(27 C), tc1 and tc2. The reading is T = k VOUT / 3.0 mV/K - 273.15 with the firmware's gain k = 3.0 mV/K x 300.15 K / VOUT(27 C).
+
+The parameters come from one ngspice run of ``model_blocks.sp`` at the corner and mismatch sample that sign-off gives, through its models and cells (the core extracted). The deck holds four fixtures, each with its own draw: the core with equal branch currents forced into VA, VB and VOUTC (delta Vbe at equal currents, the R1 parts from the labelled nodes between its segments, R2), the mirror with its drains held at the core's voltages and VG from a diode-connected copy of one source (the three branch currents), the forcing amplifier with its inputs at VA and its output held at VG by a shifted feedback, and the buffer as a follower with 10 pF. Each temperature (-40, 27 and 125 C) is a 60 us transient from zero, read before and after a 0.1 V step of both amplifiers' outputs, which gives their gain. Every figure is then carried over temperature as the quadratic through its three points, so a mirror ratio or an offset that moves with temperature reaches the trimmed error, while one that does not is removed by the trim. The reading error is evaluated from -40 to 125 C in 5 C steps (``trim_error_c``, ``raw_error_c``), and at -40 and 125 C alone (``trim_ends_c``) for the comparison with the transistors' mismatch bench, which reads those two points.
+
+The noise estimate takes the integrated noise from 1 Hz to 10 kHz of the forcing amplifier and the buffer (as followers), of the mirror's branches A and output with branch B held by a servo on VG as the forcing loop holds it, and adds the thermal noise of R1 and R2 and the shot noise of the pair. At tt (nominal, core extracted) it gives 85 uV (0.028 C rms), against 99 uV (0.033 C rms) from the noise bench on the whole circuit; the forcing amplifier's 4.2 uV times R2/R1 is most of it.
+
+Sequencer
+---------
+
+``rtl/dogts_seq.sv`` enables the macro while firmware holds req high and raises ready SETTLE_CYCLES clock cycles (1024 by default, 25.6 us at 40 MHz) after the synchronised ACK. req and ACK each pass two flops. A low req clears en, ready and the count at once, through the asynchronous clear of every flop, and the clear is released through the req synchroniser, so a low pulse shorter than a clock period restarts the whole sequence and a stopped clock can never leave en high. ACK low while req is high (a VDDA dip, or the detector's wake-up) clears ready and the count.
+
+The count covers the settling of the settle bench (13.5 us at ss_cold) with margin, and it must be longer than the detector's wake-up: when EN rises below the trip, ACK pulses for up to 1.5 us (VDDA detector, above), and with 16 cycles at 40 MHz the bench saw ready rise at VDDA 1.9 V. It does not cover the rest of a slow supply ramp, because ACK rises at the detector's trip near 2.2 V while VDDA may still rise to 3.6 V. Firmware therefore raises req only once VDDA has finished rising, which the datasheet states, and the whole-circuit run below shows both cases.
+
+``tests/seq/seq_bench.sv`` checks the RTL against a behavioural model of the macro (ACK after the level shifter's delay and only above the detector's trips, the wake-up pulse, dips) through normal enables, dropped and sub-period req pulses, a stopped clock, dips, both supply orders and rst_n, at SETTLE_CYCLES of 1024 and 64. ``tests/seq/seq_reset.sv`` checks that en and ready are never unknown from reset onwards with req and ACK at 0, 1, x or z. ``scripts/seq_sim.py`` runs both in Icarus, and ``scripts/seq_flow.sh`` takes the RTL through the kit's stock OpenROAD flow (``flow/dogts_seq``): 40 MHz, slow and fast Liberty with a 5 % derate, the asynchronous inputs bounded at 5 ns to their first flops, about 70 cells on a 140 um die.
+
 Open items
 ----------
 

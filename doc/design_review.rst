@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed twice before design work, against the requirements alone. The first landing was then read and run outside CI, and the changed plan reviewed again. After the start-up was changed and the VDDA detector added, both were reviewed once more by a reviewer who saw only the specification and the changed plan. The table keeps each failing case, its severity, what was done about it and the test or run that covers it. Rows marked "to come" have no test yet and stand in ``signoff/pending``.
+The architecture was reviewed twice before design work, against the requirements alone. The first landing was then read and run outside CI, and the changed plan reviewed again. After the start-up was changed and the VDDA detector added, both were reviewed once more by a reviewer who saw only the specification and the changed plan. The table keeps each failing case, its severity, what was done about it and the test or run that covers it. 
 
 .. list-table::
    :header-rows: 1
@@ -14,11 +14,11 @@ The architecture was reviewed twice before design work, against the requirements
    * - The kit's delta Vbe is not PTAT (nf = 1.018, tnf = 150 ppm/K), so a plain rppd ratio gives 3.15 mV/C, 0.63 C from the best-fit line and about 6 C after the gain trim.
      - serious
      - R1 is 5.5 % rsil, which gives R2/R1 about -160 ppm/K. ``scripts/rsil_section.py`` sizes the share from the simulated delta Vbe.
-     - temp bench at every corner (rows slope, linearity, function_typical, function_corners). The model's trimmed-error row is to come with the model.
+     - temp bench at every corner (rows slope, linearity, function_typical, function_corners), and the model's row trimmed_error over 30 samples at every corner, which the planted fault ``rsil_as_rppd`` (R1's rsil written as rppd) must fail.
    * - Mirror mismatch in weak inversion moves with temperature and survives the trim (1.2 C sigma with 100 um2 devices).
      - serious
      - Mirror devices 25/10 um (250 um2) at gm/Id 5 at 27 C.
-     - To come: the model's trimmed-error row over 30 samples, fed by a mirror block run at -40, 27 and 125 C.
+     - The model's row trimmed_error over 30 samples at every corner, fed by the mirror's three branch currents at -40, 27 and 125 C from one draw; rows model_mean_* and model_sigma_* set it against the transistors' row mismatch_trimmed.
    * - The forcing amplifier's input pair leaves saturation at 125 C (VSD 0.07 to 0.16 V).
      - serious
      - Re of six rppd units (15.7 kohm) under the npn emitters lifts VA and VB.
@@ -34,7 +34,7 @@ The architecture was reviewed twice before design work, against the requirements
    * - ready ignored VDDA, and the level shifter kept any state without VDDD.
      - moderate
      - ACK is ENH shifted back down to VDDD. A leakage detector clears the shifter when VDDD is absent.
-     - Row lshift_without_vddd in ``signoff/dogts_crossings.toml``. The sequencer cases are to come with dogts_seq.
+     - Row lshift_without_vddd in ``signoff/dogts_crossings.toml``. The sequencer bench (row sequencer_bench) runs both supply orders, and an enable below the detector's trip, around a behavioural model of the macro.
    * - A sampling capacitor at 0 V pulls VOUT down, and the recovery is slew-limited.
      - moderate
      - The sample bench closes a kit MOS switch onto 10 pF at 0 V after settling.
@@ -42,7 +42,7 @@ The architecture was reviewed twice before design work, against the requirements
    * - A req pulse shorter than a clock period, or a stopped clock, broke the sequence.
      - moderate
      - Asynchronous clear, released through the synchroniser.
-     - To come with dogts_seq.
+     - Row sequencer_bench: a low req pulse shorter than a clock period and a stopped clock (``tests/seq/seq_bench.sv``); row sequencer_reset.
    * - Gates see 3.6 V, above the 3.3 V of the Process Specification (sections 2.4 and 2.5).
      - moderate
      - Full-rail gates have L of at least 0.6 um (NMOS) or 0.5 um (PMOS). The VOUT hold switch is driven from VDDD.
@@ -65,8 +65,8 @@ The architecture was reviewed twice before design work, against the requirements
      - ``signoff/dogts_crossings.toml`` at ss and sf, -40 C, 3.6 V, 1.08 V, both edges (rows lshift_enable, lshift_disable, lshift_ack). ss is the worse.
    * - A model that applies one mirror ratio at all temperatures cancels the mismatch that it should judge (second review, case 3).
      - serious
-     - The model will take each sample's mirror ratios and forcing offset at -40, 27 and 125 C with one draw and interpolate them.
-     - To come with the model (pending rows trimmed_error and model).
+     - The model takes each sample's mirror ratios, pair delta Vbe, resistors and both amplifiers' offset and gain at -40, 27 and 125 C with one draw and interpolates them (``dogts/model.py``). We checked what the rows would see if the 27 C ratios were applied at all temperatures, by recomputing the model from the same block runs: the trimmed error's sigma falls from 0.47 to 0.34 C at ss_cold and from 0.52 to 0.36 C at ff_hot, against 0.44 and 0.40 C on transistors. That is inside the sigma rows' band, so those rows alone would not catch such a model. The test ``test_ratio_is_read_at_each_temperature`` guards the interpolation itself.
+     - Rows trimmed_error, model_mean_* and model_sigma_* at every corner.
    * - Review of the first landing, case 10: the core start-up latches its release from an uncascoded copy while the branches still wait for VCASP, and the fall of VG kicks the forcing amplifier, so ss_cold settles near 75 us from ngspice's ordinary operating point with the ADC switch open.
      - serious
      - A copy cascoded on VCASP senses the core current; while it is low a PMOS injects into Q1 and the forcing amplifier pulls VG itself. Nothing pulls VG from outside and nothing is latched.
@@ -86,23 +86,23 @@ The architecture was reviewed twice before design work, against the requirements
    * - Case 14: ready can rise while VDDA still ramps, with VOUT about 10 mV off.
      - serious
      - Belongs to the sequencer: its count must cover the rest of the ramp, or the datasheet states the rise time. The vdet bench prints ``vout_at_ack_mv`` (9 to 14 mV on a 1 ms ramp), and ``benches/blocks/brownout.sp`` shows VOUT following a 1 ms return ramp until it ends.
-     - To come with dogts_seq (pending rows dogts_seq and whole_circuit_cosim).
+     - The count stays at 1024 cycles (25.6 us at 40 MHz), and the datasheet states that firmware raises req only after VDDA has finished rising. The cosim bench shows that case (rows cosim_ready, cosim_ready_dip, cosim_ready_return, cosim_ready_rises at every corner), and prints the error when req is already high on the ramp (``error_early_mv``), which the datasheet quotes.
    * - Case 15: a sample-by-sample comparison of the model with the transistors compares different draws.
      - serious
-     - The model will be compared in mean and sigma over 30 samples.
-     - To come with the model (pending row model); the transistor side is row mismatch_trimmed.
+     - The model is compared in mean and sigma over 30 samples at each corner.
+     - Rows model_mean_tt, model_mean_ss, model_mean_ff, model_sigma_tt, model_sigma_ss and model_sigma_ff, against row mismatch_trimmed.
    * - Case 16: removing the ties beside the npn array may not be seen, because the kit's npn13G2 cell has its own p+ ring.
      - serious
      - The wide-Metal2 slip of the plan is not seen by the kit's deck either (it passes two wide lines facing each other at 0.22 um). The planted fault draws the pSD implant on the well ties instead of the substrate ties.
      - Faults ``tie_implant_swapped_drc`` (kit deck) and ``tie_implant_swapped_rules`` (``dogts.layout_rules``) in ``signoff/dogts_core.toml``.
    * - Case 17: a dropped digit in the pair's finger count moves nothing.
      - moderate
-     - The model's planted fault will write R1's rsil segments as rppd.
-     - To come with the model (pending row fault_rsil_as_rppd).
+     - The planted fault writes R1's rsil segments as rppd, in the schematic and in the drawn core.
+     - Fault ``rsil_as_rppd`` on row trimmed_error.
    * - Case 18: a 40 MHz d_cosim run over a 1 ms ramp costs minutes of one process.
      - moderate
-     - CI will run a slower clock with the count scaled; the 40 MHz run will be a make target.
-     - To come with dogts_seq (pending row whole_circuit_cosim).
+     - CI runs a 625 kHz clock with 16 cycles (25.6 us) and a 100 us ramp; the 40 MHz run over a 1 ms ramp is ``make cosim_long``.
+     - cosim bench at every corner; ``make cosim_long`` recorded in ``doc/signoff_runs.rst``.
    * - Review of the changed start-up and dogts_vdet, fault 1: the bias start-up latch may stay cut after a dip that kills the bias, or power up cut with EN high, so ready could follow a dead or unsettled sensor.
      - serious (as reported)
      - Checked on our circuit: the bias latch is a node held by capacitance, set only while the bias runs, so in a deep dip it falls with VDDA and re-arms. ``benches/blocks/brownout.sp`` (dips to 0.2 V for 1 ms with 100 us and 1 ms returns, EN high) brings VOUT within 0.4 mV of its value before the dip no more than 4 us after the return ends, at ss_cold and ff_hot. What remains is the ramp of case 14.

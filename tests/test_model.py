@@ -125,3 +125,16 @@ def test_parse_points_fails_on_an_empty_value():
 def test_parse_noise_fails_when_a_figure_is_missing():
     with pytest.raises(ModelError, match="mirror_a_a"):
         model.parse_noise("noise force_v = 1e-6\nnoise buffer_v = 1e-6\nnoise mirror_out_a = 1e-10\n")
+
+
+def test_ratio_is_read_at_each_temperature():
+    points = ideal_points()
+    drifting = ideal_points()
+    # branch A 0.2 % rich at -40 C, exact at 27 C, 0.1 % lean at 125 C
+    for point, ratio in zip(drifting, (1.002, 1.0, 0.999)):
+        point.current_a = point.current_b * ratio
+    nominal, drift = Model(Parameters(points)), Model(Parameters(drifting))
+    vt = model.emission(-40.0) * model.thermal_voltage(-40.0)
+    assert float(drift.delta_vbe(-40.0) - nominal.delta_vbe(-40.0)) == pytest.approx(float(vt * math.log(1.002)), rel=1e-6)
+    assert float(drift.delta_vbe(27.0)) == pytest.approx(float(nominal.delta_vbe(27.0)), rel=1e-9)
+    assert drift.errors()["trim_ends_c"] != pytest.approx(nominal.errors()["trim_ends_c"], abs=0.05)
