@@ -2,10 +2,11 @@
 
 PYTHON ?= python3
 CONFIG := signoff/dogts.toml
-BENCHES := temp line loop_force loop_buffer settle startup offset noise mismatch sample vdet
+BENCHES := temp line loop_force loop_buffer settle startup offset noise mismatch sample vdet \
+	model agreement cosim seq_bench seq_reset seq_flow
 CORNER ?= tt
 
-.PHONY: all bench test gmid plots operating-points signoff layout model datasheet seq seq_flow clean
+.PHONY: all bench test gmid plots operating-points signoff layout model datasheet seq seq_flow cosim_long clean
 
 all: test bench
 
@@ -58,6 +59,11 @@ seq:
 
 seq_flow:
 	scripts/seq_flow.sh
+
+# the whole circuit with the sequencer at 40 MHz, 1024 cycles, over 1 ms ramps; CI runs
+# it at 625 kHz with 16 cycles over 100 us ramps
+cosim_long: layout
+	signoff sim $(CONFIG) cosim --corner tt --at period=25n --at ramp=1m --at start=1 --out build/signoff/cosim_long
 
 clean:
 	rm -rf build

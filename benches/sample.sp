@@ -25,6 +25,7 @@ cadc adc 0 10p
 set num_threads=1
 save v(vout) v(adc)
 tran 20n 80u uic
+wrdata sample.txt v(vout) v(adc)
 meas tran before avg v(vout) from=48u to=50u
 meas tran final avg v(adc) from=75u to=80u
 meas tran dip min v(vout) from=50u to=80u
