@@ -18,6 +18,7 @@ The forcing amplifier holds VA equal to VB, so the delta Vbe of the 1:8 pair lie
 
 | Cell | File | Function |
 |---|---|---|
+| dogts_seq | rtl/dogts_seq.sv | enable synchroniser and settle counter in the 1.2 V domain |
 | dogts_top | circuits/dogts_top.spice | instances, VOUT hold switch driven from VDDD, estimated wire loads |
 | dogts_core | circuits/dogts_core.spice | npn13G2 pair, R1, R2, Re, forcing amplifier; drawn by scripts/layout_core.py |
 | dogts_mirror | circuits/dogts_mirror.spice | cascoded PTAT sources, core start-up, VG pull-up |
@@ -39,7 +40,7 @@ The forcing amplifier holds VA equal to VB, so the delta Vbe of the 1:8 pair lie
 
 ## Results
 
-The core is drawn (174 x 168.5 um, 29,319 um², [doc/plots/layout_core.png](doc/plots/layout_core.png)), and sign-off simulates its extracted netlist with the other blocks as schematics. The figures below come from the last `.ci/run`: `signoff run signoff/dogts.toml` (core extracted, "extracted" below) and `signoff run signoff/dogts_crossings.toml` (schematic); [doc/signoff_runs.rst](doc/signoff_runs.rst) lists the runs. "Worst" is the worst corner of tt (3.0 V, 27 C), ss_cold (ss, wcs passives, 2.5 V, -40 C) and ff_hot (ff, bcs passives, 3.6 V, 125 C).
+The core is drawn (174 x 168.5 um, 29,319 um², [doc/plots/layout_core.png](doc/plots/layout_core.png)), and sign-off simulates its extracted netlist with the other blocks as schematics. The figures below come from the last `.ci/run`: `signoff run signoff/dogts.toml` (core extracted, "extracted" below; the model's block runs take the extracted core too) and `signoff run signoff/dogts_crossings.toml` (schematic); [doc/signoff_runs.rst](doc/signoff_runs.rst) lists the runs. "Worst" is the worst corner of tt (3.0 V, 27 C), ss_cold (ss, wcs passives, 2.5 V, -40 C) and ff_hot (ff, bcs passives, 3.6 V, 125 C).
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
@@ -60,22 +61,30 @@ The core is drawn (174 x 168.5 um, 29,319 um², [doc/plots/layout_core.png](doc/
 | acquisition of a 10 pF sample from 0 V (own row) | 5 us | 3.87 us | ss_cold | extracted |
 | VDDA detector, rising / falling trip (own rows) | below 2.45 V / above 1.8 V | 2.183 / 2.049 V | ss_cold / ff_hot | extracted |
 | disabled supply current (own row) | 100 nA | 28.6 nA | ff_hot | extracted |
-| error after trim, corners and mismatch | ±3 C | not built | | model (pending) |
-| untrimmed error, 3 sigma (stretch) | ±10 C | not built | | model (pending) |
-| model agreement | 0.5 C | not built | | model (pending) |
-| sequencer bench, reset, slack, routing | 0 | not built | | logic (pending) |
+| error after trim, 30 samples at every corner | ±3 C | 2.55 C | ff_hot | model, block runs with the core extracted |
+| untrimmed error, 3 sigma (stretch) | ±10 C | 76.7 C | ff_hot | model, missed (npn13G2 area mismatch) |
+| model agreement with the temp bench | 0.5 C | 0.031 C | tt | model against extracted |
+| model against transistors, mean and sigma of the trimmed error at -40 and 125 C (own rows) | transistors' figure, ±0.77 sigma and ±39 % | sigma 0.45 / 0.46 / 0.52 C against 0.33 / 0.44 / 0.40 C | tt / ss_cold / ff_hot | model and extracted |
+| sequencer bench failures, reset unknowns | 0 | 0, 0 | | RTL in Icarus |
+| sequencer setup and hold slack, slow and fast Liberty, 5 % derate | 0 ns | 3.87 ns, 0.119 ns | | routed sequencer |
+| sequencer routing and antenna violations | 0 | 0 | | routed sequencer |
+| whole circuit with the sequencer, VOUT from its final value when ready rises, after power-up and after a dip to 1.5 V (own rows) | 0.4 mV | below 1 uV | every corner, both operating points | extracted, sequencer in Icarus |
 | level shifter, EN to ACK rising (own row) | 20 ns | 5.6 ns | ss, 3.6 V, 1.08 V, -40 C | schematic |
 | whole circuit at seven crossings (own rows where a case once failed) | as the corners | met | ff and fs at 3.6 V -40 C, ff 2.5 V 125 C, tt wcs and bcs | schematic |
 
-What is not yet built or met stands in [signoff/pending](signoff/pending), which CI prints. The design is explained in [doc/design_note.rst](doc/design_note.rst), its failures in [doc/failures.rst](doc/failures.rst) and the review findings with their coverage in [doc/design_review.rst](doc/design_review.rst). The curves are in doc/plots/ (schematic, `make plots`).
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst). What is not met stands in [signoff/pending](signoff/pending), which CI prints. The design is explained in [doc/design_note.rst](doc/design_note.rst), its failures in [doc/failures.rst](doc/failures.rst) and the review findings with their coverage in [doc/design_review.rst](doc/design_review.rst). The curves are in doc/plots/ (schematic, `make plots`).
 
 ## Use
 
 Two commands do all set-up:
 
     make bench    # the main job: every sign-off bench at typical
-    make test     # the tests of the measurement code
+    make test     # the tests: measurement code, model, datasheet, layout rules, sequencer
 
-`make bench` and CI need the project's sign-off tool, `signoff`, which judges every figure against the specification's locked limits (`signoff help`). Only its last line SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. `make test` first draws the core (`make layout`, which needs KLayout with the kit's PCells) and then runs the tests, among them our own measurement of the kit's LU.b and wide-metal rules on the drawn core. `make signoff` runs the three configurations, `make gmid` writes the gm/Id tables in doc/gmid/, `make operating-points` the device tables in doc/operating_points/, and `make plots` the curves. ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic and Netgen (for sign-off's DRC, LVS and extraction), Python 3 with the packages of requirements.txt, and `make` are needed as well. `.ci/run` installs the Python packages in a fresh environment, runs `make test`, runs `signoff run` on every configuration in signoff/ and prints the pending list.
+`make bench` and CI need the project's sign-off tool, `signoff`, which judges every figure against the specification's locked limits (`signoff help`). Only its last line SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. `make test` first draws the core (`make layout`, which needs KLayout with the kit's PCells) and then runs the tests, among them our own measurement of the kit's LU.b and wide-metal rules on the drawn core and the sequencer's benches in Icarus.
 
-Longer runs outside CI are `python3 scripts/crossings.py` (every bench at seven crossings, doc/crossings.csv) and `python3 scripts/rz_sweep.py` (buffer margin against Rz); [doc/signoff_runs.rst](doc/signoff_runs.rst) records their last results.
+Other targets: `make model` runs the model without mismatch at the three corners and its agreement with the transistors, `make seq` the sequencer's bench and reset test, `make seq_flow` its OpenROAD flow, `make cosim_long` the whole circuit with the sequencer at 40 MHz over 1 ms ramps, `make datasheet` writes doc/datasheet.rst from the last sign-off run, `make signoff` runs the three configurations, `make gmid` writes the gm/Id tables in doc/gmid/, `make operating-points` the device tables in doc/operating_points/, and `make plots` the curves.
+
+The tools are ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic and Netgen (for sign-off's DRC, LVS and extraction), Icarus Verilog 13 (the sequencer's benches and ngspice's d_cosim), Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with the packages of requirements.txt, and `make`. `.ci/run` installs the Python packages in a fresh environment, runs `make test`, runs `signoff run` on every configuration in signoff/ side by side and prints the pending list.
+
+Longer runs outside CI are `python3 scripts/crossings.py` (every bench at seven crossings, doc/crossings.csv), `python3 scripts/rz_sweep.py` (buffer margin against Rz) and `make cosim_long`; [doc/signoff_runs.rst](doc/signoff_runs.rst) records their last results.
