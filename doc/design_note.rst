@@ -455,7 +455,14 @@ The count covers the settling of the settle bench (13.5 us at ss_cold) with marg
 
 ``tests/seq/seq_bench.sv`` checks the RTL against a behavioural model of the macro (ACK after the level shifter's delay and only above the detector's trips, the wake-up pulse, dips) through normal enables, dropped and sub-period req pulses, a stopped clock, dips, both supply orders and rst_n, at SETTLE_CYCLES of 1024 and 64. ``tests/seq/seq_reset.sv`` checks that en and ready are never unknown from reset onwards with req and ACK at 0, 1, x or z. ``scripts/seq_sim.py`` runs both in Icarus, and ``scripts/seq_flow.sh`` takes the RTL through the kit's stock OpenROAD flow (``flow/dogts_seq``): 40 MHz, slow and fast Liberty with a 5 % derate, the asynchronous inputs bounded at 5 ns to their first flops, about 70 cells on a 140 um die.
 
+Whole circuit with the sequencer
+--------------------------------
+
+``benches/cosim.sp`` runs dogts_top (core extracted) with ``rtl/dogts_seq.sv`` in ngspice's d_cosim under Icarus. The clock and the firmware's req are analog sources with 1 ns edges, read through an adc_bridge at half of VDDD, and en leaves through a dac_bridge with 1 ns edges and 2 kohm into EN. VDDD is up first, VDDA ramps from 0 V in 100 us, and req rises 5 us after the ramp ends. 45 us later VDDA dips to 1.5 V for 20 us. Then req drops, VDDA falls to 0 V, req rises again, and VDDA ramps a second time with req already high. The sign-off run uses a 625 kHz clock with SETTLE_CYCLES of 16, which is the same 25.6 us as 1024 cycles at 40 MHz, and starts once from ngspice's ordinary operating point and once from its transient one.
+
+At every corner ready rises 31.8 us after req with VOUT within 1 uV of its final value, falls 4.4 to 6.0 us into the dip, and rises again 27.2 us after VDDA returns, again within 1 uV (``signoff run``, rows cosim_*). With req already high on the ramp, ACK rises at 2.19 to 2.22 V, and at tt and ff_hot ready then comes before VDDA has settled: VOUT is 19 mV off at tt and 100 mV off at ff_hot, where the 100 us ramp to 3.6 V still has 11 us to go. VOUT reaches 0.4 mV of its final value 2.4 to 4.2 us after the ramp ends. At ss_cold the ramp ends at 2.5 V before the count does, and VOUT is right at ready. The datasheet therefore asks firmware to raise req only once VDDA has been at its final value for 5 us, as the bench does.
+
 Open items
 ----------
 
-The Python model, the sequencer, the whole-circuit run with the sequencer in d_cosim, the model's planted fault, the logic fault and the datasheet are not built. ``signoff/pending`` lists them.
+The untrimmed error is the one row not met. It is a stretch row of the specification, and the kit's 10 % npn13G2 area mismatch puts it near 75 C (3 sigma) with nine devices, as the budget in DOGTS architecture (section Budgets) says. More units in the same 1:8 ratio would reduce it by the square root of their count. ``signoff/pending`` lists it.
