@@ -60,10 +60,14 @@ seq:
 seq_flow:
 	scripts/seq_flow.sh
 
-# the whole circuit with the sequencer at 40 MHz, 1024 cycles, over 1 ms ramps; CI runs
-# it at 625 kHz with 16 cycles over 100 us ramps
-cosim_long: layout
-	signoff sim $(CONFIG) cosim --corner tt --at period=25n --at ramp=1m --at start=1 --out build/signoff/cosim_long
+# The whole circuit with the sequencer at 40 MHz, 1024 cycles, over 1 ms ramps, at tt with
+# the schematic core. It takes about two hours of one core, beyond sign-off's 30 minutes a
+# run, so it runs outside sign-off. CI runs 625 kHz with 16 cycles over 100 us ramps.
+cosim_long:
+	mkdir -p build/cosim_long
+	sed 's/^\.param period=1\.6u ramp=100u start=0$$/.param period=25n ramp=1m start=1/' benches/cosim.sp > build/cosim_long/cosim.sp
+	grep -q '^\.param period=25n ramp=1m start=1$$' build/cosim_long/cosim.sp
+	$(PYTHON) scripts/spice_run.py build/cosim_long/cosim.sp --out build/cosim_long/run
 
 clean:
 	rm -rf build

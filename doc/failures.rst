@@ -139,3 +139,23 @@ Short settle counts and the detector's wake-up
 ----------------------------------------------
 
 When EN rises below the detector's trip, ACK pulses for up to 1.5 us while the detector wakes up. With SETTLE_CYCLES of 16 at 40 MHz, the sequencer bench saw ready rise with VDDA at 1.9 V and at 0.6 V. A count must therefore cover more than 1.5 us, about 61 cycles at 40 MHz. The default of 1024 does, and the scaled count of the short co-simulation is kept at the same time.
+
+Time reversal in the co-simulation
+----------------------------------
+
+With a digital clock (d_osc), both tt runs of the whole circuit stopped during the VDDA dip with a time reversal in Icarus' VPI shim. ngspice calls d_cosim before it decides to reject a time step, so Icarus had already run past a clock edge that ngspice then took back. Fix: the clock is an analog pulse with 1 ns edges through an adc_bridge, so each edge falls inside a 1 ns step. It costs time, which the slower CI clock (1.6 us) wins back.
+
+One Icarus run a process
+------------------------
+
+A second transient in the same ngspice process stops with "This VVP simulation has already run and can not be reused". Each starting method of the co-simulation is therefore a run of its own (``at = {start = [0, 1]}``). d_cosim also hangs when the .vvp file is missing, so the deck compiles it with iverilog first and ends ngspice if that fails.
+
+Node shunts and the unpowered macro
+-----------------------------------
+
+With VDDA at exactly 0 V and VDDD up, ``rshunt=1e10`` turned the ordinary operating point of the whole circuit into NaN (the level shifter and the detector together; either alone was fine). The co-simulation deck runs without shunts.
+
+Slow matrix after gmin stepping
+-------------------------------
+
+After the gmin-stepped operating point, Sparse's pivot order made each factorisation about 7 times slower (33 s against 4.8 s over the first 120 us), so the run from ngspice's ordinary operating point takes 150 to 420 s. KLU was faster but failed that operating point at tt and ss_cold. Sparse was kept, and the co-simulation's rows come first in the configuration so that its runs start early.

@@ -36,8 +36,8 @@ SHEET_SCALE = {"typ": 1.0, "wcs": 260.0 / 285.0, "bcs": 260.0 / 234.0}
 
 # output step for the amplifiers' gain, and the two reading times of each transient
 STEP_V = 0.1
-STEP_AT_US = 45.0
-READ_AT_US = (44.0, 60.0)
+STEP_AT_US = 30.0
+READ_AT_US = (29.0, 40.0)
 READ_STEP_US = 0.1
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent

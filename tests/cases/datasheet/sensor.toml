@@ -1,0 +1,23 @@
+# A small sensor configuration for the datasheet tests
+include = "tests/cases/datasheet/sensor.limits.toml"
+
+[[bench]]
+name = "temp"
+deck = "benches/temp.sp"
+
+[[bench]]
+name = "loop_force"
+deck = "benches/loop_force.sp"
+
+[[bench]]
+name = "mismatch"
+deck = "benches/mismatch.sp"
+
+[[spec]]
+name = "mismatch_trimmed"
+figure = "mismatch.trimmed_error_c"
+min = -3.0
+max = 3.0
+unit = "C"
+about = "worst error after trim; transistors"
+samples = 3
