@@ -1148,11 +1148,13 @@ class Datasheet:
             high = max(value.value for value in coupling.values)
             text += (f" ({number(low)} to {number(high)} mV from the final value when ACK rises "
                      f"on the vdet bench's 1 ms ramp)")
-        text += (".\n\nFirmware must therefore raise req only once VDDA has finished rising. "
-                 f"VDDA must rise within {number(VDDA_RAMP_US)} us, and firmware waits at least "
-                 f"that long after VDDA starts to rise before it raises req. Sign-off checks this "
-                 f"case with req raised {number(REQ_AFTER_RAMP_US)} us after the end of a "
-                 f"{number(VDDA_RAMP_US)} us ramp")
+        text += (".\n\nFirmware must therefore raise req only once VDDA has reached its final "
+                 f"value, and at least {number(REQ_AFTER_RAMP_US)} us later. Where firmware cannot "
+                 "see the supply, the system states the supply's rise time and firmware waits that "
+                 f"long plus {number(REQ_AFTER_RAMP_US)} us from the start of the rise (for a "
+                 f"{number(VDDA_RAMP_US)} us ramp, {number(VDDA_RAMP_US + REQ_AFTER_RAMP_US)} us). "
+                 f"Sign-off checks this case with req raised {number(REQ_AFTER_RAMP_US)} us after "
+                 f"the end of a {number(VDDA_RAMP_US)} us ramp")
 
         folders = main.folders("cosim")
         if not folders:
