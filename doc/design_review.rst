@@ -14,11 +14,11 @@ The architecture was reviewed twice before design work, against the requirements
    * - The kit's delta Vbe is not PTAT (nf = 1.018, tnf = 150 ppm/K), so a plain rppd ratio gives 3.15 mV/C, 0.63 C from the best-fit line and about 6 C after the gain trim.
      - serious
      - R1 is 5.5 % rsil, which gives R2/R1 about -160 ppm/K. ``scripts/rsil_section.py`` sizes the share from the simulated delta Vbe.
-     - temp bench at every corner (rows slope, linearity, function_typical, function_corners), and the model's row trimmed_error over 30 samples at every corner, which the planted fault ``rsil_as_rppd`` (R1's rsil written as rppd) must fail.
+     - temp bench at every corner (rows slope, linearity, function_typical, function_corners), and the model's rows trimmed_error (30 samples at tt) and trimmed_error_corners (30 samples at ss_cold and ff_hot). The planted fault ``rsil_as_rppd`` (R1's rsil written as rppd) must fail trimmed_error.
    * - Mirror mismatch in weak inversion moves with temperature and survives the trim (1.2 C sigma with 100 um2 devices).
      - serious
      - Mirror devices 25/10 um (250 um2) at gm/Id 5 at 27 C.
-     - The model's row trimmed_error over 30 samples at every corner, fed by the mirror's three branch currents at -40, 27 and 125 C from one draw; rows model_mean_* and model_sigma_* set it against the transistors' row mismatch_trimmed.
+     - The model's rows trimmed_error and trimmed_error_corners over 30 samples at every corner, fed by the mirror's three branch currents at -40, 27 and 125 C from one draw; rows model_mean_* and model_sigma_* set it against the transistors' row mismatch_trimmed.
    * - The forcing amplifier's input pair leaves saturation at 125 C (VSD 0.07 to 0.16 V).
      - serious
      - Re of six rppd units (15.7 kohm) under the npn emitters lifts VA and VB.
@@ -66,7 +66,7 @@ The architecture was reviewed twice before design work, against the requirements
    * - A model that applies one mirror ratio at all temperatures cancels the mismatch that it should judge (second review, case 3).
      - serious
      - The model takes each sample's mirror ratios, pair delta Vbe, resistors and both amplifiers' offset and gain at -40, 27 and 125 C with one draw and interpolates them (``dogts/model.py``). We checked what the rows would see if the 27 C ratios were applied at all temperatures, by recomputing the model from the same block runs: the trimmed error's sigma falls from 0.47 to 0.34 C at ss_cold and from 0.52 to 0.36 C at ff_hot, against 0.44 and 0.40 C on transistors. That is inside the sigma rows' band, so those rows alone would not catch such a model. The test ``test_ratio_is_read_at_each_temperature`` guards the interpolation itself.
-     - Rows trimmed_error, model_mean_* and model_sigma_* at every corner.
+     - Rows trimmed_error, trimmed_error_corners, model_mean_* and model_sigma_* at every corner.
    * - Review of the first landing, case 10: the core start-up latches its release from an uncascoded copy while the branches still wait for VCASP, and the fall of VG kicks the forcing amplifier, so ss_cold settles near 75 us from ngspice's ordinary operating point with the ADC switch open.
      - serious
      - A copy cascoded on VCASP senses the core current; while it is low a PMOS injects into Q1 and the forcing amplifier pulls VG itself. Nothing pulls VG from outside and nothing is latched.
