@@ -467,4 +467,4 @@ Open items
 
 The untrimmed error is the one row not met. It is a stretch row of the specification, and the kit's 10 % npn13G2 area mismatch puts it near 75 C (3 sigma) with nine devices, as the budget in DOGTS architecture (section Budgets) says. More units in the same 1:8 ratio would reduce it by the square root of their count. No such attempt has been made yet.
 
-The extracted core's npn13G2 instances carry the kit's default self-heating, while the schematic sets ``selft=0``. With the extracted netlist as it is, VOUT at tt is 0.899869 V, and with ``selft=0`` added to it 0.900583 V, the schematic's value: 0.7 mV or 0.24 C. Every row is met either way, but the two views should carry the same device parameters. ``signoff/pending`` lists both items.
+The extracted core's npn13G2 instances carry the kit's default self-heating, while the schematic sets ``selft=0``. In the co-simulation bench at tt, VOUT settles at 0.899869 V with the extracted netlist as it is and at 0.900583 V, the schematic's value, with ``selft=0`` added to a scratch copy of it: 0.7 mV or 0.24 C. Every row is met either way, but the two views should carry the same device parameters. ``signoff/pending`` lists both items.
