@@ -1,7 +1,7 @@
 Sign-off runs
 =============
 
-The figures of the README and the design note come from the last ``.ci/run`` in a clean clone of main (commit "Design note, failures, review table and sign-off runs ...") with an empty HOME and nothing beside the clone, on 8 cores, and from ``signoff sim`` of single benches where the design note says so. It exited 0 after 17 min 8 s: the Python environment, ``make layout``, 172 tests in 23 s, then the three configurations below. With no lock folder beside the clone, the lock check had nothing to compare; ``signoff lock`` in the working tree passes.
+The figures of the README, the design note and the datasheet come from the last ``.ci/run`` in a clean clone of main (commit "Model rows at every corner, shorter block transients, the long co-simulation outside sign-off, datasheet generator") with an empty HOME and nothing beside the clone, on 8 cores, and from ``signoff sim`` of single benches where the design note says so. It exited 0 after 22 min 35 s: the Python environment, ``make layout``, 218 tests in 25 s, then the three configurations below, side by side. With no lock folder beside the clone, the lock check had nothing to compare. ``doc/datasheet.rst`` was written by ``scripts/datasheet.py`` from that run's ``build/signoff``.
 
 .. list-table:: Configurations in that run
    :header-rows: 1
@@ -11,17 +11,19 @@ The figures of the README and the design note come from the last ``.ci/run`` in 
      - Wall time
      - Longest part
    * - ``signoff/dogts.toml``
-     - SIGNOFF OPEN: the 7 failed items are the model and sequencer rows on the pending list
-     - 509 s
-     - mismatch, 30 samples at each of three corners, and temp (34 points) with the extracted core
+     - SIGNOFF PASS (the stretch row untrimmed_error missed, 75.7 C at tt, 3 sigma)
+     - 1308 s (spec 1176 s, faults 132 s)
+     - the model's 90 block runs and the mismatch bench's 90 runs, and the co-simulation from ngspice's ordinary operating point (up to 7 min a run)
    * - ``signoff/dogts_core.toml``
      - SIGNOFF PASS
-     - 240 s
+     - 670 s
      - core_temp with the extracted core, and the two planted layout faults
    * - ``signoff/dogts_crossings.toml``
      - SIGNOFF PASS
-     - 234 s
+     - 608 s
      - temp at three crossings, settle at two and the level shifter bench
+
+The planted faults were all caught: ``rsil_as_rppd`` moved the model's trimmed error to 5.8 to 8.5 C in every sample, ``settle_count_short`` gave 78 and 86 failed checks in the sequencer bench, and ``rz_open`` failed row phase_margin_buffer, with no margin printed in two of its three runs because the loop gain had no crossing. The run before it (commit "README: model, sequencer and whole-circuit rows ...", configurations side by side, co-simulation rows last in the file) took 29 min 55 s, which is why the co-simulation's rows now come first.
 
 Outside CI
 ----------

@@ -70,6 +70,7 @@ class Row:
     statistic: str = None
     stretch: bool = False
     corners: tuple = ()
+    samples: int = 0
 
     @property
     def bench(self):
@@ -190,7 +191,8 @@ def load_config(path, root=ROOT):
                 raise DatasheetError(f"{path}: a [[spec]] row has no {missing.args[0]}") from None
             rows[name] = Row(name, figure, spec.get("about", name), spec.get("unit", ""),
                              spec.get("min"), spec.get("max"), spec.get("statistic"),
-                             bool(spec.get("stretch", False)), tuple(spec.get("corners", ())))
+                             bool(spec.get("stretch", False)), tuple(spec.get("corners", ())),
+                             int(spec.get("samples", 0)))
     name = own.get("name", os.path.splitext(os.path.basename(path))[0])
     return Config(name, path, rows, corners, benches)
 
@@ -352,10 +354,13 @@ class Run:
 
     def merged(self, rows, figure, label, source):
         """One figure held by rows at different corners (a row a corner): their values together."""
+        # sign-off takes the samples of a row with no corners at the typical corner alone
+        typical = tuple(corner["name"] for corner in self.config.corners if corner.get("process") == "tt")[:1]
         by_corners = {}
         for entry in rows:
-            by_corners.setdefault(tuple(entry.corners or ()), entry)
-        if () in by_corners or len(by_corners) != len({c for key in by_corners for c in key}):
+            corners = entry.corners or (typical if entry.samples else ())
+            by_corners.setdefault(tuple(corners), entry)
+        if () in by_corners or sum(map(len, by_corners)) != len({c for key in by_corners for c in key}):
             raise DatasheetError(f"{self.config.path}: {figure} is held by rows "
                                  f"{', '.join(entry.name for entry in rows)} at overlapping corners")
         values, statuses = [], []

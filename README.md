@@ -61,8 +61,8 @@ The core is drawn (174 x 168.5 um, 29,319 um², [doc/plots/layout_core.png](doc/
 | acquisition of a 10 pF sample from 0 V (own row) | 5 us | 3.87 us | ss_cold | extracted |
 | VDDA detector, rising / falling trip (own rows) | below 2.45 V / above 1.8 V | 2.183 / 2.049 V | ss_cold / ff_hot | extracted |
 | disabled supply current (own row) | 100 nA | 28.6 nA | ff_hot | extracted |
-| error after trim, 30 samples at every corner | ±3 C | 2.55 C | ff_hot | model, block runs with the core extracted |
-| untrimmed error, 3 sigma (stretch) | ±10 C | 76.7 C | ff_hot | model, missed (npn13G2 area mismatch) |
+| error after trim, 30 samples at every corner | ±3 C | 2.54 C | ff_hot | model, block runs with the core extracted |
+| untrimmed error, 3 sigma (stretch) | ±10 C | 75.7 C | tt | model, missed (npn13G2 area mismatch) |
 | model agreement with the temp bench | 0.5 C | 0.031 C | tt | model against extracted |
 | model against transistors, mean and sigma of the trimmed error at -40 and 125 C (own rows) | transistors' figure, ±0.77 sigma and ±39 % | sigma 0.45 / 0.46 / 0.52 C against 0.33 / 0.44 / 0.40 C | tt / ss_cold / ff_hot | model and extracted |
 | sequencer bench failures, reset unknowns | 0 | 0, 0 | | RTL in Icarus |
