@@ -135,14 +135,18 @@ def temp_figures(path, vector):
             "error_c": error_c(temperature_c, volts)}
 
 
+def point_label(celsius):
+    """A temperature as part of a figure name: m40 for -40 C, 125 for 125 C."""
+    return f"m{-celsius:g}" if celsius < 0 else f"{celsius:g}"
+
+
 def mismatch_figures(path, vector):
     """Trimmed and untrimmed error of one mismatch sample, and its output at each point."""
     temperature_c, volts = temperature_sweep(path, vector)
     figures = {"trimmed_error_c": trimmed_error_c(temperature_c, volts),
                "untrimmed_error_c": error_at_c(temperature_c, volts)}
     for celsius, value in sorted(zip(temperature_c, volts)):
-        label = f"m{-celsius:g}" if celsius < 0 else f"{celsius:g}"
-        figures[f"vout_{label}_v"] = value
+        figures[f"vout_{point_label(celsius)}_v"] = value
     return figures
 
 

@@ -466,9 +466,12 @@ def model_bench():
         noise = output_noise(model, noise_run(work, header, netlist, point))
         figures["noise_uv"] = 1e6 * noise
         figures["noise_c"] = noise / IDEAL_SLOPE
+        for part in ("r1_rppd", "r1_rsil", "r2"):
+            r27, tc1, _ = model.p.resistor_coefficients(getattr(model.p, part))
+            figures[f"{part}_kohm"] = r27 / 1e3
+            figures[f"{part}_tc1_ppm"] = tc1 * 1e6
     for celsius in BLOCK_TEMPS:
-        label = f"m{-celsius:g}" if celsius < 0 else f"{celsius:g}"
-        figures[f"vout_{label}_v"] = float(model.vout(celsius))
+        figures[f"vout_{measure.point_label(celsius)}_v"] = float(model.vout(celsius))
     return figures
 
 
@@ -487,15 +490,9 @@ def agreement_bench():
         raise ModelError("benches/temp.sp no longer includes the core as expected")
     deck_text = TEMP_BENCH_INCLUDE.sub(f".include {header}\n.include {netlist}", source)
     deck_text = deck_text.replace("$ROOT", str(ROOT))
-    temp_work = work / "temp"
-    temp_work.mkdir(parents=True, exist_ok=True)
-    deck = temp_work / "temp.sp"
-    deck.write_text(deck_text)
-    spiceinit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    if spiceinit.exists():
-        (temp_work / ".spiceinit").write_text(spiceinit.read_text())
-    run_ngspice(deck, temp_work / "temp.log")
-    temperature, volts = measure.temperature_sweep(temp_work / "temp.raw", "vout")
+    deck = prepared(work / "temp", "temp.sp", deck_text)
+    run_ngspice(deck, deck.with_suffix(".log"))
+    temperature, volts = measure.temperature_sweep(deck.parent / "temp.raw", "vout")
     temperature, volts = measure.checked_sweep(temperature, volts)
 
     difference = (model.vout(temperature) - volts) / IDEAL_SLOPE
