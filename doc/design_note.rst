@@ -444,7 +444,7 @@ where m_a and m_o are the mirror's branch A (into Q1) and output branch over bra
 
 The parameters come from one ngspice run of ``model_blocks.sp`` at the corner and mismatch sample that sign-off gives, through its models and cells (the core extracted). The deck holds four fixtures, each with its own draw: the core with equal branch currents forced into VA, VB and VOUTC (delta Vbe at equal currents, the R1 parts from the labelled nodes between its segments, R2), the mirror with its drains held at the core's voltages and VG from a diode-connected copy of one source (the three branch currents), the forcing amplifier with its inputs at VA and its output held at VG by a shifted feedback, and the buffer as a follower with 10 pF. Each temperature (-40, 27 and 125 C) is a 60 us transient from zero, read before and after a 0.1 V step of both amplifiers' outputs, which gives their gain. Every figure is then carried over temperature as the quadratic through its three points, so a mirror ratio or an offset that moves with temperature reaches the trimmed error, while one that does not is removed by the trim. The reading error is evaluated from -40 to 125 C in 5 C steps (``trim_error_c``, ``raw_error_c``), and at -40 and 125 C alone (``trim_ends_c``) for the comparison with the transistors' mismatch bench, which reads those two points.
 
-The noise estimate takes the integrated noise from 1 Hz to 10 kHz of the forcing amplifier and the buffer (as followers), of the mirror's branches A and output with branch B held by a servo on VG as the forcing loop holds it, and adds the thermal noise of R1 and R2 and the shot noise of the pair. At tt (nominal, core extracted) it gives 85 uV (0.028 C rms), against 99 uV (0.033 C rms) from the noise bench on the whole circuit; the forcing amplifier's 4.2 uV times R2/R1 is most of it.
+The noise estimate takes the integrated noise from 1 Hz to 10 kHz of the forcing amplifier and the buffer (as followers), of the mirror's branches A and output with branch B held by a servo on VG as the forcing loop holds it, and adds the thermal noise of R1 and R2 and the shot noise of the pair. At tt without mismatch (``make model``, that is ``signoff sim`` of the model bench with the core extracted) it gives 85 uV (0.028 C rms), 88 and 82 uV at ss_cold and ff_hot, against 99 uV (0.033 C rms) from the noise bench on the whole circuit (``signoff run``, core extracted). The same run prints R1's parts and R2 with their fitted tc1: rppd 155 ppm/K and rsil 3100 ppm/K at tt; the forcing amplifier's 4.2 uV times R2/R1 is most of it.
 
 Sequencer
 ---------

@@ -65,7 +65,7 @@ The architecture was reviewed twice before design work, against the requirements
      - ``signoff/dogts_crossings.toml`` at ss and sf, -40 C, 3.6 V, 1.08 V, both edges (rows lshift_enable, lshift_disable, lshift_ack). ss is the worse.
    * - A model that applies one mirror ratio at all temperatures cancels the mismatch that it should judge (second review, case 3).
      - serious
-     - The model takes each sample's mirror ratios, pair delta Vbe, resistors and both amplifiers' offset and gain at -40, 27 and 125 C with one draw and interpolates them (``dogts/model.py``). We checked what the rows would see if the 27 C ratios were applied at all temperatures, by recomputing the model from the same block runs: the trimmed error's sigma falls from 0.47 to 0.34 C at ss_cold and from 0.52 to 0.36 C at ff_hot, against 0.44 and 0.40 C on transistors. That is inside the sigma rows' band, so those rows alone would not catch such a model. The test ``test_ratio_is_read_at_each_temperature`` guards the interpolation itself.
+     - The model takes each sample's mirror ratios, pair delta Vbe, resistors and both amplifiers' offset and gain at -40, 27 and 125 C with one draw and interpolates them (``dogts/model.py``). We checked what the rows would see if the 27 C ratios were applied at all temperatures, by recomputing the model in Python from the block runs of ``signoff sim`` of the model bench (30 samples at ss_cold and at ff_hot, core extracted): the trimmed error's sigma falls from 0.47 to 0.34 C at ss_cold and from 0.52 to 0.36 C at ff_hot, against 0.44 and 0.40 C on transistors. That is inside the sigma rows' band, so those rows alone would not catch such a model. The test ``test_ratio_is_read_at_each_temperature`` guards the interpolation itself.
      - Rows trimmed_error, trimmed_error_corners, model_mean_* and model_sigma_* at every corner.
    * - Review of the first landing, case 10: the core start-up latches its release from an uncascoded copy while the branches still wait for VCASP, and the fall of VG kicks the forcing amplifier, so ss_cold settles near 75 us from ngspice's ordinary operating point with the ADC switch open.
      - serious
