@@ -1,14 +1,26 @@
 # DOGTS build and verification targets
 
-PYTHON ?= python3
+# The Python environment is the project's own, made from requirements.txt on first use. Its
+# bin/ comes first on PATH, so the benches' python3 is the environment's too.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/dogts.toml
 BENCHES := temp line loop_force loop_buffer settle startup offset noise mismatch sample vdet \
 	model agreement cosim seq_bench seq_reset seq_flow
 CORNER ?= tt
 
-.PHONY: all bench test gmid plots operating-points signoff layout model datasheet seq seq_flow cosim_long clean
+.PHONY: all venv bench test gmid plots operating-points signoff layout model datasheet seq seq_flow cosim_long clean
 
 all: test bench
+
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir -q -r requirements.txt
+	touch $@
+
+venv: $(VENV)/installed
 
 bench: layout
 	@set -e; for bench in $(BENCHES); do \
@@ -20,13 +32,13 @@ bench: layout
 test: layout
 	$(PYTHON) -m pytest -q tests
 
-gmid:
+gmid: venv
 	$(PYTHON) scripts/gmid.py
 
-plots:
+plots: venv
 	$(PYTHON) scripts/design_plots.py
 
-operating-points:
+operating-points: venv
 	$(PYTHON) scripts/op_report.py --corner tt
 	$(PYTHON) scripts/op_report.py --corner ss_cold --process ss --passives wcs --vdd 2.5 --vddd 1.08 --temp -40
 	$(PYTHON) scripts/op_report.py --corner ff_hot --process ff --passives bcs --vdd 3.6 --vddd 1.32 --temp 125
@@ -38,7 +50,7 @@ signoff: layout
 	done
 
 # the drawn core; add --png to redraw doc/plots/layout_core.png
-layout:
+layout: venv
 	$(PYTHON) scripts/layout_core.py
 
 # the model without mismatch at the three corners, and its agreement with the transistors
@@ -49,11 +61,11 @@ model: layout
 	signoff sim $(CONFIG) agreement --corner tt
 
 # from the last sign-off run of every configuration
-datasheet:
+datasheet: venv
 	$(PYTHON) scripts/datasheet.py
 
 # sequencer RTL bench and reset test in Icarus, and its stock OpenROAD flow
-seq:
+seq: venv
 	$(PYTHON) scripts/seq_sim.py bench
 	$(PYTHON) scripts/seq_sim.py reset
 
@@ -63,7 +75,7 @@ seq_flow:
 # The whole circuit with the sequencer at 40 MHz, 1024 cycles, over 1 ms ramps, at tt with
 # the schematic core. It takes about two hours of one core, beyond sign-off's 30 minutes a
 # run, so it runs outside sign-off. CI runs 625 kHz with 16 cycles over 100 us ramps.
-cosim_long:
+cosim_long: venv
 	mkdir -p build/cosim_long
 	sed 's/^\.param period=1\.6u ramp=100u start=0$$/.param period=25n ramp=1m start=1/' benches/cosim.sp > build/cosim_long/cosim.sp
 	grep -q '^\.param period=25n ramp=1m start=1$$' build/cosim_long/cosim.sp

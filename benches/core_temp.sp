@@ -7,6 +7,7 @@
 .include $ROOT/circuits/dogts_mirror.spice
 .include $ROOT/circuits/dogts_lshift.spice
 .include $ROOT/circuits/dogts_vdet.spice
+.include $ROOT/circuits/dogts_quiet.spice
 
 vdda vdda 0 pwl(0 0 5u {vdd})
 vddd vddd 0 pwl(0 0 2u {vddd})

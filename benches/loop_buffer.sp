@@ -16,7 +16,8 @@ visu vdda isu 0
 bvoutc voutc 0 v=3.0e-3*(temper+273.15)
 xr2 voutc inp 0 rppd w=2e-6 l=1300e-6
 
-xamp inp inn out ib1 enh vdda 0 dogts_opamp
+xquiet vquiet spare enh 0 vdda 0 dogts_quiet
+xamp inp inn out ib1 enh vquiet vdda 0 dogts_opamp
 
 * loop probe: voltage in series out -> inn, current injected into out
 vprobe inn out dc 0 ac 1

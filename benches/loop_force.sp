@@ -7,15 +7,16 @@ vddd vddd 0 {vddd}
 ven enp 0 {vddd}
 ren enp en 2k
 
-* dogts_top, with the loop opened at VG between the forcing amplifier and the mirror
+* dogts_top, with the loop opened between the forcing amplifier and the mirror's transconductor
 xls en enh enhb ackls hold vddd vdda 0 dogts_lshift
 xdet enh enhb ackls ack vddd vdda 0 dogts_vdet
 xbias enh enhb ib1 ib2 ib3 isu vdda 0 dogts_bias
-xcore va vb voutc vgo ib1 enh vdda 0 dogts_core
-vprobe vgo vg dc 0 ac 1
-iprobe 0 vgo dc 0 ac 0
-xmir vg ib3 va vb voutc isu enh enhb vdda 0 dogts_mirror
-xbuf voutc vout vout ib2 enh vdda 0 dogts_opamp
+xcore va vb voutc vctlo ib1 enh wellf vdda 0 dogts_core
+vprobe vctlo vctl dc 0 ac 1
+iprobe 0 vctlo dc 0 ac 0
+xmir vctl ib3 va vb voutc isu enh enhb vdda 0 dogts_mirror
+xbuf voutc vout vout ib2 enh wellb vdda 0 dogts_opamp
+xquiet wellf wellb enh enhb vdda 0 dogts_quiet
 xhold vout hold 0 0 sg13_hv_nmos w=2e-6 l=0.5e-6
 xwvout vout 0 cparasitic c=20e-15
 rsw vout vadc 500
@@ -30,17 +31,19 @@ set num_threads=1
 * Steps of 50 ns stopped the power-up at its first time point at ff, 3.6 V, -40 C.
 optran 0 0 0 10n 40u 0
 op
-let vg_v = v(vg)
+let vg_v = v(xmir.vg)
+let vctl_v = v(vctl)
 echo "vg_v = $&vg_v"
+echo "vctl_v = $&vctl_v"
 
 * voltage injection, then current injection
 ac dec 20 10 1e9
-let vinj = v(vgo)
+let vinj = v(vctlo)
 let iinj = i(vprobe)
 alter vprobe ac = 0
 alter iprobe ac = 1
 ac dec 20 10 1e9
-let gain = -1/(1 - 1/(2*(ac1.iinj*v(vgo) - ac1.vinj*i(vprobe)) + ac1.vinj + i(vprobe)))
+let gain = -1/(1 - 1/(2*(ac1.iinj*v(vctlo) - ac1.vinj*i(vprobe)) + ac1.vinj + i(vprobe)))
 let gain_db = db(gain)
 let phase = 180/pi*cph(gain)
 wrdata loop_force.txt gain_db phase

@@ -14,9 +14,10 @@ visu vdda isu 0
 vcm cm 0 0.86
 xrin cm inp 0 rppd w=2e-6 l=80e-6
 
-xamp inp out out ib1 enh vdda 0 dogts_opamp
-* three mirror gates
-cload out 0 1p
+xquiet vquiet spare enh 0 vdda 0 dogts_quiet
+xamp inp out out ib1 enh vquiet vdda 0 dogts_opamp
+* the transconductor's gate
+cload out 0 0.2p
 
 .options method=gear reltol=1e-4 itl1=1000 itl4=50
 .control

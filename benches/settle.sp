@@ -21,18 +21,16 @@ xopen vddaopen vddd 0 en ackopen voutopen dogts_top
 xswopen voutopen 0 adcopen 0 sg13_hv_nmos w=10e-6 l=0.5e-6
 cadcopen adcopen 0 10p
 
-.options method=gear reltol=1e-4 itl1=1000 itl4=50 rshunt=1e10
+.options method=gear reltol=1e-4 itl1=1000 itl4=50
 .control
 set num_threads=1
-save v(vout) v(voutopen) i(vdda) v(xdut.vg) v(xdut.isu) v(xdut.enh) v(xdut.voutc)
+save v(vout) v(voutopen) i(vdda) v(xdut.xmir.vg) v(xdut.isu) v(xdut.enh) v(xdut.voutc)
 
 * The first run starts from ngspice's ordinary operating point of the disabled macro,
 * the second from its transient one (10 ns steps; 50 ns stopped it at its first time
 * point at ff, 3.6 V, -40 C). The second enable of each run starts from a disabled
-* state reached by a transient. Gmin and source stepping failed on the disabled macro
-* at tt and ss_cold (extracted core) and at fs, 3.6 V, -40 C, and the transient op
-* could not start from what they left, so every node has 10 Gohm to ground (rshunt),
-* 100 pA per volt. 1 Tohm was not enough at fs, 3.6 V, -40 C.
+* state reached by a transient. No node has a shunt: every node of the disabled macro
+* is held by a device.
 let run = 0
 while run < 2
   if run = 0
@@ -42,7 +40,7 @@ while run < 2
   end
   tran 100n 341u
   if run = 0
-    wrdata settle.txt v(vout) v(xdut.vg) v(xdut.isu) v(xdut.enh) v(xdut.voutc)
+    wrdata settle.txt v(vout) v(xdut.xmir.vg) v(xdut.isu) v(xdut.enh) v(xdut.voutc)
   end
   meas tran closed_final avg v(vout) from=55u to=60u
   meas tran open_final avg v(voutopen) from=55u to=60u

@@ -25,7 +25,7 @@ bideal ideal 0 v = 3.0e-3*(temper + 273.15)
 .options method=gear reltol=1e-4 itl1=1000 itl4=50
 .control
 set num_threads=1
-save v(vout) v(voutopen) v(ideal) v(xdut.voutc) v(xdut.vg)
+save v(vout) v(voutopen) v(ideal) v(xdut.voutc) v(xdut.xmir.vg)
 tran 20n 50u uic
 meas tran closed_50us find v(vout) at=50u
 meas tran open_50us find v(voutopen) at=50u

@@ -57,6 +57,13 @@ xmoffn nbias enhb vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
 xmoffpc pcas enh vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 ; cascode nodes would float while disabled
 xmoffnc ncas enhb vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
 
+* disabled: the nodes between off devices held to the rail of their off side
+xmoffpa pa enh vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1
+xmoffpn pn enh vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1
+xmoffpd pdp enh vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1
+xmoffnb nb enhb vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
+xmoffsa sa enhb vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
+
 * output sinks
 xmo1 ib1 nbias vss vss sg13_hv_nmos w=2u l=10u ng=1
 xmo2 ib2 nbias vss vss sg13_hv_nmos w=2u l=10u ng=1

@@ -1,20 +1,20 @@
 * DOGTS PTAT core: 1:8 npn13G2 pair, R1, R2, Re and the forcing amplifier
 
-.subckt dogts_core va vb voutc vg ib enh vdda vss
+.subckt dogts_core va vb voutc vctl ib enh vquiet vdda vss
 
 * Q1, centre of the 3 x 3 array
-* self-heating off: 4 uW gives 0.05 K, and the thermal node stalls at zero current
-xq1 va va ve vss npn13G2 Nx=1 selft=0
+* The kit's self-heating stays on (4 uW, 0.05 K), as in the extracted layout.
+xq1 va va ve vss npn13G2 Nx=1
 
 * Q2, the eight around it
-xq2a nb nb ve vss npn13G2 Nx=1 selft=0
-xq2b nb nb ve vss npn13G2 Nx=1 selft=0
-xq2c nb nb ve vss npn13G2 Nx=1 selft=0
-xq2d nb nb ve vss npn13G2 Nx=1 selft=0
-xq2e nb nb ve vss npn13G2 Nx=1 selft=0
-xq2f nb nb ve vss npn13G2 Nx=1 selft=0
-xq2g nb nb ve vss npn13G2 Nx=1 selft=0
-xq2h nb nb ve vss npn13G2 Nx=1 selft=0
+xq2a nb nb ve vss npn13G2 Nx=1
+xq2b nb nb ve vss npn13G2 Nx=1
+xq2c nb nb ve vss npn13G2 Nx=1
+xq2d nb nb ve vss npn13G2 Nx=1
+xq2e nb nb ve vss npn13G2 Nx=1
+xq2f nb nb ve vss npn13G2 Nx=1
+xq2g nb nb ve vss npn13G2 Nx=1
+xq2h nb nb ve vss npn13G2 Nx=1
 
 * R1: four rppd units and four rsil segments, about 11.1 kohm
 * the rsil share (5.5 %) gives R2/R1 about -160 ppm/K against the nf(T) of the npn
@@ -108,7 +108,9 @@ xr2u68 r2n67 r2n68 vss rppd w=2e-6 l=20e-6
 xr2u69 r2n68 vss vss rppd w=2e-6 l=20e-6
 * end R2
 
-* forcing amplifier: VB rises faster than VA with current, so VB is the + input
-xamp vb va vg ib enh vdda vss dogts_opamp
+* forcing amplifier
+* VB rises faster than VA with current, and a higher output means more current
+* through the mirror's transconductor, so VA is the + input.
+xamp va vb vctl ib enh vquiet vdda vss dogts_opamp
 
 .ends dogts_core

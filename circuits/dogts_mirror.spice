@@ -1,6 +1,13 @@
 * DOGTS current mirror: three cascoded PTAT sources, core start-up and VG pull-up
 
-.subckt dogts_mirror vg vcasp va vb voutc isu enh enhb vdda vss
+.subckt dogts_mirror vctl vcasp va vb voutc isu enh enhb vdda vss
+
+* VG diode and its transconductor
+* The forcing amplifier drives the NMOS, and the PMOS diode sets VG one VSG below VDDA,
+* so the sources follow the supply and copy the diode's current. The NMOS is long so
+* that its gm stays near the diode's; the forcing loop's crossover scales with the ratio.
+xpd vg vg vdda vdda sg13_hv_pmos w=25e-6 l=10e-6
+xnt vg vctl vss vss sg13_hv_nmos w=10e-6 l=10e-6
 
 * PTAT sources, gm/Id about 5 at 5 uA, 250 um2 so that mismatch stays small after the trim
 xpa na vg vdda vdda sg13_hv_pmos w=25e-6 l=10e-6
@@ -21,8 +28,9 @@ xpc3 pc2 vcasp vdda vdda sg13_hv_pmos w=2e-6 l=10e-6
 * core start-up
 * A cascoded copy, a quarter of one source, is compared with isu (0.25 uA from the bias).
 * While the copy is the smaller, isu stays low and a few uA are injected into Q1. VA then
-* sits far above VB, and the forcing amplifier pulls VG down at its own slew rate. VG is
-* never pulled from outside, because that kicks the amplifier's first stage through Cc.
+* sits far above VB, and the forcing amplifier raises the transconductor's gate at its own
+* slew rate. That gate is never pulled from outside while enabled, because that kicks the
+* amplifier's first stage through Cc.
 xps nsc vg vdda vdda sg13_hv_pmos w=6e-6 l=10e-6 ; 0.24 of a source, releases near 1 uA of PTAT current
 xpsc isu vcasp nsc vdda sg13_hv_pmos w=6e-6 l=4e-6 ; cascoded like the branches, so it sees only current that flows there
 xpinj ninj isu vdda vdda sg13_hv_pmos w=1e-6 l=10e-6 ; a few uA, fades out as isu rises, so Q1 sees no step
@@ -31,7 +39,20 @@ xpine va enhb ninj vdda sg13_hv_pmos w=1e-6 l=1e-6
 * disabled: isu held low, so the start-up is armed for the next enable
 xnsr isu enhb vss vss sg13_hv_nmos w=1e-6 l=1e-6
 
-* power-down: VG to VDDA while enh is low
+* power-down: VG to VDDA and the transconductor's gate to VSS while enh is low
 xpu vg enh vdda vdda sg13_hv_pmos w=1e-6 l=1e-6
+xnu vctl enhb vss vss sg13_hv_nmos w=1e-6 l=1e-6
+
+* disabled: every node of the branches held
+* The cascode bias and the nodes between sources and cascodes go to VDDA, VA and VB to
+* VSS, so no node is left between an off device on each side. Nothing conducts, since
+* every source and cascode then has VSG of zero.
+xpuc vcasp enh vdda vdda sg13_hv_pmos w=1e-6 l=0.5e-6
+xpua na enh vdda vdda sg13_hv_pmos w=1e-6 l=0.5e-6
+xpub nb enh vdda vdda sg13_hv_pmos w=1e-6 l=0.5e-6
+xpuo no enh vdda vdda sg13_hv_pmos w=1e-6 l=0.5e-6
+xpus nsc enh vdda vdda sg13_hv_pmos w=1e-6 l=0.5e-6
+xnda va enhb vss vss sg13_hv_nmos w=1e-6 l=1e-6 ; leaks pA into 5 uA when enabled and hot
+xndb vb enhb vss vss sg13_hv_nmos w=1e-6 l=1e-6
 
 .ends dogts_mirror

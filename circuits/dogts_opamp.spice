@@ -1,5 +1,5 @@
 * dogts_opamp: PMOS-input two-stage Miller op-amp, forcing amplifier and output buffer
-.subckt dogts_opamp inp inn out ib enh vdda vss
+.subckt dogts_opamp inp inn out ib enh vquiet vdda vss
 
 * bias diode, 1 uA sunk by the bias block
 xpd   ib   ib vdda vdda sg13_hv_pmos w=4u l=5u ng=1    ; unit source, gm/Id 6, long for output resistance
@@ -21,15 +21,16 @@ xps9  out  ib vdda vdda sg13_hv_pmos w=4u l=5u ng=1
 xps10 out  ib vdda vdda sg13_hv_pmos w=4u l=5u ng=1
 
 * input pair
-* The pair's bulk goes to VDDA, not to the tail. In weak inversion most of the gate
-* capacitance is to the bulk, and on the tail it couples the loop into the 170 kohm
-* source of the buffer input (about 20 degrees of margin).
+* The pair's bulk is the quiet rail, not the tail and not VDDA. In weak inversion most
+* of the gate capacitance is to the bulk. On the tail it couples the loop into the
+* 170 kohm source of the buffer input (about 20 degrees of margin), and on VDDA it
+* couples the supply into VOUTC, VA and VB (1.8 pF an input).
 * Each side is two halves of 195/3.6 (1400 um2 a side for 0.17 mV, gm/Id 25), drawn
 * as an ABBA row.
-xp1a d1 inn tail vdda sg13_hv_pmos w=195u l=3.6u ng=5
-xp2a x  inp tail vdda sg13_hv_pmos w=195u l=3.6u ng=5
-xp2b x  inp tail vdda sg13_hv_pmos w=195u l=3.6u ng=5
-xp1b d1 inn tail vdda sg13_hv_pmos w=195u l=3.6u ng=5
+xp1a d1 inn tail vquiet sg13_hv_pmos w=195u l=3.6u ng=5
+xp2a x  inp tail vquiet sg13_hv_pmos w=195u l=3.6u ng=5
+xp2b x  inp tail vquiet sg13_hv_pmos w=195u l=3.6u ng=5
+xp1b d1 inn tail vquiet sg13_hv_pmos w=195u l=3.6u ng=5
 
 * NMOS mirror load, three in series per side
 * Each stack acts as one 12/30 device in strong inversion (gm/Id 7, 360 um2), which the
@@ -73,4 +74,11 @@ xpe ib  enh vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
 xpi enl enh vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
 xni enl enh vss  vss  sg13_hv_nmos w=1u l=0.6u ng=1
 xnc x   enl vss  vss  sg13_hv_nmos w=1u l=0.6u ng=1
+
+* disabled: tail and load diode held at VSS
+* With the tail source off these nodes would sit between VDDA and VSS on leakage alone,
+* which ngspice's operating point of the disabled macro could not resolve without shunts.
+* The pair's gates are then at or above its source, so nothing flows.
+xnt tail enl vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+xnd d1   enl vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 .ends dogts_opamp

@@ -142,10 +142,13 @@ xp2 x a tail vdda sg13_hv_pmos w=16u l=4u ng=1
 xn1 d1 d1 vss vss sg13_hv_nmos w=1u l=10u ng=1
 xn2 x d1 vss vss sg13_hv_nmos w=1u l=10u ng=1
 xnx x enhb vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ; x starts low at every enable
+xnt tail enhb vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ; tail and mirror held while disabled
+xnd d1 enhb vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
 
 * pull-down limit
 xpc nb pb vdda vdda sg13_hv_pmos w=1u l=4u ng=1 ; half the bias
 xnb nb nb vss vss sg13_hv_nmos w=0.5u l=4u ng=1
+xnbo nb enhb vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
 
 * Output
 * low is pulled up to ENH through 4 Mohm and held down while x is high. While

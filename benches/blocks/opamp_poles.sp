@@ -11,7 +11,8 @@ vib3 vdda ib3 0
 visu vdda isu 0
 bvoutc voutc 0 v=3.0e-3*(temper+273.15)
 xr2 voutc inp 0 rppd w=2e-6 l=1300e-6
-xamp inp out out ib1 enh vdda 0 dogts_opamp
+xquiet vquiet spare enh 0 vdda 0 dogts_quiet
+xamp inp out out ib1 enh vquiet vdda 0 dogts_opamp
 xhold out 0 0 0 sg13_hv_nmos w=2e-6 l=0.5e-6
 rswitch out adc 500
 cadc adc 0 10p

@@ -1,0 +1,48 @@
+* dogts_quiet: quiet rails for the n-wells of the op-amps' input pairs
+
+.subckt dogts_quiet quieta quietb enh enhb vdda vss
+
+* Rails, one a pair, 4 Mohm with 5 pF (8 kHz) and 10 pF
+* A rail carries only well leakage, so at DC it is VDDA and neither loop moves.
+xra1 vdda ra1 vss rhigh w=0.5e-6 l=206e-6
+xra2 ra1 ra2 vss rhigh w=0.5e-6 l=206e-6
+xra3 ra2 ra3 vss rhigh w=0.5e-6 l=206e-6
+xra4 ra3 ra4 vss rhigh w=0.5e-6 l=206e-6
+xra5 ra4 ra5 vss rhigh w=0.5e-6 l=206e-6
+xra6 ra5 quieta vss rhigh w=0.5e-6 l=206e-6
+xcqa quieta vss cap_cmim w=58u l=58u
+
+xrb1 vdda rb1 vss rhigh w=0.5e-6 l=206e-6
+xrb2 rb1 rb2 vss rhigh w=0.5e-6 l=206e-6
+xrb3 rb2 rb3 vss rhigh w=0.5e-6 l=206e-6
+xrb4 rb3 rb4 vss rhigh w=0.5e-6 l=206e-6
+xrb5 rb4 rb5 vss rhigh w=0.5e-6 l=206e-6
+xrb6 rb5 quietb vss rhigh w=0.5e-6 l=206e-6
+xcqb quietb vss cap_cmim w=82u l=82u ; 10 pF, because a sample kicks the buffer rail through VOUT
+
+* Bypass until the macro has settled
+* The amplifiers' start lifts a rail by up to 0.2 V through the pair's source and
+* channel capacitance, and the rail takes 20 us to return, moving the output by about
+* 2 mV per volt meanwhile. The bypasses therefore hold the rails at VDDA while
+* disabled and for about 15 us after ENH rises, on a 4 Mohm and 3 pF delay, and let go
+* gradually as the delay node passes VDDA less a threshold. The same delay keeps the
+* rails on VDDA through a supply ramp with EN high.
+xrd1 enh rd1 vss rhigh w=0.5e-6 l=206e-6
+xrd2 rd1 rd2 vss rhigh w=0.5e-6 l=206e-6
+xrd3 rd2 rd3 vss rhigh w=0.5e-6 l=206e-6
+xrd4 rd3 rd4 vss rhigh w=0.5e-6 l=206e-6
+xrd5 rd4 rd5 vss rhigh w=0.5e-6 l=206e-6
+xrd6 rd5 late vss rhigh w=0.5e-6 l=206e-6
+xcd late vss cap_cmim w=45u l=45u
+xnd late enhb vss vss sg13_hv_nmos w=1u l=1u ng=1 ; clears the delay at once on a disable
+xpba quieta late vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
+xpbb quietb late vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
+
+* ramp clamps
+* On a supply step faster than the delay the rails would lag VDDA by volts and take the
+* pairs' wells below their sources. The diodes keep the lag within one threshold and
+* carry nothing at rest.
+xcla quieta quieta vdda vdda sg13_hv_pmos w=1u l=1u ng=1
+xclb quietb quietb vdda vdda sg13_hv_pmos w=1u l=1u ng=1
+
+.ends dogts_quiet
