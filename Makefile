@@ -10,7 +10,7 @@ BENCHES := temp line loop_force loop_buffer settle startup offset noise mismatch
 	model agreement cosim seq_bench seq_reset seq_flow
 CORNER ?= tt
 
-.PHONY: all venv bench test gmid plots operating-points signoff layout model datasheet seq seq_flow cosim_long clean
+.PHONY: all venv bench test gmid plots operating-points signoff layout model datasheet seq seq_flow cosim_long ripple clean
 
 all: test bench
 
@@ -80,6 +80,16 @@ cosim_long: venv
 	sed 's/^\.param period=1\.6u ramp=100u start=0$$/.param period=25n ramp=1m start=1/' benches/cosim.sp > build/cosim_long/cosim.sp
 	grep -q '^\.param period=25n ramp=1m start=1$$' build/cosim_long/cosim.sp
 	$(PYTHON) scripts/spice_run.py build/cosim_long/cosim.sp --out build/cosim_long/run
+
+# 50 mV of VDDA ripple from 10 kHz to 10 MHz at the three corners (doc/ripple_sweep.csv), and
+# the rejection by path with the wells driven alone; sign-off runs 1 MHz only
+ripple: venv
+	$(PYTHON) scripts/ripple_sweep.py
+	@set -e; for corner in "tt --process tt --vdd 3.0" "ss_cold --process ss --passives wcs --vdd 2.5 --vddd 1.08 --temp -40" \
+		"ff_hot --process ff --passives bcs --vdd 3.6 --vddd 1.32 --temp 125"; do \
+		set -- $$corner; name=$$1; shift; \
+		$(PYTHON) scripts/spice_run.py benches/blocks/psrr_paths.sp $$@ --out build/psrr_paths/$$name | grep "_db "; \
+	done
 
 clean:
 	rm -rf build

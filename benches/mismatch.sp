@@ -31,6 +31,11 @@ while k < 3
   let k = k + 1
 end
 
+* one device's drawn threshold shift, so that another deck can show it draws the same sample
+set numdgt=12
+let drawn_mv = 1000*@n.xdut.xmir.xpa.nsg13_hv_pmos[delvto]
+print drawn_mv
+
 setplot new
 let temperature = vector(3)
 let vout = vector(3)

@@ -54,9 +54,11 @@ meas tran ripple_v avg v(vadc) from=35u to=45u
 meas tran ripple_max max v(vadc) from=35u to=45u
 meas tran ripple_min min v(vadc) from=35u to=45u
 let shift_1meg_mv = 1000*(ripple_v - quiet_v)
+let shift_1meg_abs_mv = abs(shift_1meg_mv)
 let ripple_1meg_mvpp = 1000*(ripple_max - ripple_min)
 
 echo "ripple_1meg_mvpp = $&ripple_1meg_mvpp"
 echo "shift_1meg_mv = $&shift_1meg_mv"
+echo "shift_1meg_abs_mv = $&shift_1meg_abs_mv"
 .endc
 .end

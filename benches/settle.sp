@@ -51,6 +51,7 @@ while run < 2
   meas tran closed_at2 find v(vout) at=281u
   meas tran open_at2 find v(voutopen) at=281u
   meas tran idd avg i(vdda) from=55u to=60u
+  meas tran peak max v(vout) from=1u to=341u
   let closed_distance = abs(v(vout) - closed_final)
   let open_distance = abs(v(voutopen) - open_final)
   let closed_distance2 = abs(v(vout) - closed_final2)
@@ -90,6 +91,7 @@ let settle_rest_closed_us = max(tran1.settles[2], tran2.settles[2])
 let settle_rest_open_us = max(tran1.settles[3], tran2.settles[3])
 let settle_us = max(vecmax(tran1.settles), vecmax(tran2.settles))
 let idd_ua = -1e6*tran1.idd
+let vout_max_enable_v = max(tran1.peak, tran2.peak)
 echo "error_op_closed_mv = $&error_op_closed_mv"
 echo "error_op_open_mv = $&error_op_open_mv"
 echo "error_optran_closed_mv = $&error_optran_closed_mv"
@@ -106,5 +108,6 @@ echo "settle_us = $&settle_us"
 echo "error_uv = $&error_uv"
 echo "error_mv = $&error_mv"
 echo "idd_ua = $&idd_ua"
+echo "vout_max_enable_v = $&vout_max_enable_v"
 .endc
 .end

@@ -3,8 +3,9 @@
 .include $ROOT/circuits/dogts_top.spice
 .include $ROOT/circuits/dogts_core.spice
 
-* from zero (uic): VDDD up in 1 us with EN on it, VDDA up in 10 us
-vdda vdda 0 pwl(0 0 10u {vdd})
+* from zero (uic): VDDD up in 1 us with EN on it, VDDA up in 10 us, then in 1 us
+.param ramp=10u
+vdda vdda 0 pwl(0 0 {ramp} {vdd})
 vddd vddd 0 pwl(0 0 1u {vddd})
 ven enp 0 pwl(0 0 1u {vddd})
 ren enp en 2k
@@ -25,7 +26,8 @@ bideal ideal 0 v = 3.0e-3*(temper + 273.15)
 .options method=gear reltol=1e-4 itl1=1000 itl4=50
 .control
 set num_threads=1
-save v(vout) v(voutopen) v(ideal) v(xdut.voutc) v(xdut.xmir.vg)
+save v(vout) v(voutopen) v(ideal) v(xdut.voutc) v(xdut.xmir.vg) v(xdut.wellf) v(xdut.wellb)
++ v(xdut.xcore.xamp.tail) v(xdut.xbuf.tail)
 tran 20n 50u uic
 meas tran closed_50us find v(vout) at=50u
 meas tran open_50us find v(voutopen) at=50u
@@ -41,6 +43,32 @@ end
 let distance = abs(v(vout) - closed_50us)
 meas tran last_out when distance=0.4e-3 cross=last
 let settle_us = 1e6*last_out
+
+* The pairs' wells against their sources: a well that lagged the supply would leave the
+* source junctions forward-biased. Measured on the 10 us ramp and again on a 1 us one.
+let forward = vecmax(v(xdut.xcore.xamp.tail) - v(xdut.wellf))
+let forward_buffer = vecmax(v(xdut.xbuf.tail) - v(xdut.wellb))
+if forward_buffer > forward
+  let forward = forward_buffer
+end
+alterparam ramp = 1u
+reset
+save v(vout) v(ideal) v(xdut.wellf) v(xdut.wellb) v(xdut.xcore.xamp.tail) v(xdut.xbuf.tail)
+tran 20n 50u uic
+meas tran fast_50us find v(vout) at=50u
+let forward_fast = vecmax(v(xdut.xcore.xamp.tail) - v(xdut.wellf))
+let forward_fast_buffer = vecmax(v(xdut.xbuf.tail) - v(xdut.wellb))
+
+* gather both ramps: tran1 is the 10 us ramp, tran2 the 1 us one
+setplot tran1
+let fast_ratio = tran2.fast_50us/ideal_v
+if tran2.forward_fast > forward
+  let forward = tran2.forward_fast
+end
+if tran2.forward_fast_buffer > forward
+  let forward = tran2.forward_fast_buffer
+end
+let well_forward_mv = 1000*forward
 echo "vout_50us_v = $&closed_50us"
 echo "closed_ratio = $&closed_ratio"
 echo "open_ratio = $&open_ratio"
@@ -48,5 +76,7 @@ echo "voutc_peak_v = $&voutc_peak"
 echo "vout_peak_v = $&vout_peak"
 echo "settle_us = $&settle_us"
 echo "vout_ratio = $&vout_ratio"
+echo "fast_ratio = $&fast_ratio"
+echo "well_forward_mv = $&well_forward_mv"
 .endc
 .end

@@ -56,6 +56,12 @@ meas tran trip_fall_v find v(vdda) at=t_ack_dn
 * disabled, 50 us after EN falls
 meas tran idd_off avg i(vdda) from=1.57m to=1.58m
 
+* highest output in each state, for the datasheet
+meas tran vout_max_ramp_v max v(vout) from=0 to=1.09m
+meas tran vout_max_dip_v max v(vout) from=1.1m to=1.3m
+meas tran vout_max_fall_v max v(vout) from=1.3m to=1.52m
+meas tran vout_max_disabled_v max v(vout) from=1.525m to=1.58m
+
 let hysteresis_mv = 1000*(trip_rise_v - trip_fall_v)
 let vout_at_ack_mv = 1000*abs(vout_at_ack - vout_final)
 let vout_dip_1v5_mv = 1000*abs(vout_dip_1v5 - vout_final)
@@ -77,5 +83,9 @@ echo "vout_dip_1v5_mv = $&vout_dip_1v5_mv"
 echo "vout_dip_1v0_mv = $&vout_dip_1v0_mv"
 echo "idd_on_ua = $&idd_on_ua"
 echo "idd_off_na = $&idd_off_na"
+echo "vout_max_ramp_v = $&vout_max_ramp_v"
+echo "vout_max_dip_v = $&vout_max_dip_v"
+echo "vout_max_fall_v = $&vout_max_fall_v"
+echo "vout_max_disabled_v = $&vout_max_disabled_v"
 .endc
 .end

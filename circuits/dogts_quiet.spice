@@ -2,27 +2,35 @@
 
 .subckt dogts_quiet quieta quietb enh enhb vdda vss
 
-* Rails, one a pair, 4 Mohm with 5 pF (8 kHz) and 10 pF
-* A rail carries only well leakage, so at DC it is VDDA and neither loop moves.
+* Rails, one a pair, 6 Mohm and 10 pF (2.7 kHz) each
+* A rail carries only well leakage (4.5 nA at 125 C on fast devices), so at DC it is
+* VDDA and neither loop moves. The two filters are equal because the two wells' paths
+* to VOUT have opposite signs and partly cancel.
 xra1 vdda ra1 vss rhigh w=0.5e-6 l=206e-6
 xra2 ra1 ra2 vss rhigh w=0.5e-6 l=206e-6
 xra3 ra2 ra3 vss rhigh w=0.5e-6 l=206e-6
 xra4 ra3 ra4 vss rhigh w=0.5e-6 l=206e-6
 xra5 ra4 ra5 vss rhigh w=0.5e-6 l=206e-6
-xra6 ra5 quieta vss rhigh w=0.5e-6 l=206e-6
-xcqa quieta vss cap_cmim w=58u l=58u
+xra6 ra5 ra6 vss rhigh w=0.5e-6 l=206e-6
+xra7 ra6 ra7 vss rhigh w=0.5e-6 l=206e-6
+xra8 ra7 ra8 vss rhigh w=0.5e-6 l=206e-6
+xra9 ra8 quieta vss rhigh w=0.5e-6 l=206e-6
+xcqa quieta vss cap_cmim w=82u l=82u
 
 xrb1 vdda rb1 vss rhigh w=0.5e-6 l=206e-6
 xrb2 rb1 rb2 vss rhigh w=0.5e-6 l=206e-6
 xrb3 rb2 rb3 vss rhigh w=0.5e-6 l=206e-6
 xrb4 rb3 rb4 vss rhigh w=0.5e-6 l=206e-6
 xrb5 rb4 rb5 vss rhigh w=0.5e-6 l=206e-6
-xrb6 rb5 quietb vss rhigh w=0.5e-6 l=206e-6
-xcqb quietb vss cap_cmim w=82u l=82u ; 10 pF, because a sample kicks the buffer rail through VOUT
+xrb6 rb5 rb6 vss rhigh w=0.5e-6 l=206e-6
+xrb7 rb6 rb7 vss rhigh w=0.5e-6 l=206e-6
+xrb8 rb7 rb8 vss rhigh w=0.5e-6 l=206e-6
+xrb9 rb8 quietb vss rhigh w=0.5e-6 l=206e-6
+xcqb quietb vss cap_cmim w=82u l=82u
 
 * Bypass until the macro has settled
 * The amplifiers' start lifts a rail by up to 0.2 V through the pair's source and
-* channel capacitance, and the rail takes 20 us to return, moving the output by about
+* channel capacitance, and the rail takes 60 us to return, moving the output by about
 * 2 mV per volt meanwhile. The bypasses therefore hold the rails at VDDA while
 * disabled and for about 15 us after ENH rises, on a 4 Mohm and 3 pF delay, and let go
 * gradually as the delay node passes VDDA less a threshold. The same delay keeps the

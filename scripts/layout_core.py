@@ -56,30 +56,35 @@ RES_FRAME_GAP = (2.0, 2.5, 3.4)      # sides, bottom, top
 GATE_BAR = (0.1, 0.7)                # poly beyond the diffusion edge
 BIAS_GAP = 2.0
 INPUT_GAP = 2.4
+WELL_GAP = 2.0                       # PWell between the vdda and vquiet wells, where NW.b1 asks 1.8
+WELL_TIE = 0.7                       # n+ tie ring inside each well
 LOAD_GAP = 2.5
 LOAD_LEVEL = 8.0                     # pitch of the three devices in a load stack
 
 # Origin and orientation of every cell or row of cells. Rows and arrays step from their
 # origin by the pitches above; R0 is the kit's own orientation, MX mirrors y.
 PLACE = {
-    "pmos_region": ((6.0, 3.0), "R0"),       # NWell corner
+    "bias_well": ((6.0, 3.0), "R0"),         # NWell corner, on vdda
     "bias_row": ((9.0, 5.6), "R0"),
-    "input_row": ((9.0, 12.5), "R0"),
-    "nmos_region": ((6.0, 56.0), "R0"),      # ptap ring corner
-    "inverter": ((8.0, 59.0), "R0"),
-    "clamp": ((11.0, 63.0), "R0"),
-    "load_row": ((17.0, 59.0), "R0"),
-    "second_stage": ((70.0, 59.0), "R0"),
-    "resistors": ((9.0, 89.0), "R0"),
-    "npn_array": ((118.0, 117.3), "R0"),
+    "pair_well": ((6.0, 14.4), "R0"),        # NWell corner, on vquiet
+    "input_row": ((9.0, 17.5), "R0"),
+    "nmos_region": ((6.0, 61.0), "R0"),      # ptap ring corner
+    "inverter": ((8.0, 64.0), "R0"),
+    "clamp": ((11.0, 68.0), "R0"),
+    "tail_switch": ((8.0, 72.0), "R0"),
+    "diode_switch": ((8.0, 76.0), "R0"),
+    "load_row": ((17.0, 64.0), "R0"),
+    "second_stage": ((70.0, 64.0), "R0"),
+    "resistors": ((9.0, 94.0), "R0"),
+    "npn_array": ((118.0, 122.3), "R0"),
     "miller_cap": ((110.0, 6.0), "R0"),
     "nulling_resistor": ((112.0, 72.0), "R0"),
 }
-MACRO = (174.0, 168.5)
+MACRO = (174.0, 173.5)
 
 # routing channels
-LEFT_TRACKS = {"d1": 2.8, "x": 3.6, "enh": 4.4, "enl": 5.2}
-VG_TRACK = 101.5
+LEFT_TRACKS = {"d1": 2.8, "x": 3.6, "enh": 4.4, "enl": 5.2, "tail": 6.0}
+VCTL_TRACK = 101.5
 X_TRACK = 103.0
 VA_TRACK = 106.5
 CAP_TAB_Y = 60.0
@@ -420,14 +425,27 @@ def pmos_region(layout, cells):
     pair_right = pair[3].x + pair[3].poly[-1][2] + 0.34
     pair_top = input_y + pair[0].width
 
-    # NWell, thick oxide and the n+ tie ring
-    (well_x, well_y), _ = PLACE["pmos_region"]
-    well = (well_x, well_y, pair_right + 3.0, pair_top + 3.6)
-    layout.rect(NWELL, *well)
-    layout.rect(THICK_OXIDE, base_x - 0.9, base_y - 0.8, pair_right + 0.9, pair_top + GATE_BAR[1] + 0.9)
+    # Two NWells, each with its n+ tie ring: the bias row's on vdda, and the pair's on vquiet,
+    # so that the pair's gate capacitance to its bulk does not reach the supply. Each row's
+    # thick oxide stops short of the rings (TGO.a, TGO.b).
+    (well_x, well_y), _ = PLACE["bias_well"]
+    (pair_well_x, pair_well_y), _ = PLACE["pair_well"]
+    well = (well_x, well_y, pair_right + 3.0, pair_well_y - WELL_GAP)
+    pair_well = (pair_well_x, pair_well_y, pair_right + 3.0, pair_top + 3.6)
     ring = (well[0] + 0.8, well[1] + 0.8, well[2] - 0.8, well[3] - 0.8)
-    layout.tie_ring(*ring, width=0.7, substrate=False)
-    ring_top = ring[1] + 0.7
+    pair_ring = (pair_well[0] + 0.8, pair_well[1] + 0.8, pair_well[2] - 0.8, pair_well[3] - 0.8)
+    for nwell, tie_ring in ((well, ring), (pair_well, pair_ring)):
+        layout.rect(NWELL, *nwell)
+        layout.tie_ring(*tie_ring, width=WELL_TIE, substrate=False)
+    layout.rect(THICK_OXIDE, base_x - 0.9, base_y - 0.8, pair_right + 0.9, ring[3] - WELL_TIE - 0.3)
+    layout.rect(THICK_OXIDE, input_x - 0.9, pair_ring[1] + WELL_TIE + 0.3, pair_right + 0.9, pair_top + GATE_BAR[1] + 0.9)
+    ring_top = ring[1] + WELL_TIE
+
+    # vquiet: a Metal2 strap on the right side of the pair's ring
+    x_quiet = pair_ring[2] - WELL_TIE / 2
+    layout.rect(METAL[2], pair_ring[2] - WELL_TIE, pair_ring[1], pair_ring[2], pair_ring[3])
+    for k in range(int((pair_ring[3] - pair_ring[1] - 1.0) / 0.5) + 1):
+        layout.square(VIA[1], x_quiet, pair_ring[1] + 0.5 + 0.5 * k, VIA_SIZE[1])
 
     # sources to the tie ring
     for device in bias:
@@ -463,16 +481,16 @@ def pmos_region(layout, cells):
     strip_via(layout, x_diode, y_switch)
     layout.hline(2, x_enable, x_diode, y_switch)
 
-    # drains: tail up to the pair, the output right to the vg track
+    # drains: tail up to the pair, the output right to the vctl track
     y_drain = base_y + 2.0
     x_tail = tail.strip(1)[0]
     strip_via(layout, x_tail, y_drain)
     for x, y0, y1 in source.strips(1):
         strip_via(layout, x, y_drain)
-    layout.hline(2, source.strip(1)[0], VG_TRACK, y_drain)
-    layout.via(VG_TRACK, y_drain, 2, 3)
+    layout.hline(2, source.strip(1)[0], VCTL_TRACK, y_drain)
+    layout.via(VCTL_TRACK, y_drain, 2, 3)
 
-    # input row: sources on tail, drains on d1 (A) and x (B)
+    # input row: sources on tail, drains on d1 (A) and x (B); all three leave on the left
     lines = {"tail": input_y + 6.0, "d1": input_y + 19.5, "x": input_y + 33.0}
     for device in pair:
         for x, y0, y1 in device.strips(0):
@@ -480,8 +498,7 @@ def pmos_region(layout, cells):
         for x, y0, y1 in device.strips(1):
             strip_via(layout, x, lines["d1" if device in inverting else "x"])
     line_end = pair[3].strip(5)[0]
-    layout.hline(2, pair[0].strip(0)[0], line_end, lines["tail"], LINE)
-    for name in ("d1", "x"):
+    for name in ("tail", "d1", "x"):
         layout.hline(2, LEFT_TRACKS[name], line_end, lines[name], LINE)
         layout.via(LEFT_TRACKS[name], lines[name], 2, 3)
     layout.vline(2, x_tail, y_drain, lines["tail"])
@@ -491,9 +508,9 @@ def pmos_region(layout, cells):
     for first, second in zip(pair, pair[1:]):
         middle = (first.x + first.poly[-1][2] + 0.34 + second.x) / 2
         layout.tie(middle - 0.35, input_y, middle + 0.35, pair_top, substrate=False)
-        layout.rect(METAL[1], middle - 0.35, pair_top, middle + 0.35, ring[3] - 0.35)
+        layout.rect(METAL[1], middle - 0.35, pair_top, middle + 0.35, pair_ring[3] - 0.35)
 
-    # gates: inverting bars above the row, non-inverting below
+    # gates: inverting bars above the row (vb), non-inverting below (va)
     y_inn = [gate_bar(layout, device, top=True) for device in inverting][0]
     y_inp = [gate_bar(layout, device, top=False) for device in noninverting][0]
     gate_x = [device.x + (gate[0] + gate[2]) / 2 for device in inverting for gate in device.poly]
@@ -501,9 +518,11 @@ def pmos_region(layout, cells):
         strip_via(layout, x, y_inn)
     layout.hline(2, gate_x[0], gate_x[-1], y_inn)
     layout.rect(METAL[1], pair[1].x + pair[1].poly[0][0], y_inp - 0.15, pair[2].x + pair[2].poly[-1][2], y_inp + 0.15)
+    x_inp = pair[2].x + (pair[2].poly[-1][0] + pair[2].poly[-1][2]) / 2
 
-    pins = {"ib": (diode.x + 2.8, y_ib), "inn": (gate_x[-1], y_inn), "inp_y": y_inp, "ring_left": ring[0],
-            "enh_y": y_enh, "enl_y": y_switch, "vg_y": y_drain}
+    pins = {"ib": (diode.x + 2.8, y_ib), "inn_y": y_inn, "inp": (x_inp, y_inp), "ring_left": ring[0],
+            "enh_y": y_enh, "enl_y": y_switch, "vctl_y": y_drain, "tail_y": lines["tail"],
+            "vquiet": (x_quiet, (pair_ring[1] + pair_ring[3]) / 2)}
     return well, pins, lines
 
 
@@ -518,6 +537,8 @@ def nmos_region(layout, cells):
     second = Device(layout, cells["nmos_second"], *PLACE["second_stage"])
     inverter = Device(layout, cells["nmos_switch"], *PLACE["inverter"])
     clamp = Device(layout, cells["nmos_switch"], *PLACE["clamp"])
+    tail_switch = Device(layout, cells["nmos_switch"], *PLACE["tail_switch"])
+    diode_switch = Device(layout, cells["nmos_switch"], *PLACE["diode_switch"])
 
     right = second.x + second.poly[-1][2] + 0.34
     top = stacks[0][1][2]
@@ -559,14 +580,14 @@ def nmos_region(layout, cells):
     strip_via(layout, gate_left, y_gate)
     layout.vline(2, gate_left, lines["drain"]["A"], y_gate)
 
-    # second stage: sources down, drains on vg, gate from x
+    # second stage: sources down, drains on vctl, gate from x
     for x, y0, y1 in second.strips(0):
         layout.rect(METAL[1], x - 0.08, ring_top - 0.1, x + 0.08, y0)
     y_out = second.y + second.width / 2
     for x, y0, y1 in second.strips(1):
         strip_via(layout, x, y_out)
-    layout.hline(2, second.strip(1)[0], VG_TRACK, y_out)
-    layout.via(VG_TRACK, y_out, 2, 3)
+    layout.hline(2, second.strip(1)[0], VCTL_TRACK, y_out)
+    layout.via(VCTL_TRACK, y_out, 2, 3)
     y_second = gate_bar(layout, second)
     x_second = second.x + 2.2
     strip_via(layout, x_second, y_second)
@@ -598,11 +619,30 @@ def nmos_region(layout, cells):
     strip_via(layout, x_clamped, (y0 + y1) / 2)
     layout.vline(2, x_clamped, (y0 + y1) / 2, lines["drain"]["B"])
 
-    return ring, {"enh": y_enh, "enl": y_enl, "d1": lines["drain"]["A"], "x": lines["drain"]["B"]}
+    # disabled: tail and load diode held at VSS. Sources join the ring's left side, the gates
+    # take enl from its track, and the drains leave on the tail and d1 tracks.
+    held = {}
+    for device, track in ((tail_switch, "tail"), (diode_switch, "d1")):
+        x, y0, y1 = device.strip(0)
+        y_middle = (y0 + y1) / 2
+        layout.rect(METAL[1], ring_x + TIE_WIDTH - 0.1, y_middle - 0.15, x + 0.08, y_middle + 0.15)
+        y_held = gate_bar(layout, device)
+        x_held = device.x + device.poly[0][0] + 0.16
+        strip_via(layout, x_held, y_held)
+        layout.hline(2, LEFT_TRACKS["enl"], x_held, y_held)
+        layout.via(LEFT_TRACKS["enl"], y_held, 2, 3)
+        x, y0, y1 = device.strip(1)
+        strip_via(layout, x, y_middle)
+        layout.hline(2, LEFT_TRACKS[track], x, y_middle)
+        layout.via(LEFT_TRACKS[track], y_middle, 2, 3)
+        held[track] = y_middle
+
+    return ring, {"enh": y_enh, "enl": y_enl, "enl_top": y_held, "tail": held["tail"],
+                  "d1": lines["drain"]["A"], "x": lines["drain"]["B"]}
 
 
 def miller(layout, cells):
-    """Cc with its top plate on x and Rz from its bottom plate to vg."""
+    """Cc with its top plate on x and Rz from its bottom plate to vctl."""
     (cap_x, cap_y), orientation = PLACE["miller_cap"]
     Device(layout, cells["cap_miller"], (cap_x, cap_y), orientation)
 
@@ -612,7 +652,7 @@ def miller(layout, cells):
     layout.square(METAL[5], X_TRACK, CAP_TAB_Y, 1.0)
     layout.via(X_TRACK, CAP_TAB_Y, 3, 5)
 
-    # nulling resistor: twelve units in a serpentine, vg on the first, cz on the last
+    # nulling resistor: twelve units in a serpentine, vctl on the first, cz on the last
     (res_x, res_y), orientation = PLACE["nulling_resistor"]
     units = [Device(layout, cells["rppd_unit"], (res_x + k * RES_PITCH[0], res_y), orientation) for k in range(12)]
     for k in range(11):
@@ -621,18 +661,18 @@ def miller(layout, cells):
         layout.rect(METAL[1], a[0] + 0.5, a[1], b[2] - 0.5, a[3])
 
     x0, y0, x1, y1 = units[0].head(False)
-    y_vg = res_y - 2.5
-    layout.rect(METAL[1], x0 + 0.7, y_vg, x0 + 1.3, y0)
-    strip_via(layout, x0 + 1.0, y_vg)
-    layout.hline(2, VG_TRACK, x0 + 1.0, y_vg)
-    layout.via(VG_TRACK, y_vg, 2, 3)
+    y_vctl = res_y - 2.5
+    layout.rect(METAL[1], x0 + 0.7, y_vctl, x0 + 1.3, y0)
+    strip_via(layout, x0 + 1.0, y_vctl)
+    layout.hline(2, VCTL_TRACK, x0 + 1.0, y_vctl)
+    layout.via(VCTL_TRACK, y_vctl, 2, 3)
 
     x0, y0, x1, y1 = units[-1].head(False)
     x_cz, y_cz = x0 + 1.0, cap_y + 60.6 + 1.2
     layout.rect(METAL[5], x_cz - 0.5, cap_y + 60.0, x_cz + 0.5, y_cz + 0.5)
     layout.via(x_cz, y_cz, 1, 5)
     layout.rect(METAL[1], x_cz - 0.3, y_cz, x_cz + 0.3, y0)
-    return y_vg
+    return y_vctl
 
 
 # ---------------------------------------------------------------- macro
@@ -659,7 +699,7 @@ def draw():
         layout.square(VIA[1], x, bus_y + SUPPLY_BUS_WIDTH - 0.2, VIA_SIZE[1])
 
     nmos_ring, nmos = nmos_region(layout, cells)
-    y_vg_top = miller(layout, cells)
+    y_vctl_top = miller(layout, cells)
     res_frame, res_exits = resistor_array(layout, cells)
     npn_frame, npn_exits = npn_array(layout, cells)
 
@@ -667,16 +707,17 @@ def draw():
     layout.vline(3, LEFT_TRACKS["d1"], input_lines["d1"], nmos["d1"])
     layout.vline(3, LEFT_TRACKS["x"], input_lines["x"], nmos["x"])
     layout.vline(3, LEFT_TRACKS["enh"], pmos["enh_y"], nmos["enh"])
-    layout.vline(3, LEFT_TRACKS["enl"], pmos["enl_y"], nmos["enl"])
+    layout.vline(3, LEFT_TRACKS["enl"], pmos["enl_y"], nmos["enl_top"])
+    layout.vline(3, LEFT_TRACKS["tail"], pmos["tail_y"], nmos["tail"])
 
-    # vg and x on the right
-    layout.vline(3, VG_TRACK, pmos["vg_y"], y_vg_top)
+    # vctl and x on the right
+    layout.vline(3, VCTL_TRACK, pmos["vctl_y"], y_vctl_top)
     layout.vline(3, X_TRACK, CAP_TAB_Y, nmos["x"])
 
-    # vb down to the non-inverting gates
+    # vb down to the inverting gates' Metal2 bar
     x_vb, y_vb = res_exits["vb"]
-    layout.vline(3, x_vb, pmos["inp_y"], y_vb)
-    layout.via(x_vb, pmos["inp_y"], 1, 3)
+    layout.vline(3, x_vb, pmos["inn_y"], y_vb)
+    layout.via(x_vb, pmos["inn_y"], 2, 3)
 
     # ve and nb across to the npn array
     for name in ("ve", "nb"):
@@ -684,13 +725,13 @@ def draw():
         layout.vline(3, x, y, npn_exits[name])
         layout.hline(3, x, npn_frame[0] - 1.0, npn_exits[name])
 
-    # va: Metal4 down the channel between the two columns to the inverting gates
+    # va: Metal4 down the channel between the two columns to the non-inverting gates
     layout.hline(3, VA_TRACK, npn_frame[0] - 1.0, npn_exits["va"], 0.4)
     layout.via(VA_TRACK, npn_exits["va"], 3, 4)
-    x_inn, y_inn = pmos["inn"]
-    layout.vline(4, VA_TRACK, y_inn, npn_exits["va"])
-    layout.hline(4, x_inn, VA_TRACK, y_inn)
-    layout.via(x_inn, y_inn, 1, 4)
+    x_inp, y_inp = pmos["inp"]
+    layout.vline(4, VA_TRACK, y_inp, npn_exits["va"])
+    layout.hline(4, x_inp, VA_TRACK, y_inp)
+    layout.via(x_inp, y_inp, 1, 4)
 
     # voutc to the top edge
     x, y = res_exits["voutc"]
@@ -706,10 +747,11 @@ def draw():
     layout.label("vss", 2, width / 2, RING_WIDTH / 2)
     layout.label("ib", 1, *pmos["ib"])
     layout.label("enh", 3, LEFT_TRACKS["enh"], 30.0)
-    layout.label("vg", 3, VG_TRACK, 30.0)
+    layout.label("vctl", 3, VCTL_TRACK, 30.0)
     layout.label("vb", 3, x_vb, 80.0)
     layout.label("va", 4, VA_TRACK, 90.0)
     layout.label("voutc", 3, x, height - RING_WIDTH - 1.5)
+    layout.label("vquiet", 2, *pmos["vquiet"])
 
     library = gdstk.Library("dogts_core", unit=1e-6, precision=1e-9)
     library.add(layout.cell, *layout.cell.dependencies(True))
