@@ -3,7 +3,8 @@
 .include $ROOT/circuits/dogts_top.spice
 .include $ROOT/circuits/dogts_core.spice
 
-* from zero (uic): VDDD up in 1 us with EN on it, VDDA up in 10 us, then in 1 us
+* from zero (uic): VDDD up in 1 us with EN on it, VDDA up in 10 us, then in 1 us and
+* in 100 us
 .param ramp=10u
 vdda vdda 0 pwl(0 0 {ramp} {vdd})
 vddd vddd 0 pwl(0 0 1u {vddd})
@@ -44,8 +45,10 @@ let distance = abs(v(vout) - closed_50us)
 meas tran last_out when distance=0.4e-3 cross=last
 let settle_us = 1e6*last_out
 
-* The pairs' wells against their sources: a well that lagged the supply would leave the
-* source junctions forward-biased. Measured on the 10 us ramp and again on a 1 us one.
+* The pairs' wells against their sources. While a ramp with EN high is slow enough to
+* leave the bypasses of dogts_quiet off, the wells lag VDDA and the pairs' sources run
+* ahead of them, up to about 0.5 V on a 100 us ramp at ss_cold. The tail sources limit
+* what those junctions can carry, and the row is that the output recovers.
 let forward = vecmax(v(xdut.xcore.xamp.tail) - v(xdut.wellf))
 let forward_buffer = vecmax(v(xdut.xbuf.tail) - v(xdut.wellb))
 if forward_buffer > forward
@@ -53,20 +56,31 @@ if forward_buffer > forward
 end
 alterparam ramp = 1u
 reset
-save v(vout) v(ideal) v(xdut.wellf) v(xdut.wellb) v(xdut.xcore.xamp.tail) v(xdut.xbuf.tail)
+save v(vout) v(xdut.wellf) v(xdut.wellb) v(xdut.xcore.xamp.tail) v(xdut.xbuf.tail)
 tran 20n 50u uic
 meas tran fast_50us find v(vout) at=50u
 let forward_fast = vecmax(v(xdut.xcore.xamp.tail) - v(xdut.wellf))
 let forward_fast_buffer = vecmax(v(xdut.xbuf.tail) - v(xdut.wellb))
+alterparam ramp = 100u
+reset
+save v(vout) v(xdut.wellf) v(xdut.wellb) v(xdut.xcore.xamp.tail) v(xdut.xbuf.tail)
+tran 50n 160u uic
+meas tran slow_120us find v(vout) at=120u
+meas tran slow_final avg v(vout) from=150u to=160u
+let forward_slow = vecmax(v(xdut.xcore.xamp.tail) - v(xdut.wellf))
+let forward_slow_buffer = vecmax(v(xdut.xbuf.tail) - v(xdut.wellb))
 
-* gather both ramps: tran1 is the 10 us ramp, tran2 the 1 us one
+* gather the ramps: tran1 is 10 us, tran2 1 us, tran3 100 us
 setplot tran1
 let fast_ratio = tran2.fast_50us/ideal_v
-if tran2.forward_fast > forward
-  let forward = tran2.forward_fast
-end
-if tran2.forward_fast_buffer > forward
-  let forward = tran2.forward_fast_buffer
+let ramp_recovery_mv = 1000*abs(tran3.slow_120us - tran3.slow_final)
+let others = vector(4)
+let others[0] = tran2.forward_fast
+let others[1] = tran2.forward_fast_buffer
+let others[2] = tran3.forward_slow
+let others[3] = tran3.forward_slow_buffer
+if vecmax(others) > forward
+  let forward = vecmax(others)
 end
 let well_forward_mv = 1000*forward
 echo "vout_50us_v = $&closed_50us"
@@ -78,5 +92,6 @@ echo "settle_us = $&settle_us"
 echo "vout_ratio = $&vout_ratio"
 echo "fast_ratio = $&fast_ratio"
 echo "well_forward_mv = $&well_forward_mv"
+echo "ramp_recovery_mv = $&ramp_recovery_mv"
 .endc
 .end

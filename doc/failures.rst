@@ -159,3 +159,28 @@ Slow matrix after gmin stepping
 -------------------------------
 
 After the gmin-stepped operating point, Sparse's pivot order made each factorisation about 7 times slower (33 s against 4.8 s over the first 120 us), so the run from ngspice's ordinary operating point takes 150 to 420 s. KLU was faster but failed that operating point at tt and ss_cold. Sparse was kept, and the co-simulation's rows come first in the configuration so that its runs start early.
+
+One well rail for both input pairs
+----------------------------------
+
+The first cure put both pairs' n-wells on one rail, VDDA through 4 Mohm with 5 pF. The rejection rows were met (67.6, 47.4, 43.8 and 49.0 dB at 10 kHz, 100 kHz, 1 MHz and 10 MHz at tt), but the buffer's margin fell from 69.5 to 62.0 degrees at ff_hot and a 10 pF sample from 0 V took 4.73 us at ss_cold instead of 3.87 us. The kick of the sample on VOUT reached the rail through the buffer's inverting half (1.8 pF of gate to well) and from there VOUTC, VA and VB. Fix: a rail for each pair, and 10 pF on each.
+
+Slow well rails after the enable
+--------------------------------
+
+With a plain RC rail, the start of the amplifiers lifted the wells by 0.1 to 0.23 V above VDDA through the pairs' source and channel capacitance, and the rails needed 20 us to come back. The output moves by about 2 mV per volt of well, so the settle bench read 0.28 mV from the transient operating point at ss_cold, against microvolts before. Releasing the bypass from the core start-up's ``isu`` was too early, because VOUTC still rose afterwards. Fix: the bypass follows ENH through a 12 us delay, so the rails sit on VDDA until the amplifiers have started.
+
+Follower-driven well rails
+--------------------------
+
+A PMOS follower on a filtered reference gave the rails a low impedance, but its current source had only 0.3 V of headroom, so its output conductance let the supply through: 36 dB at 100 kHz and 25 dB near 400 kHz at tt, 19.5 dB at 1 MHz at ff_hot. The filtered reference also started from VDDA at every enable and took 20 us to settle. A variant with the follower as a shunt below a 4 Mohm feed left the settle error at 1.46 mV for the same reason. Fix: plain RC rails with the delayed bypass above.
+
+Unequal well filters
+--------------------
+
+With 5 pF on the forcing amplifier's rail and 10 pF on the buffer's, the rejection at 10 kHz fell from 66 to 51.6 dB at tt. Driven alone, each well reaches VOUT at about -34 dB at 10 kHz, with opposite signs, so equal rails cancel in part and unequal ones do not. Fix: equal rails of 6 Mohm and 10 pF (2.7 kHz). The filter alone takes about 12 dB off each well's 34 dB at 10 kHz, so the row holds without the cancellation.
+
+Operating point of the disabled macro without shunts
+----------------------------------------------------
+
+Without node shunts, ngspice's gmin and source stepping failed on the disabled macro at tt and the run fell back to the transient operating point. Comparing the operating points with 10 Gohm and 10 Tohm shunts at five corners listed the nodes that sat between an off device on each side (the op-amps' tails, load diodes and stack nodes, the mirror's source-cascode nodes and cascode bias, VA and VB, the bias block's cascode and start-up nodes, the detector's tail and mirror). Fix: a switch on each, to the rail of its off side, so that nothing conducts. Dynamic gmin stepping then completes at every corner and crossing tried.

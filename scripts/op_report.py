@@ -25,7 +25,7 @@ ren enp en 2k
 xdut vdda vddd 0 en ack vout dogts_top
 rsw vout vadc 500
 cadc vadc 0 10p
-.options method=gear reltol=1e-4 itl1=1000 itl4=50 rshunt=1e12
+.options method=gear reltol=1e-4 itl1=1000 itl4=50
 .control
 set num_threads=1
 optran 0 0 0 10n 40u 0
