@@ -31,10 +31,10 @@ xcqb quietb vss cap_cmim w=82u l=82u
 * Bypass until the macro has settled
 * The amplifiers' start lifts a rail by up to 0.2 V through the pair's source and
 * channel capacitance, and the rail takes 60 us to return, moving the output by about
-* 2 mV per volt meanwhile. The bypasses therefore hold the rails at VDDA while
-* disabled and for about 15 us after ENH rises, on a 4 Mohm and 3 pF delay, and let go
-* gradually as the delay node passes VDDA less a threshold. The same delay keeps the
-* rails on VDDA through a supply ramp with EN high.
+* 2 mV per volt meanwhile. The bypasses therefore hold the rails at VDDA while disabled
+* and for 20 to 30 us after ENH rises, on a 4 Mohm and 3 pF delay, and let go gradually
+* as the delay node passes VDDA less a threshold. On a supply ramp with EN high the
+* delay node follows ENH, so the bypasses hold only on ramps faster than about 20 us.
 xrd1 enh rd1 vss rhigh w=0.5e-6 l=206e-6
 xrd2 rd1 rd2 vss rhigh w=0.5e-6 l=206e-6
 xrd3 rd2 rd3 vss rhigh w=0.5e-6 l=206e-6
@@ -47,9 +47,9 @@ xpba quieta late vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
 xpbb quietb late vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
 
 * ramp clamps
-* On a supply step faster than the delay the rails would lag VDDA by volts and take the
-* pairs' wells below their sources. The diodes keep the lag within one threshold and
-* carry nothing at rest.
+* On a supply step with the bypasses open the rails would lag VDDA by volts and take
+* the pairs' wells below their sources. The diodes hold the lag to about 0.9 V and carry
+* nothing at rest.
 xcla quieta quieta vdda vdda sg13_hv_pmos w=1u l=1u ng=1
 xclb quietb quietb vdda vdda sg13_hv_pmos w=1u l=1u ng=1
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed twice before design work, against the requirements alone. The first landing was then read and run outside CI, and the changed plan reviewed again. After the start-up was changed and the VDDA detector added, both were reviewed once more by a reviewer who saw only the specification and the changed plan. The table keeps each failing case, its severity, what was done about it and the test or run that covers it. 
+The architecture was reviewed twice before design work, against the requirements alone. The first landing was then read and run outside CI, and the changed plan reviewed again. After the start-up was changed and the VDDA detector added, both were reviewed once more by a reviewer who saw only the specification and the changed plan. The sensor's second landing was read and run outside CI again (findings 19 to 23), the supply-rejection cure of the plan was rebuilt by a reviewer in scratch decks (findings 29 and 30), and the cure as built was reviewed once more, from the specification and a description of the change alone. The table keeps each failing case, its severity, what was done about it and the test or run that covers it. 
 
 .. list-table::
    :header-rows: 1
@@ -115,3 +115,39 @@ The architecture was reviewed twice before design work, against the requirements
      - correction
      - The design note carries these figures.
      - settle bench (``idd_ua``), ``benches/blocks/vdet_trip.sp``.
+   * - Finding 19: VDDA ripple reaches VOUT, because the forcing amplifier's Miller-compensated NMOS second stage holds VG against VSS and only the forcing loop's gain rejects the supply (-12 dB at 10 kHz, up to +11 dB near 300 kHz, a mean shift of 2 mV with 50 mV at 1 MHz).
+     - serious
+     - VG is the gate of a 25/10 um PMOS diode that a 10/10 um NMOS transconductor pulls down, and the forcing amplifier drives the transconductor, so the sources follow VDDA. The pairs' wells go on quiet rails (finding 29).
+     - Rows psrr_10k, psrr_100k, psrr_1meg, psrr_10meg and ripple_shift_1meg at every corner (``benches/psrr.sp``). ``make ripple`` runs 50 mV of ripple at 10 kHz, 100 kHz, 1 MHz and 10 MHz at the three corners (``doc/ripple_sweep.csv``).
+   * - Finding 20: the disabled macro needs node shunts to simulate, and six benches reach their operating point only through the transient fallback.
+     - serious
+     - Every node that sat between an off device on each side while disabled gets a switch to the rail of its off side (design note, Disabled operating point). The settle bench has no shunts.
+     - Rows settle_op_closed and settle_op_open (ngspice's ordinary operating point without shunts), settle_optran_* and settle_rest_* at every corner, crossing_settling at ff and fs, 3.6 V, -40 C.
+   * - Finding 22: VOUT reaches 2.28 V at tt and 2.93 V at ff_hot after a dip while ready is low.
+     - moderate
+     - With VG referred to VDDA the peak after a dip's return fell to about 1.5 V at ff_hot. The datasheet gives VOUT's highest value in each state.
+     - Prints of ``benches/startup.sp``, ``benches/settle.sp`` and ``benches/vdet.sp`` at every corner (datasheet table).
+   * - Finding 23: for the record (untrimmed stretch row, self-heating between the views, glitches, VDDD absent, the 1 ms ramp).
+     - record
+     - The schematic's npn13G2 take the kit's default self-heating, as the extraction does. The untrimmed row is the precision mode's.
+     - Rows slope and core_slope on the extracted core; signoff/pending for the untrimmed row.
+   * - Finding 29: with VG cured, the input pairs' wells on VDDA set the rejection (1.8 pF of gate to well an input; -22 dB at 100 kHz, a 6 to 13 mV shift at 10 MHz).
+     - serious
+     - Each pair's well has its own rail (dogts_quiet), VDDA through 6 Mohm with 10 pF (2.7 kHz), bypassed to VDDA while disabled and for about 20 us after the enable, and clamped by a PMOS diode.
+     - The psrr rows above. ``benches/blocks/psrr_paths.sp`` (``make ripple``) drives the wells alone: each reaches VOUT at about -34 dB at 10 kHz. Rows startup_fast and ramp_recovery (VDDA ramps of 1 us and 100 us with EN high).
+   * - Finding 30: the transconductor's gm sets the forcing loop's crossover (10/2 um leaves 50 degrees at ff_hot).
+     - moderate
+     - 10/10 um against the 25/10 um diode: gm ratio 1.17, 1.11 and 1.21 at tt, ss_cold and ff_hot (``doc/operating_points``).
+     - Row phase_margin_forcing at every corner on the extracted core, crossing_forcing_margin.
+   * - Review of the cure as built, fault 1: with the transconductor, a low amplifier output means no current, so the forcing loop stays in its zero-current state after an enable (never starts at tt in the reviewer's rebuild, which had no core start-up).
+     - serious (as reported)
+     - The reviewer's description of the change left out the core start-up. It injects into Q1 until a cascoded copy of the sources sees core current, so the forcing amplifier raises VCTL by itself, and the released VA = VB = VCTL = 0 state is the one it starts from.
+     - Rows settle_* from every disabled state and startup, startup_fast at every corner.
+   * - Same review, correction 2: with the bypass released, a 1 us supply step leaves the rails 0.93 V below VDDA, and after a dip they sit up to 0.97 V above it, held by the drain junctions of the bypass and clamp into their VDDA well.
+     - correction
+     - The design note gives these figures. The output recovered within 6.7 us in the reviewer's runs.
+     - Rows vdet_recover_1v5 and vdet_recover_1v0 (dips with EN high) at every corner.
+   * - Same review, correction 3: on ramps of 100 us and more with EN high the delay node follows ENH and the bypass stays off, so the wells lag by up to 0.77 V, and after an enable the bypass still conducts at 20 us.
+     - correction
+     - The design note says so. On a 100 us ramp the pairs' sources run up to about 0.5 V ahead of their wells, limited by the tail sources, and the output recovers.
+     - Row ramp_recovery; the startup bench prints well_forward_mv.

@@ -24,7 +24,7 @@ CROSSINGS = {
 }
 
 # the whole circuit's benches, then each block's shortest one
-BENCHES = ["temp", "settle", "startup", "loop_force", "loop_buffer", "sample",
+BENCHES = ["temp", "settle", "startup", "loop_force", "loop_buffer", "sample", "psrr",
            "blocks/bias", "blocks/opamp_poles", "blocks/lshift", "blocks/powerdown",
            "blocks/vdet_trip", "vdet"]
 POST = {"temp": ["-m", "dogts.measure", "temp", "{out}/temp.raw", "--vector", "vout"]}

@@ -38,10 +38,15 @@ REQ_AFTER_RAMP_US = 5.0
 CLOCK_HZ = 40e6
 
 PLOT_BYTES = 60_000
-PLOT_NAMES = ("vout", "trim", "settle", "loops", "sample")
+PLOT_NAMES = ("vout", "trim", "settle", "loops", "psrr", "sample")
 PLOT_TITLES = {"vout": "VOUT against temperature", "trim": "the error after trim over the samples",
                "settle": "settling after enable", "loops": "loop gain",
-               "sample": "a sample onto 10 pF"}
+               "psrr": "supply rejection", "sample": "a sample onto 10 pF"}
+
+# rejection rows of the psrr bench, at their frequencies
+REJECTION_HZ = {"psrr.psrr_10k_db": 10e3, "psrr.psrr_100k_db": 100e3, "psrr.psrr_1meg_db": 1e6,
+                "psrr.psrr_10meg_db": 10e6}
+RIPPLE_HEADER = ["corner", "frequency", "status", "ripple_mvpp", "shift_mv"]
 
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -435,6 +440,40 @@ def wrdata_columns(path, count):
     return table[:, 0], [table[:, 1 + 2 * index] for index in range(count)]
 
 
+def rejection_curve(path):
+    """Frequency and rejection in dB from the psrr bench's psrr.txt."""
+    frequency, (rejection,) = wrdata_columns(path, 1)
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise DatasheetError(f"{path}: the frequencies do not rise from above 0 Hz")
+    return frequency, rejection
+
+
+def read_ripple_sweep(path):
+    """Corner, frequency (Hz) and (ripple mVpp, shift mV) of each case, None where it failed."""
+    cases = []
+    with open(path, newline="", encoding="utf-8") as handle:
+        reader = csv.reader(handle)
+        if next(reader, None) != RIPPLE_HEADER:
+            raise DatasheetError(f"{path}: the header is not {','.join(RIPPLE_HEADER)}")
+        for line, cells in enumerate(reader, start=2):
+            if len(cells) != len(RIPPLE_HEADER) or cells[2] not in ("ran", "failed"):
+                raise DatasheetError(f"{path}, line {line}: not a corner, a frequency, ran or "
+                                     f"failed, and two figures")
+            corner, frequency, status, ripple, shift = cells
+            try:
+                frequency_hz = spice_number(frequency)
+                figures = (float(ripple), float(shift)) if status == "ran" else None
+            except (DatasheetError, ValueError):
+                raise DatasheetError(f"{path}, line {line}: {','.join(cells)} holds a value "
+                                     f"that is not a number") from None
+            if figures and not np.all(np.isfinite(figures)):
+                raise DatasheetError(f"{path}, line {line}: NaN or infinite values")
+            cases.append((corner, frequency_hz, figures))
+    if not cases:
+        raise DatasheetError(f"{path}: no cases")
+    return cases
+
+
 def temperature_curve(path):
     try:
         return measure.checked_sweep(*measure.temperature_sweep(path, "vout"))
@@ -584,6 +623,22 @@ def loop_plot(loops, notes):
     return png(figure)
 
 
+def psrr_plot(curves, limits, note):
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for where, (frequency, rejection) in curves.items():
+        axis.semilogx(frequency, rejection, color=COLOURS.get(corner_of(where)), label=where)
+    if limits:
+        axis.plot(*zip(*limits), ls="none", marker="_", ms=14, mew=1.5, color="k",
+                  label="row minimum")
+    axis.set_xlim(10, 100e6)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("rejection, VDDA to VOUT (dB)")
+    axis.set_title(f"Supply rejection, 10 pF behind 500 ohm ({note})", fontsize=9)
+    axis.legend(fontsize=8)
+    axis.grid(True, alpha=0.3)
+    return png(figure)
+
+
 def sample_plot(waves, note):
     figure, axis = plt.subplots(figsize=(6, 3.5))
     for where, (time, vout, adc) in waves.items():
@@ -613,6 +668,13 @@ def list_table(header, rows, title=""):
         for index, cell in enumerate(cells):
             lines.append(("   * - " if index == 0 else "     - ") + str(cell or "").strip())
     return "\n".join(lines) + "\n"
+
+
+def hertz(value):
+    for scale, prefix in ((1e6, "M"), (1e3, "k")):
+        if value >= scale:
+            return f"{number(value / scale)} {prefix}Hz"
+    return f"{number(value)} Hz"
 
 
 def where_of(value):
@@ -807,6 +869,16 @@ class Datasheet:
         else:
             self.absent["loops"] = "neither loop bench is in the last run"
 
+        # supply rejection
+        curves = {where: rejection_curve(path)
+                  for where, path in bench_files(main, "psrr", "psrr.txt").items()}
+        if curves:
+            limits = sorted((REJECTION_HZ[row.figure], row.low) for row in main.config.rows.values()
+                            if row.figure in REJECTION_HZ and row.low is not None)
+            self.plots["psrr"] = psrr_plot(curves, limits, f"signoff run, {main.source('psrr')}")
+        else:
+            self.absent["psrr"] = "the psrr bench is not in the last run"
+
         # a sample onto 10 pF, if the bench writes its waveform
         waves = {}
         for where, folder in main.folders("sample"):
@@ -937,7 +1009,12 @@ class Datasheet:
             self.get("settle.idd_ua", "Supply current, enabled"),
             self.get("vdet.idd_off_na", "Supply current, disabled"),
             self.get("noise.out_rms_c", "Output noise, 1 Hz to 10 kHz (estimate from .noise)"),
-            self.get("startup.vout_ratio", "Output 50 us after a supply ramp, over ideal"),
+            self.get("startup.vout_ratio", "Output 50 us after a 10 us supply ramp, over ideal"),
+            self.get("startup.fast_ratio", "Output 50 us after a 1 us supply ramp, over ideal"),
+            self.get("startup.ramp_recovery_mv",
+                     "Distance from final 20 us after a 100 us supply ramp ends"),
+            self.get("startup.well_forward_mv",
+                     "Input pair sources above their wells during supply ramps", "mV"),
             self.get("loop_force.pm_deg", "Phase margin, forcing loop"),
             self.get("loop_buffer.pm_deg", "Phase margin, buffer with 10 pF"),
             self.get("offset.force_mv", "Op-amp input offset"),
@@ -969,6 +1046,48 @@ class Datasheet:
                  "sigma, not sample by sample.\n\n")
         text += list_table(["Figure", "Corner", "Samples", "Mean", "Sigma", "Range", "Worst",
                             "Limit", "Status", "Source"], accuracy_rows(accuracy, corners)) + "\n"
+        text += self.supply_rejection()
+        return text
+
+    def supply_rejection(self):
+        results = [self.get(figure, f"Rejection of VDDA at VOUT, {hertz(frequency)}")
+                   for figure, frequency in REJECTION_HZ.items()]
+        results += [
+            self.get("psrr.psrr_worst_db", "Worst rejection, 10 Hz to 100 MHz", "dB"),
+            self.get("psrr.psrr_worst_hz", "Frequency of the worst rejection", "Hz"),
+            self.get("psrr.ripple_1meg_mvpp", "Ripple on the 10 pF, 50 mV at 1 MHz on VDDA",
+                     "mVpp"),
+            self.get("psrr.shift_1meg_mv", "Shift of the mean on the 10 pF, same ripple", "mV"),
+            self.get("psrr.shift_1meg_abs_mv", "Shift of the mean, magnitude", "mV"),
+        ]
+        self.shown |= {result.row.name for result in results if result.row}
+        text = ("Supply rejection\n~~~~~~~~~~~~~~~~\n\n"
+                f"The psrr bench ({self.origin('psrr')}) starts from the operating point that a "
+                "40 us power-up leaves, with 10 pF behind 500 ohm on VOUT. An AC analysis gives "
+                "the rejection from VDDA to VOUT, and a transient run then puts 50 mV of ripple "
+                "at 1 MHz on VDDA and compares the mean on the 10 pF over its last ten periods "
+                "with the mean before the ripple. The rejection against frequency is plotted "
+                "under Curves.\n\n")
+        text += list_table(["Parameter", "Min", "Typ (tt)", "Max", "Unit", "Limit", "Status",
+                            "Source"], characteristics_rows(results)) + "\n"
+
+        path = os.path.join(self.root, "doc", "ripple_sweep.csv")
+        if not os.path.isfile(path):
+            return text + ("The ripple sweep from 10 kHz to 10 MHz is missing, because "
+                           f"{literal('doc/ripple_sweep.csv')} does not exist "
+                           f"({literal('make ripple')} writes it).\n\n")
+        cases = sorted(read_ripple_sweep(path), key=lambda case: case[1])
+        rows = []
+        for corner, frequency, figures in cases:
+            if figures:
+                rows.append([hertz(frequency), corner] + [number(figure) for figure in figures])
+            else:
+                rows.append([hertz(frequency), corner] + ["missing, the run failed"] * 2)
+        text += (f"Outside sign-off, {literal('make ripple')} (scripts/ripple_sweep.py) repeats "
+                 "the ripple case from 10 kHz to 10 MHz at the three corners on the schematic and "
+                 f"writes {literal('doc/ripple_sweep.csv')}. These figures gate nothing.\n\n")
+        text += list_table(["Frequency", "Corner", "Ripple (mVpp)", "Shift of the mean (mV)"],
+                           rows, "Ripple sweep, schematic, outside sign-off (make ripple)") + "\n"
         return text
 
     def timing(self):
@@ -1058,6 +1177,9 @@ class Datasheet:
                      f"Tian's method (loop_force bench, {main.source('loop_force')}, and "
                      f"loop_buffer bench, {main.source('loop_buffer')}, from "
                      f"{literal(main.config.command)}).",
+            "psrr": "Rejection of VDDA at VOUT against frequency with 10 pF behind 500 ohm. The "
+                    "black marks are the rows' minimums (psrr bench, "
+                    f"{self.origin('psrr')}).",
             "sample": "A kit NMOS switch closes onto 10 pF held at 0 V (sample bench, "
                       f"{self.origin('sample')}).",
         }
@@ -1117,6 +1239,7 @@ class Datasheet:
                      f"can be given yet.\n\n")
 
         text += self.power_sequencing()
+        text += self.vout_highest()
 
         without = self.runs[CROSSINGS].result("lshift.absent_enh_v")
         text += ("VOUT without VDDD\n~~~~~~~~~~~~~~~~~\n\n"
@@ -1198,6 +1321,48 @@ class Datasheet:
                          f"after the ramp ends to come within 0.4 mV")
             text += ", which is why firmware must wait."
         text += "\n\n"
+        return text
+
+    def vout_highest(self):
+        main = self.main
+        corners = [corner["name"] for corner in main.config.corners]
+        curves = getattr(self, "temp_curves", {})
+        settled = Result("Enabled and settled, -40 to 125 C", "temp.raw", MAIN, None,
+                         "no limit" if curves else "not in the last run",
+                         [Value(where, float(np.max(curve[1]))) for where, curve in curves.items()],
+                         main.source("temp"), "V")
+        results = [
+            self.get("vdet.vout_max_disabled_v", "Disabled"),
+            self.get("settle.vout_max_enable_v", "Enabled from disabled, every initial state"),
+            settled,
+            self.get("startup.vout_peak_v", "VDDA ramp of 10 us, EN high"),
+            self.get("vdet.vout_max_ramp_v", "VDDA ramp of 1 ms, EN high"),
+            self.get("vdet.vout_max_dip_v",
+                     "VDDA dips of 20 us to 1.5 and 1.0 V and back, EN high"),
+            self.get("vdet.vout_max_fall_v", "Slow VDDA fall to 1.9 V and back, EN high"),
+        ]
+        rows = []
+        for result in results:
+            cells = []
+            for corner in corners:
+                found = result.at(corner)
+                cells.append(number(max(value.value for value in found)) if found
+                             else "not in the last run")
+            rows.append([result.label] + cells + [result.figure.split(".")[0], result.source])
+
+        text = ("VOUT's highest value\n~~~~~~~~~~~~~~~~~~~~\n\n"
+                "Firmware reads VOUT only while ready is high, but the ADC's input sees VOUT in "
+                "every state. The table gives the highest VOUT in each state at every corner "
+                f"(V, from {literal(main.config.command)}).\n\n")
+        text += list_table(["State"] + corners + ["Bench", "Source"], rows) + "\n"
+        shown = [(value, result.label) for result in results for value in result.values
+                 if value.corner in corners]
+        if shown:
+            value, label = max(shown, key=lambda pair: pair[0].value)
+            complete = all(result.at(corner) for result in results for corner in corners)
+            text += (f"The highest of {'all' if complete else 'the values shown'} is "
+                     f"{number(value.value)} V ({value.corner}, {label})")
+            text += ".\n\n" if complete else ", and the missing states may be higher.\n\n"
         return text
 
     def core_and_crossings(self):

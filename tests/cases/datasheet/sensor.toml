@@ -1,5 +1,5 @@
-# A small sensor configuration for the datasheet tests
-include = "tests/cases/datasheet/sensor.limits.toml"
+# A small sensor configuration for the datasheet tests, with a made-up run in run/
+include = ["tests/cases/datasheet/sensor.limits.toml", "tests/cases/datasheet/psrr.toml"]
 
 [[bench]]
 name = "temp"
