@@ -28,8 +28,9 @@ set num_threads=1
 
 * Operating point from a 40 us power-up at full supply (ngspice's transient op).
 * Newton from zero lands in the zero-current states or diverges on the OSDI devices.
-* Steps of 50 ns stopped the power-up at its first time point at ff, 3.6 V, -40 C.
-optran 0 0 0 10n 40u 0
+* Steps of 50 ns stopped the power-up at its first time point at ff, 3.6 V, -40 C, and
+* with the VG diode in, 10 ns steps stopped it on the detector's Q1 there and at fs.
+optran 0 0 0 20n 40u 0
 op
 let vg_v = v(xmir.vg)
 let vctl_v = v(vctl)

@@ -27,16 +27,18 @@ set num_threads=1
 save v(vout) v(voutopen) i(vdda) v(xdut.xmir.vg) v(xdut.isu) v(xdut.enh) v(xdut.voutc)
 
 * The first run starts from ngspice's ordinary operating point of the disabled macro,
-* the second from its transient one (10 ns steps; 50 ns stopped it at its first time
-* point at ff, 3.6 V, -40 C). The second enable of each run starts from a disabled
-* state reached by a transient. No node has a shunt: every node of the disabled macro
-* is held by a device.
+* the second from its transient one. The second enable of each run starts from a
+* disabled state reached by a transient. No node has a shunt, because every node of the
+* disabled macro is held by a device.
+* The transient op steps at 5 ns. Without shunts, 10 ns stopped at its first time point
+* on the detector's Q1 at ff, 3.6 V, -40 C and 20 ns at fs there, and 5 ns ran at all
+* three corners and seven crossings.
 let run = 0
 while run < 2
   if run = 0
     optran 1 1 1 10n 20u 0
   else
-    optran 0 0 0 10n 20u 0
+    optran 0 0 0 5n 20u 0
   end
   tran 100n 341u
   if run = 0

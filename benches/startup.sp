@@ -57,14 +57,14 @@ end
 alterparam ramp = 1u
 reset
 save v(vout) v(xdut.wellf) v(xdut.wellb) v(xdut.xcore.xamp.tail) v(xdut.xbuf.tail)
-tran 20n 50u uic
+tran 10n 50u uic
 meas tran fast_50us find v(vout) at=50u
 let forward_fast = vecmax(v(xdut.xcore.xamp.tail) - v(xdut.wellf))
 let forward_fast_buffer = vecmax(v(xdut.xbuf.tail) - v(xdut.wellb))
 alterparam ramp = 100u
 reset
 save v(vout) v(xdut.wellf) v(xdut.wellb) v(xdut.xcore.xamp.tail) v(xdut.xbuf.tail)
-tran 50n 160u uic
+tran 20n 160u uic
 meas tran slow_120us find v(vout) at=120u
 meas tran slow_final avg v(vout) from=150u to=160u
 let forward_slow = vecmax(v(xdut.xcore.xamp.tail) - v(xdut.wellf))

@@ -44,15 +44,15 @@ xpu vg enh vdda vdda sg13_hv_pmos w=1e-6 l=1e-6
 xnu vctl enhb vss vss sg13_hv_nmos w=1e-6 l=1e-6
 
 * disabled: every node of the branches held
-* The cascode bias and the nodes between sources and cascodes go to VDDA, VA and VB to
-* VSS, so no node is left between an off device on each side. Nothing conducts, since
-* every source and cascode then has VSG of zero.
+* The cascode bias and the nodes between sources and cascodes go to VDDA, so no node is
+* left between an off device on each side, and nothing conducts. VA and VB need no switch,
+* because Q1 and Q2 hold them on the cascodes' leakage. Switches there held the npn13G2
+* at exactly zero current, where their self-heating stalled a 1 us supply ramp at fs,
+* 3.6 V, -40 C.
 xpuc vcasp enh vdda vdda sg13_hv_pmos w=1e-6 l=0.5e-6
 xpua na enh vdda vdda sg13_hv_pmos w=1e-6 l=0.5e-6
 xpub nb enh vdda vdda sg13_hv_pmos w=1e-6 l=0.5e-6
 xpuo no enh vdda vdda sg13_hv_pmos w=1e-6 l=0.5e-6
 xpus nsc enh vdda vdda sg13_hv_pmos w=1e-6 l=0.5e-6
-xnda va enhb vss vss sg13_hv_nmos w=1e-6 l=1e-6 ; leaks pA into 5 uA when enabled and hot
-xndb vb enhb vss vss sg13_hv_nmos w=1e-6 l=1e-6
 
 .ends dogts_mirror

@@ -19,11 +19,14 @@ Blocks and currents
      - Q1, eight Q2, R1 (4 rppd + 4 rsil), R2 (69 rppd units), Re (6 units), forcing amplifier; drawn
      - 2 x 5.0 uA in the npn branches (``scripts/op_report.py``)
    * - dogts_mirror
-     - three 25/10 um PMOS sources with 25/4 um cascodes, wide-swing cascode diode, core start-up (cascoded copy and injector into Q1), VG pull-up
-     - 5.0 uA into R2, 1 uA cascode bias, 0.25 uA start-up reference (``scripts/op_report.py``)
+     - VG diode (25/10 um PMOS) and its 10/10 um NMOS transconductor, three 25/10 um PMOS sources with 25/4 um cascodes, wide-swing cascode diode, core start-up (cascoded copy and injector into Q1), power-down switches
+     - 5.0 uA into R2 and 5.0 uA in the diode, 1 uA cascode bias, 0.25 uA start-up reference (``scripts/op_report.py``)
    * - dogts_opamp (x2)
      - PMOS-input two-stage Miller op-amp, Cc 5.4 pF cap_cmim, Rz 31 kohm rppd
      - 13.0 uA each (``scripts/op_report.py``)
+   * - dogts_quiet
+     - the input pairs' well rails, each VDDA through 6 Mohm of rhigh with 10 pF of cap_cmim, a delayed bypass and a ramp clamp
+     - leakage only
    * - dogts_vdet
      - VDDA detector with its own 1:8 npn13G2 pair and rhigh ratios, hysteresis, ACK gate on VDDD
      - about 6.6 uA (``benches/vdet.sp``, ``idd_on_ua``, less the macro without it)
@@ -34,7 +37,7 @@ Blocks and currents
      - instances, VOUT hold NMOS on VDDD, estimated wire loads on the nets outside the core
      -
 
-The supply current at tt is 51.9 uA (``signoff run``, settle bench, ``idd_ua``, core extracted), of which about 0.2 uA flows in the bench's 10 Gohm node shunts. It is 37.1 uA at ss_cold and 81.2 uA at ff_hot (same run).
+The supply current at tt is SUPPLY_TT uA (``signoff run``, settle bench, ``idd_ua``, core extracted). It is SUPPLY_SS uA at ss_cold and SUPPLY_FF uA at ff_hot (same run). The VG diode adds 5 uA to the 51.9 uA of the previous landing.
 
 Curvature and the rsil section
 ------------------------------
@@ -215,16 +218,35 @@ Both loops are measured by Tian's method at the operating point, with the load o
 
 The forcing loop includes the positive feedback through Q1, and the forcing amplifier drives the three 250 um2 mirror gates and the start-up copy. On the schematic it crosses at 197 kHz at tt with 79.9 degrees. The extracted core adds about 180 fF to VA and VB, of which about 130 fF each is the input pair's gate area that the kit's Magic extraction counts again as poly over NWell, so the extracted crossing is lower and its margin higher.
 
+Supply rejection
+----------------
+
+The first landings held the output against the supply only at DC (0.036 mV from 2.5 to 3.6 V). At frequency the output followed VDDA: from VDDA to VOUT we measured -12 dB at 10 kHz, +11 dB near 280 kHz and 0 dB at 1 MHz at tt, and 50 mV of ripple at 1 MHz moved the mean of the sampled output by -1.8 mV (``benches/psrr.sp``, ``signoff sim`` at tt on the previous landing, core extracted). Two paths were responsible.
+
+The first was VG. The mirror's sources have their sources on VDDA, so their current follows VDDA minus VG. The forcing amplifier's second stage is an NMOS with Miller feedback, so above the amplifier's dominant pole it holds VG against VSS through about 1/gm6, and only the forcing loop's gain (crossing near 200 kHz) kept the current still. We now refer VG to VDDA. The forcing amplifier drives the gate (VCTL) of a 10/10 um NMOS transconductor whose drain is VG, the gate and drain of a 25/10 um PMOS diode matched to the three sources. VG then sits one VSG below VDDA whatever VDDA does, and the sources copy the diode's current. A higher amplifier output now means more current, so the amplifier's inputs are swapped (VA on +). The op-amp cell is unchanged apart from its well pin.
+
+The transconductor and the diode scale the forcing loop's gain by gm_t/gm_d and add a pole at VG, gm_d over the capacitance of the four PMOS gates and the transconductor's drain. At tt gm_d is 24.8 uS (gm/Id 4.98 at 4.98 uA) and the pole lies at 1.19 MHz, so the node carries about 3.3 pF. The transfer from VCTL to VG with the loop opened gives a DC ratio of 1.17, 1.10 and 1.20 and a pole at 1.19, 1.16 and 1.19 MHz at tt, ss_cold and ff_hot (a scratch copy of ``benches/loop_force.sp`` that reads VG, run with ``scripts/spice_run.py``, schematic), about six times the loop's crossing. A 10/2 um transconductor would have doubled it and left about 50 degrees at ff_hot, so the transconductor is long.
+
+The second path was the input pairs' n-wells. In weak inversion most of a pair device's gate capacitance is to its well, about 1.8 pF an input. With the wells on VDDA that capacitance injects the supply into VOUTC, which sits on R2 (180 kohm), and into VA and VB. Driven alone, each well reaches VOUT at about -34 dB at 10 kHz and -14 dB at 100 kHz, with opposite signs for the two amplifiers (``benches/blocks/psrr_paths.sp``, ``make ripple``, schematic). dogts_quiet therefore puts each pair's well on its own rail, VDDA through 6 Mohm of rhigh with 10 pF of cap_cmim (2.7 kHz). The rails carry only leakage, so at DC they are VDDA (13 to 18 mV below it at ff_hot), and neither loop moves at DC. Each pair has a rail of its own because a sample's kick on VOUT reaches the buffer's rail through the pair's inverting half, and on a shared rail it reached VA and VB too. The two rails are equal, so the two wells' paths partly cancel at low frequency, but each rail's filter alone takes about 12 dB off its path at 10 kHz.
+
+A rail that only has the RC would be slow. The amplifiers' start lifts a rail by up to 0.2 V, and the output moves by about 2 mV per volt of well while it returns. A bypass PMOS therefore holds each rail on VDDA while disabled and for 20 to 30 us after ENH rises, through a 4 Mohm and 3 pF delay that an NMOS clears at once on a disable. On a supply step with the bypass open, a PMOS diode holds each rail within about 0.9 V of VDDA. On a slower ramp with EN high (100 us and more) the delay node follows ENH, the bypass stays open and the wells lag. The pairs' sources then run up to about 0.5 V ahead of their wells, at most what the 2 uA tails deliver, and the output is within RAMP_RECOVERY mV of its final value 20 us after a 100 us ramp ends (row ramp_recovery). On a 1 us ramp the delay node lags, the bypass holds, and the wells stay within 13 mV of the sources (startup bench, schematic).
+
+The rejection at VOUT (``benches/psrr.sp``, small signal at the operating point, and a transient with 50 mV at 1 MHz on the 10 pF behind 500 ohm; ``signoff run``, core extracted):
+
+PSRR_TABLE
+
+The worst point lies between the rows' frequencies, near 450 kHz, where the buffer's loop gain has fallen and the rails' filters have not yet taken over. ``make ripple`` puts 50 mV of ripple at 10 kHz, 100 kHz, 1 MHz and 10 MHz on VDDA at the three corners (``doc/ripple_sweep.csv``, schematic): the sampled output carries at most 0.8 mV peak to peak (1 MHz, ff_hot) and its mean moves by at most 7 uV. The datasheet gives the curves.
+
 Start-up and settling
 ---------------------
 
 The bias block has its own start-up, a weak pull-up that injects into the multiplier until it runs and is then cut by a latch set from the running bias. The latch is a node held by capacitance, so a dip that kills the bias takes it down with VDDA and re-arms the start-up (``benches/blocks/brownout.sp``, below).
 
-The core start-up in the mirror compares a cascoded copy of the PTAT sources, a quarter of one source, with the 0.25 uA ``isu`` reference from the bias block. The copy's cascode sits on VCASP like the three branches, so the copy carries current only when the branches do. While the copy is the smaller, ``isu`` stays low and a 1/10 um PMOS whose gate is ``isu`` injects 12 to 25 uA into Q1 (ss_cold to ff at 3.6 V and -40 C). VA then sits hundreds of millivolts above VB, and the forcing amplifier pulls VG down at its own slew rate until the branches carry current. As ``isu`` rises the injection fades out, near a fifth of the nominal current, and once the loop has settled the injector's VSG is a few tens of millivolts (1.7 fA at tt).
+The core start-up in the mirror compares a cascoded copy of the PTAT sources, a quarter of one source, with the 0.25 uA ``isu`` reference from the bias block. The copy's cascode sits on VCASP like the three branches, so the copy carries current only when the branches do. While the copy is the smaller, ``isu`` stays low and a 1/10 um PMOS whose gate is ``isu`` injects 12 to 25 uA into Q1 (ss_cold to ff at 3.6 V and -40 C). VA then sits hundreds of millivolts above VB, and the forcing amplifier raises VCTL at its own slew rate, so that the transconductor pulls VG down until the branches carry current. As ``isu`` rises the injection fades out, near a fifth of the nominal current, and once the loop has settled the injector's VSG is a few tens of millivolts (1.7 fA at tt).
 
-We never pull VG from outside. The first cut did, and its fast fall of VG kicked the forcing amplifier's first stage through Cc, which left the loop crawling towards its operating point at ss_cold (``doc/failures.rst``). Nor is the release latched: the injection always pushes the loop towards more current, and with it on, the loop's only equilibrium lies above the release point, so no state holds the start-up half released.
+Nothing pulls VG or VCTL from outside while enabled. The first cut pulled VG, and its fast fall kicked the forcing amplifier's first stage through Cc, which left the loop crawling towards its operating point at ss_cold (``doc/failures.rst``). Nor is the release latched: the injection always pushes the loop towards more current, and with it on, the loop's only equilibrium lies above the release point, so no state holds the start-up half released.
 
-The settle bench enables the macro at 1 us from three disabled states: ngspice's ordinary operating point, its transient operating point, and a disabled state reached by a transient (enabled for 59 us, then 200 us at rest). Each runs with the ADC's switch closed (10 pF behind 500 ohm) and open (a kit NMOS with its gate at VSS). Every node carries 10 Gohm to ground in this bench, because ngspice's ordinary chain failed on the disabled macro without it. The output is within 0.4 mV of its final value after (``signoff run``, core extracted):
+The settle bench enables the macro at 1 us from three disabled states: ngspice's ordinary operating point, its transient operating point, and a disabled state reached by a transient (enabled for 59 us, then 200 us at rest). Each runs with the ADC's switch closed (10 pF behind 500 ohm) and open (a kit NMOS with its gate at VSS). No node carries a shunt (below, Disabled operating point). The output is within 0.4 mV of its final value after (``signoff run``, core extracted):
 
 .. list-table::
    :header-rows: 1
@@ -251,6 +273,38 @@ At ss_cold the first 5 us are the forcing amplifier's node x charging from its d
 After a 10 us supply ramp with EN high, the output at 50 us is within 0.3 % of the ideal value at all three corners, with the ADC's switch closed or open (startup bench). During that ramp VG lags VDDA, so VOUTC overshoots to 2.3 V at ss_cold and 2.6 V at tt and settles 14 to 18 us after the ramp starts (schematic, ``scripts/spice_run.py``).
 
 Brown-out: ``benches/blocks/brownout.sp`` drops VDDA to 0.2 V for 1 ms with EN held high, which takes down the bias, the core and the bias start-up latch, and brings it back in 100 us and in 1 ms. At ss_cold and ff_hot VOUT is within 0.4 mV of its value before the dip no more than 4 us after VDDA has stopped rising (schematic, ``scripts/spice_run.py``). While VDDA still rises, VOUT follows it, which the sequencer must wait out (design review, case 14).
+
+Disabled operating point
+------------------------
+
+An integrator's top-level simulation starts from ngspice's ordinary operating point and carries no node shunts. In the disabled macro a node that sits between an off device on each side, one leading to VDDA and one to VSS, has only leakage to set it, and ngspice's gmin and source stepping failed on such a macro at tt, so the settle bench used to carry 10 Gohm on every node. We listed those nodes by solving the disabled macro with 10 Gohm and with 10 Tohm shunts at tt, ss_cold, ff_hot and at ff and fs, 3.6 V, -40 C, and taking every node that moved by more than 20 mV between the two (scratch decks, ``scripts/spice_run.py``, schematic). Each now has a switch to the rail of its off side, so that nothing conducts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Nodes
+     - Held by
+   * - dogts_opamp (both)
+     - tail, load diode d1 (and the load stack's inner nodes through it)
+     - NMOS to VSS on the local inverted enable; the pair's gates are then at or above its source
+   * - dogts_mirror
+     - the three source-cascode nodes and the start-up copy's, the cascode bias VCASP
+     - PMOS to VDDA on ENH
+   * - dogts_mirror
+     - VA and VB (and R1's inner nodes and the npn13G2's internal nodes through them), VCTL
+     - NMOS to VSS on ENHB; off, they leak picoamperes into the 5 uA branches when hot
+   * - dogts_bias
+     - the PMOS mirror's and the NMOS cascode bias's source-cascode nodes, the cascode diode's inner node, the NMOS pair's drain, the start-up's top node
+     - PMOS to VDDA on ENH, NMOS to VSS on ENHB
+   * - dogts_vdet
+     - comparator tail and mirror, the pull-down limit's diode
+     - NMOS to VSS on ENHB
+   * - dogts_quiet
+     - both rails, the delay node
+     - bypass PMOS to VDDA, NMOS to VSS
+
+Afterwards the shunts' value still moved the bias block's node pb and the two inner nodes of the mirror's cascode diode, which sit between devices that both lead to VDDA, and at ff_hot the bias start-up's two stack nodes, which sit between two nodes held at VSS and are lifted by their own well's leakage to about 1 V. Their neighbours agree, so they have one solution, and we left them as they are. Without shunts the ordinary operating point of the disabled macro now converges by dynamic gmin stepping at all five corners, without the transient fallback. The disabled current stays at DISABLED_NA nA at most (row disabled_current, ``signoff run``).
 
 VDDA detector
 -------------
