@@ -292,8 +292,8 @@ An integrator's top-level simulation starts from ngspice's ordinary operating po
      - the three source-cascode nodes and the start-up copy's, the cascode bias VCASP
      - PMOS to VDDA on ENH
    * - dogts_mirror
-     - VA and VB (and R1's inner nodes and the npn13G2's internal nodes through them), VCTL
-     - NMOS to VSS on ENHB; off, they leak picoamperes into the 5 uA branches when hot
+     - VCTL
+     - NMOS to VSS on ENHB
    * - dogts_bias
      - the PMOS mirror's and the NMOS cascode bias's source-cascode nodes, the cascode diode's inner node, the NMOS pair's drain, the start-up's top node
      - PMOS to VDDA on ENH, NMOS to VSS on ENHB
@@ -304,7 +304,7 @@ An integrator's top-level simulation starts from ngspice's ordinary operating po
      - both rails, the delay node
      - bypass PMOS to VDDA, NMOS to VSS
 
-Afterwards the shunts' value still moved the bias block's node pb and the two inner nodes of the mirror's cascode diode, which sit between devices that both lead to VDDA, and at ff_hot the bias start-up's two stack nodes, which sit between two nodes held at VSS and are lifted by their own well's leakage to about 1 V. Their neighbours agree, so they have one solution, and we left them as they are. Without shunts the ordinary operating point of the disabled macro now converges by dynamic gmin stepping at all five corners, without the transient fallback. The disabled current stays at DISABLED_NA nA at most (row disabled_current, ``signoff run``).
+VA and VB (with R1's inner nodes and the npn13G2's internal nodes) have no switch. Q1 and Q2 are diodes to VSS that carry the off cascodes' leakage, and they hold VA and VB between 2 mV (ss_cold) and 0.52 V (ff, -40 C). Switches to VSS there held the npn13G2 at exactly zero current, and the self-heating of the core's devices then stalled a 1 us supply ramp at fs, 3.6 V, -40 C. Afterwards the shunts' value still moved the bias block's node pb and the two inner nodes of the mirror's cascode diode, which sit between devices that both lead to VDDA, and at ff_hot the bias start-up's two stack nodes, which sit between two nodes held at VSS and are lifted by their own well's leakage to about 1 V. Their neighbours agree, so they have one solution, and we left them as they are. Without shunts the ordinary operating point of the disabled macro now converges by dynamic gmin stepping at all five corners, without the transient fallback. The disabled current stays at DISABLED_NA nA at most (row disabled_current, ``signoff run``).
 
 VDDA detector
 -------------

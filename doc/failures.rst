@@ -184,3 +184,8 @@ Operating point of the disabled macro without shunts
 ----------------------------------------------------
 
 Without node shunts, ngspice's gmin and source stepping failed on the disabled macro at tt and the run fell back to the transient operating point. Comparing the operating points with 10 Gohm and 10 Tohm shunts at five corners listed the nodes that sat between an off device on each side (the op-amps' tails, load diodes and stack nodes, the mirror's source-cascode nodes and cascode bias, VA and VB, the bias block's cascode and start-up nodes, the detector's tail and mirror). Fix: a switch on each, to the rail of its off side, so that nothing conducts. Dynamic gmin stepping then completes at every corner and crossing tried.
+
+Zero-current npn13G2 at the fast cold crossings
+-----------------------------------------------
+
+With switches holding VA and VB at VSS while disabled, and the core's npn13G2 now carrying the kit's self-heating as in the extracted layout, the start-up bench's 1 us supply ramp stopped on 'timestep too small' on a Q2 device at fs, 3.6 V, -40 C, and the forcing loop's transient operating point failed at ff and fs, 3.6 V, -40 C. The same ramp ran with either the switches or the self-heating removed. Fix: VA and VB have no switch, since Q1 and Q2 hold them on leakage. The transient operating points and ramps at those crossings still depended on the time step (the settle bench's transient op stopped at 10 ns steps at ff and at 20 ns at fs, on the detector's Q1 at its first time point). The step sizes that ran at all three corners and seven crossings were kept: 5 ns for the settle bench's transient op, 20 ns for the loop bench's, and 10 and 20 ns for the start-up bench's 1 us and 100 us ramps.
