@@ -17,6 +17,8 @@ set num_threads=1
 save v(vout)
 
 * powered up disabled from zero and enabled at 10 us, as in the temp bench
+* Steps of at most 20 ns: with 100 ns the npn13G2 self-heating stalled at the enable in
+* two of 30 samples at ff_hot, and with 50 ns in one of them.
 let celsius = vector(3)
 let celsius[0] = -40
 let celsius[1] = 27
@@ -26,7 +28,7 @@ while k < 3
   let point = celsius[k]
   reset
   set temp = $&point
-  tran 100n 50u uic
+  tran 100n 50u 0 20n uic
   meas tran settled find v(vout) at=50u
   let k = k + 1
 end

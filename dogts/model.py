@@ -26,19 +26,17 @@ NPN_TNOM = 27.0
 PAIR_RATIO = 8
 
 BLOCK_TEMPS = (-40.0, 27.0, 125.0)
+ENDS = (-40.0, 125.0)
 GRID = np.arange(-40.0, 125.0 + 2.5, 5.0)
 NOISE_BAND = (1.0, 10e3)
 
-# fixture current at 27 C, near the loop's own
-BRANCH_CURRENT = 5.14e-6
-# rppd sheet resistance of each resistor corner over the typical one
-SHEET_SCALE = {"typ": 1.0, "wcs": 260.0 / 285.0, "bcs": 260.0 / 234.0}
-
-# output step for the amplifiers' gain, and the two reading times of each transient
+# Each block transient follows benches/mismatch.sp (enabled at 10 us, read at 50 us). A second
+# transient with both amplifiers' outputs shifted by STEP_V gives their gain.
 STEP_V = 0.1
-STEP_AT_US = 30.0
-READ_AT_US = (29.0, 40.0)
+READ_AT_US = 50.0
 READ_STEP_US = 0.1
+# largest time step, as in benches/mismatch.sp
+MAX_STEP_NS = 20
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -67,25 +65,35 @@ def evaluate(coefficients, celsius):
     return coefficients[0] + coefficients[1] * dt + coefficients[2] * dt ** 2
 
 
+def trimmed_errors(temps, volts):
+    """Reading error at each point after the one-point gain trim at 27 C."""
+    temps = np.asarray(temps, dtype=float)
+    gain = measure.trim_gain(temps, volts, span=None)
+    return measure.reading_c(gain * np.asarray(volts, dtype=float)) - temps
+
+
 @dataclass
 class BlockPoint:
     """What the block runs give at one temperature, at the amplifiers' two output levels."""
     temp: float
-    dvbe_equal: float           # Vbe(Q1) - Vbe(Q8 group) at equal currents
+    pair_v: float               # Vbe(Q1) - Vbe(Q8 group) at the pair's own currents
+    pair_a: float               # current into Q1
+    pair_b: float               # current into R1 and the Q8 group
     r1_rppd: float
     r1_rsil: float
     r2: float
-    current_a: float            # mirror branch into Q1
-    current_b: float            # mirror branch into R1 and the Q8 group
-    current_out: float          # mirror branch into R2
-    vg: float
+    current_a: float            # mirror branch into VA
+    current_b: float            # mirror branch into VB
+    current_out: float          # mirror branch into VOUTC
+    vctl: float                 # the transconductor's gate, the forcing amplifier's output
     core_va: float
     core_vb: float
     core_voutc: float
-    force_error: tuple          # V(+) - V(-) of the forcing amplifier at each output level
+    force_error: tuple          # V(+) - V(-) of the forcing amplifier, VA - VB, at each output level
     force_out: tuple
     buffer_in: tuple
     buffer_out: tuple
+    buffer_current: float       # the buffer's input current, drawn from VOUTC
 
 
 @dataclass
@@ -119,14 +127,19 @@ class Parameters:
         temps = [point.temp for point in points]
         if len(points) != 3 or len(set(temps)) != 3:
             raise ModelError(f"three temperatures are needed, got {temps}")
+        for point in points:
+            currents = (point.pair_a, point.pair_b, point.current_a, point.current_b, point.current_out)
+            if min(currents) <= 0:
+                raise ModelError(f"a branch current at {point.temp:g} C is not positive: {currents}")
         self.points = points
         self.temps = temps
 
         def fit(values):
             return quadratic(temps, values)
 
-        # pair: ln(8 s) from the equal-current delta Vbe, s the saturation-current mismatch
-        self.pair_log = fit([p.dvbe_equal / (emission(p.temp) * thermal_voltage(p.temp)) for p in points])
+        # pair: ln(8 s) at equal currents, s the saturation-current mismatch
+        self.pair_log = fit([p.pair_v / (emission(p.temp) * thermal_voltage(p.temp)) - math.log(p.pair_a / p.pair_b)
+                             for p in points])
 
         self.r1_rppd = fit([p.r1_rppd for p in points])
         self.r1_rsil = fit([p.r1_rsil for p in points])
@@ -134,7 +147,7 @@ class Parameters:
 
         self.ratio_a = fit([p.current_a / p.current_b for p in points])
         self.ratio_out = fit([p.current_out / p.current_b for p in points])
-        self.vg = fit([p.vg for p in points])
+        self.vctl = fit([p.vctl for p in points])
 
         force = [Amplifier.from_error(p.force_error, p.force_out) for p in points]
         buffer = [Amplifier.from_follower(p.buffer_in, p.buffer_out) for p in points]
@@ -142,6 +155,7 @@ class Parameters:
         self.force_inverse_gain = fit([1.0 / a.gain for a in force])
         self.buffer_offset = fit([a.offset for a in buffer])
         self.buffer_inverse_gain = fit([1.0 / a.gain for a in buffer])
+        self.buffer_current = fit([p.buffer_current for p in points])
 
     def resistor_coefficients(self, coefficients):
         """R(27 C), tc1 and tc2 of R(T) = R(27 C) (1 + tc1 dT + tc2 dT^2)."""
@@ -149,7 +163,7 @@ class Parameters:
 
 
 class Model:
-    """VOUT = Vos_buf + (R2/R1)(T) m(T) (dVbe(T) + Vos_force), with both loops' finite gain."""
+    """VOUT = Vos_buf + R2(T) (m(T) (dVbe(T) - Vos_force) / R1(T) - I_buf(T)), with both loops' finite gain."""
 
     def __init__(self, parameters):
         self.p = parameters
@@ -163,15 +177,17 @@ class Model:
         return evaluate(self.p.r1_rppd, celsius) + evaluate(self.p.r1_rsil, celsius)
 
     def force_error(self, celsius):
-        """V(+) - V(-) that holds VG: the offset plus VG over the gain."""
+        """VA - VB that holds the transconductor's gate: its level over the gain, less the offset."""
         p = self.p
-        return evaluate(p.force_inverse_gain, celsius) * evaluate(p.vg, celsius) - evaluate(p.force_offset, celsius)
+        return evaluate(p.force_inverse_gain, celsius) * evaluate(p.vctl, celsius) - evaluate(p.force_offset, celsius)
 
     def branch_current(self, celsius):
-        return (self.delta_vbe(celsius) + self.force_error(celsius)) / self.r1(celsius)
+        return (self.delta_vbe(celsius) - self.force_error(celsius)) / self.r1(celsius)
 
     def voutc(self, celsius):
-        return evaluate(self.p.ratio_out, celsius) * self.branch_current(celsius) * evaluate(self.p.r2, celsius)
+        p = self.p
+        current = evaluate(p.ratio_out, celsius) * self.branch_current(celsius) - evaluate(p.buffer_current, celsius)
+        return current * evaluate(p.r2, celsius)
 
     def vout(self, celsius):
         p = self.p
@@ -185,29 +201,50 @@ class Model:
                 "raw_27_c": float(measure.reading_c(self.vout(TRIM_C)) - TRIM_C),
                 "trim_ends_c": measure.trimmed_error_c(BLOCK_TEMPS, self.vout(np.array(BLOCK_TEMPS)))}
 
+    def error_curves(self, grid=GRID):
+        """Reading error over the grid after and before the trim."""
+        volts = self.vout(grid)
+        return trimmed_errors(grid, volts), measure.reading_c(volts) - grid
+
 
 # ---------------------------------------------------------------- block runs
+
+# Each block's nets in the fixtures where they differ from dogts_top's own
+FIXTURE_NETS = {
+    "xmir": {"vctl": "mirror_vctl", "va": "mirror_a", "vb": "mirror_b", "voutc": "mirror_out"},
+    "xbuf": {"voutc": "buffer_in", "vout": "buffer_out"},
+}
+COMMON_NETS = {"vout": "buffer_out", "vss": "0"}
+FIXTURE_PORTS = {"xcore": ("va", "vb", "voutc", "vctl"), "xmir": ("vctl", "va", "vb", "voutc"),
+                 "xbuf": ("voutc", "vout")}
+TOP_PORTS = ("vdda", "vddd", "vss", "en", "ack", "vout")
+
+# the mirror's branch A source, drawn after the core in dogts_top's order
+DRAWN_DEVICE = "n.xmir.xpa.nsg13_hv_pmos"
 
 R1_RPPD = (("vb", "xcore.r1a"), ("xcore.r1b", "xcore.r1c"), ("xcore.r1d", "xcore.r1e"), ("xcore.r1f", "xcore.r1g"))
 R1_RSIL = (("xcore.r1a", "xcore.r1b"), ("xcore.r1c", "xcore.r1d"), ("xcore.r1e", "xcore.r1f"), ("xcore.r1g", "xcore.nb"))
 
-# one value at each of the two output levels of the dc sweep
+# read at rest, and those in PAIRED once more with the step
 MEASURES = {
-    "dvbe_equal": "v(va) - v(xcore.nb)",
-    "r1_rppd": "(" + " + ".join(f"v({a}) - v({b})" for a, b in R1_RPPD) + ") / v(nref)",
-    "r1_rsil": "(" + " + ".join(f"v({a}) - v({b})" for a, b in R1_RSIL) + ") / v(nref)",
-    "r2": "v(voutc) / v(nref)",
+    "pair_v": "v(va) - v(xcore.nb)",
+    "pair_a": "i(vqa)",
+    "pair_b": "i(vqb)",
+    "r1_rppd": "(" + " + ".join(f"v({a}) - v({b})" for a, b in R1_RPPD) + ") / i(vqb)",
+    "r1_rsil": "(" + " + ".join(f"v({a}) - v({b})" for a, b in R1_RSIL) + ") / i(vqb)",
+    "r2": "v(voutc) / i(vqo)",
     "current_a": "i(vma)",
     "current_b": "i(vmb)",
     "current_out": "i(vmo)",
-    "vg": "v(vg)",
+    "vctl": "v(vctl)",
     "core_va": "v(va)",
     "core_vb": "v(vb)",
     "core_voutc": "v(voutc)",
-    "force_error": "v(fp) - v(fn)",
-    "force_out": "v(fo)",
-    "buffer_in": "v(bp)",
-    "buffer_out": "v(bo)",
+    "force_error": "v(va) - v(vb)",
+    "force_out": "v(vctl)",
+    "buffer_in": "v(buffer_in)",
+    "buffer_out": "v(buffer_out)",
+    "buffer_current": "i(vbi)",
 }
 PAIRED = ("force_error", "force_out", "buffer_in", "buffer_out")
 
@@ -215,59 +252,48 @@ BLOCK_DECK = """* DOGTS model parameters from block runs
 .include {header}
 .include {netlist}
 
+* Every instance of dogts_top in its order, and nothing ahead of them that draws, so that
+* this run draws exactly the mismatch of the whole circuit in the same sample.
+{blocks}
+
 vdda vdda 0 pwl(0 0 5u {{vdd}})
-vstep step 0 pwl(0 0 {step_at:g}u 0 {step_done:g}u {step:g})
+vddd vddd 0 pwl(0 0 2u {{vddd}})
+ven enp 0 pwl(0 0 10u 0 10.001u {{vddd}})
+ren enp en 2k
+vstepped stepped 0 dc 0
+bstep step 0 v = v(stepped)*min(1, max(0, (time - 10u)/1u))
 
-* branch current, one volt per ampere, PTAT, rising with the supply
-bref nref 0 v = {current:.6e}*(temper+273.15)/300.15*v(vdda)/{{vdd}}
-rref nref 0 1
-
-* core: the three branch currents forced, the amplifier idle
-xcore va vb voutc vgc ibc 0 vdda 0 dogts_core
-gia 0 va nref 0 1
-gib 0 vb nref 0 1
-gio 0 voutc nref 0 1
-rvgc vgc 0 1g
-rbias ibc 0 1g
-
-* mirror: drains held at the core's voltages, VG from a diode-connected copy of one source
-* on the reference current
-xmir vg vcasp ma mb mo isu vdda 0 vdda 0 dogts_mirror
-vma ma ma1 0
-vmb mb mb1 0
-vmo mo mo1 0
+* mirror: drains held at the core's voltages, its control the forcing amplifier's output
+* less the step, which loads that output as in the whole circuit
+vma mirror_a ma1 0
+vmb mirror_b mb1 0
+vmo mirror_out mo1 0
 ema ma1 0 va 0 1
 emb mb1 0 vb 0 1
 emo mo1 0 voutc 0 1
-xpref vg vg vdda vdda sg13_hv_pmos w=25e-6 l=10e-6
-gref vg 0 nref 0 1
-icasp vcasp 0 1u
-isu isu 0 0.25u
+ectl vctl mirror_vctl step 0 1
 
-* forcing amplifier: inputs at VA, output held at VG (and VG plus the step) by a shifted
-* feedback, loaded by the three mirror gates; unloaded, it rang after the step at -40 C
-xforce fp fn fo fib vdda vdda 0 dogts_opamp
-ifib fib 0 1u
-vnf fp fp0 dc 0 ac 0
-efp fp0 0 va 0 1
-bfn fn 0 v = v(fo) - v(vg) + v(va) - v(step)
-cfo fo 0 1p
+* core: each branch current copied in, so the pair, R1, R2 and the forcing amplifier sit
+* at the loop's own current
+fqa 0 qa vma 1
+fqb 0 qb vmb 1
+fqo 0 qo vmo 1
+vqa qa va 0
+vqb qb vb 0
+vqo qo voutc 0
 
-* buffer: follower with its input at the ideal output (and that plus the step), apart from
-* the core, because a follower tied to VOUTC stalled the operating point at -40 C
-xbuffer bp bo bo bib vdda vdda 0 dogts_opamp
-ibib bib 0 1u
-vnb bp bp0 dc 0 ac 0
-bbp bp0 0 v = 3.0e-3*(temper+273.15) + v(step)
-cload bo 0 10p
+* buffer: a follower at VOUTC, or at VOUTC plus the step, into the ADC's input
+bbp buffer_drive 0 v = v(voutc) + v(step)
+vbi buffer_drive buffer_in 0
+rsw buffer_out vadc 500
+cadc vadc 0 10p
 
-* Each temperature is a transient from zero with the supply ramped over 5 us, read before
-* and after the step. Newton, gmin and source stepping and the transient op all failed at
-* some temperatures: the extracted core's npn devices carry self-heating, and its dummies
-* sit at zero current.
 .options method=gear reltol=1e-4 itl1=1000 itl4=50
 .control
 set num_threads=1
+set numdgt=12
+let drawn_mv = 1000*@{drawn}[delvto]
+print drawn_mv
 {loops}
 .endc
 .end
@@ -282,28 +308,28 @@ vva va 0 {va:.6f}
 vvb vb 0 {vb:.6f}
 vvo voutc 0 {voutc:.6f}
 
-* mirror on its operating point; the servo on VG holds branch B as the forcing loop does,
-* so branch B's noise moves the other two branches
-xmir vg vcasp ma mb mo isu vdda 0 vdda 0 dogts_mirror
+* mirror on its operating point; the servo on its control holds branch B as the forcing
+* loop does, so branch B's noise moves the other two branches
+xmir vctl vcasp ma mb mo isu vdda 0 vdda 0 dogts_mirror
 vma ma va 0
 vmb mb vb 0
 vmo mo voutc 0
-bvg vg 0 v = 'vdd - 1.2 + 1e8*(i(vmb) - {current:.6e})'
+bvc vctl 0 v = '{vctl:.6f} - 1e8*(i(vmb) - {current:.6e})'
 icasp vcasp 0 1u
 isu isu 0 0.25u
 hmo nmo 0 vmo 1
 hma nma 0 vma 1
 
-* forcing amplifier with its output near VG, by a fixed shift so that the servo's noise
-* stays out of it
-xforce fp fn fo fib vdda vdda 0 dogts_opamp
+* forcing amplifier with its output near its own level, by a fixed shift so that the
+* servo's noise stays out of it
+xforce fp fn fo fib vdda vdda vdda 0 dogts_opamp
 ifib fib 0 1u
 vnf fp va dc 0 ac 0
 bfn fn 0 v = v(fo) - {shift:.6f}
 cfo fo 0 1p
 
 * buffer as a follower at VOUTC
-xbuffer bp bo bo bib vdda vdda 0 dogts_opamp
+xbuffer bp bo bo bib vdda vdda vdda 0 dogts_opamp
 ibib bib 0 1u
 vnb bp 0 dc {voutc:.6f} ac 0
 
@@ -324,50 +350,154 @@ echo "noise mirror_a_a = $&onoise_total"
 """
 
 
-def block_deck(header, netlist, sheet="typ"):
+def top_instances(text):
+    """dogts_top's instance lines in netlist order, as (name, nets, rest)."""
+    match = re.search(r"^\.subckt\s+dogts_top\s+(.*?)$(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise ModelError("circuits/dogts_top.spice holds no subcircuit dogts_top")
+    if tuple(match.group(1).split()) != TOP_PORTS:
+        raise ModelError(f"dogts_top's ports are {match.group(1).split()}, the fixtures expect {list(TOP_PORTS)}")
+
+    lines = []
+    for line in match.group(2).splitlines():
+        line = line.split(";")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+
+    instances = []
+    for line in lines:
+        if not line.lower().startswith("x"):
+            raise ModelError(f"dogts_top holds a line that the fixtures cannot place: {line}")
+        tokens = line.split()
+        plain = [token for token in tokens[1:] if "=" not in token]
+        keywords = [token for token in tokens[1:] if "=" in token]
+        if len(plain) < 2:
+            raise ModelError(f"dogts_top: cannot read the instance {line}")
+        instances.append((tokens[0].lower(), [net.lower() for net in plain[:-1]], " ".join([plain[-1]] + keywords)))
+    return instances
+
+
+def block_lines(text):
+    """dogts_top's instances with the fixtures' nets, in dogts_top's order."""
+    instances = top_instances(text)
+    names = [name for name, _, _ in instances]
+    for name, ports in FIXTURE_PORTS.items():
+        if name not in names:
+            raise ModelError(f"dogts_top has no instance {name}")
+        nets = instances[names.index(name)][1]
+        missing = [port for port in ports if port not in nets]
+        if missing:
+            raise ModelError(f"{name} in dogts_top is not on {', '.join(missing)}")
+    lines = []
+    for name, nets, rest in instances:
+        renames = dict(COMMON_NETS, **FIXTURE_NETS.get(name, {}))
+        lines.append(" ".join([name] + [renames.get(net, net) for net in nets] + [rest]))
+    return "\n".join(lines)
+
+
+def sheet_cases(header):
+    """alterparam lines of each resistor sheet at its 3 sigma value, from the kit's libraries."""
+    match = re.search(r"^\.lib\s+(\S*cornerRES\.lib)\s+(\S+)", header, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise ModelError("the header names no resistor corner (cornerRES.lib)")
+    corner_lib = pathlib.Path(match.group(1))
+    section = re.search(rf"^\.lib\s+{re.escape(match.group(2))}\s*$(.*?)^\.endl", corner_lib.read_text(),
+                        re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not section:
+        raise ModelError(f"{corner_lib} has no section {match.group(2)}")
+    stat = (corner_lib.parent / "resistors_stat.lib").read_text()
+    sigmas_at = re.search(r"^\.param\s+num_sigmas\s*=\s*(\S+)", stat, re.MULTILINE)
+    if not sigmas_at:
+        raise ModelError("resistors_stat.lib sets no num_sigmas")
+
+    cases = {}
+    for sheet in ("rsil", "rppd"):
+        value = re.search(rf"^\s*\.param\s+rsh_{sheet}\s*=\s*(\S+)", section.group(1), re.MULTILINE)
+        spread = re.search(rf"mc_rsh_{sheet}\s*=\s*'gauss\(\w+,\s*([0-9.eE+-]+),\s*num_sigmas\)'", stat)
+        if not value or not spread:
+            raise ModelError(f"no sheet resistance or spread of {sheet} in the kit's libraries")
+        sheet_value = float(value.group(1))
+        sigma = float(spread.group(1)) / float(sigmas_at.group(1))
+        cases[sheet] = {"nominal": sheet_value, "shifted": sheet_value * (1 + 3 * sigma), "sigma": sigma}
+    return cases
+
+
+def block_deck(header, netlist, sheets=None):
+    """The block deck; sheets adds the runs with each sheet resistance at 3 sigma."""
+    runs = [("nominal", [])]
+    if sheets:
+        for sheet, case in sheets.items():
+            others = [f"alterparam rsh_{other} = {value['nominal']:.6g}" for other, value in sheets.items()
+                      if other != sheet]
+            runs.append((sheet, others + [f"alterparam rsh_{sheet} = {case['shifted']:.6g}"]))
+
     loops = []
-    for celsius in BLOCK_TEMPS:
-        loops += ["reset", f"set temp = {celsius:g}", f"tran {READ_STEP_US:g}u {READ_AT_US[1]:g}u uic",
-                  f"linearize", "unlet value"]
-        for name, expression in MEASURES.items():
-            for index, read_at in enumerate(READ_AT_US):
-                at = round(read_at / READ_STEP_US)
-                loops.append("let value = " + re.sub(r"\b([vi]\([\w.]+\))", rf"\1[{at}]", expression))
-                loops.append(f'echo "point {celsius:g} {index} {name} = $&value"')
-    deck = BLOCK_DECK.format(header=header, netlist=netlist, current=BRANCH_CURRENT * SHEET_SCALE[sheet],
-                             loops="\n".join(loops), step=STEP_V, step_at=STEP_AT_US, step_done=STEP_AT_US + 1)
-    return deck
+    at = round(READ_AT_US / READ_STEP_US)
+    for run, alterations in runs:
+        loops += alterations
+        for celsius in BLOCK_TEMPS:
+            loops += ["reset", f"set temp = {celsius:g}"]
+            # The step comes with the enable, while the input pairs' well rails are still
+            # held at VDDA. A step after the first reading kicks the rails, which then take
+            # about 60 us to settle, and a step from zero made the ramp stall at ff_hot.
+            for index, step in enumerate((0.0, STEP_V)):
+                loops += [f"alter vstepped dc = {step:g}", f"tran {READ_STEP_US:g}u {READ_AT_US:g}u 0 {MAX_STEP_NS:g}n uic", "linearize"]
+                for name, expression in MEASURES.items():
+                    if index and name not in PAIRED:
+                        continue
+                    vector = f"{run}_{measure.point_label(celsius)}_{index}_{name}"
+                    loops.append(f"let {vector} = " + re.sub(r"\b([vi]\([\w.]+\))", rf"\1[{at}]", expression))
+                    loops.append(f"print {vector}")
+    blocks = block_lines((ROOT / "circuits/dogts_top.spice").read_text())
+    return BLOCK_DECK.format(header=header, netlist=netlist, blocks=blocks, drawn=DRAWN_DEVICE,
+                             loops="\n".join(loops))
 
 
-POINT_LINE = re.compile(r"^point (\S+) ([01]) (\w+) = (\S+)\s*$")
+POINT_LINE = re.compile(r"^([a-z]+)_(m?\d+)_([01])_(\w+) = (\S+)\s*$")
 NOISE_LINE = re.compile(r"^noise (\w+) = (\S+)\s*$")
+DRAWN_LINE = re.compile(r"^drawn_mv = (\S+)\s*$", re.MULTILINE)
+LABELS = {measure.point_label(celsius): celsius for celsius in BLOCK_TEMPS}
 
 
-def parse_points(text):
+def parse_points(text, run="nominal"):
     values = {}
     for line in text.splitlines():
         match = POINT_LINE.match(line)
-        if match:
-            celsius, index, name, value = match.groups()
+        if match and match.group(1) == run and match.group(2) in LABELS:
+            _, label, index, name, value = match.groups()
             try:
                 number = float(value)
             except ValueError:
                 raise ModelError(f"unreadable value in: {line}") from None
             if not math.isfinite(number):
                 raise ModelError(f"non-finite value in: {line}")
-            values[(float(celsius), int(index), name)] = number
+            values[(LABELS[label], int(index), name)] = number
 
     points = []
     for celsius in BLOCK_TEMPS:
         fields = {}
         for name in MEASURES:
+            indices = (0, 1) if name in PAIRED else (0,)
             try:
-                pair = tuple(values[(celsius, index, name)] for index in (0, 1))
+                values_read = tuple(values[(celsius, index, name)] for index in indices)
             except KeyError:
-                raise ModelError(f"the block run printed no {name} at {celsius:g} C") from None
-            fields[name] = pair if name in PAIRED else pair[0]
+                raise ModelError(f"the block run printed no {name} at {celsius:g} C ({run})") from None
+            fields[name] = values_read if name in PAIRED else values_read[0]
         points.append(BlockPoint(temp=celsius, **fields))
     return points
+
+
+def parse_drawn(text, where):
+    """The drawn threshold shift of DRAWN_DEVICE in mV, as a run printed it."""
+    found = DRAWN_LINE.findall(text)
+    if len(found) != 1:
+        raise ModelError(f"the {where} printed {len(found)} drawn figures, one is expected")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise ModelError(f"the {where} printed an unreadable drawn figure: {found[0]}") from None
 
 
 def parse_noise(text):
@@ -406,16 +536,19 @@ def prepared(work, name, text):
     return deck
 
 
-def block_run(work, header, netlist, sheet):
-    deck = prepared(work, "model_blocks.sp", block_deck(header, netlist, sheet))
-    return parse_points(run_ngspice(deck, deck.with_suffix(".log")))
+def block_run(work, header, netlist, sheets=None):
+    """Block points of each run and the drawn figure of DRAWN_DEVICE."""
+    deck = prepared(work, "model_blocks.sp", block_deck(header, netlist, sheets))
+    text = run_ngspice(deck, deck.with_suffix(".log"))
+    runs = {run: parse_points(text, run) for run in ["nominal"] + list(sheets or {})}
+    return runs, parse_drawn(text, "block run")
 
 
 def noise_run(work, header, netlist, point):
     """Integrated noise of the amplifiers and mirror branches at the 27 C block point."""
     text = NOISE_DECK.format(header=header, netlist=netlist, va=point.core_va, vb=point.core_vb,
-                             voutc=point.core_voutc, current=point.current_b, shift=point.vg - point.core_va,
-                             low=NOISE_BAND[0], high=NOISE_BAND[1])
+                             voutc=point.core_voutc, vctl=point.vctl, current=point.current_b,
+                             shift=point.vctl - point.core_va, low=NOISE_BAND[0], high=NOISE_BAND[1])
     deck = prepared(work, "model_noise.sp", text)
     return parse_noise(run_ngspice(deck, deck.with_suffix(".log")))
 
@@ -444,26 +577,82 @@ def output_noise(model, noise, celsius=TRIM_C):
                      + kt4 * r2 * band + noise["buffer_v"] ** 2)
 
 
+# ---------------------------------------------------------------- whole circuit
+
+CORE_INCLUDE = re.compile(r"^\.include\s+\$ROOT/circuits/dogts_core\.spice\s*$", re.MULTILINE)
+
+
+def with_signoff_cells(path, header, netlist):
+    """A bench deck with sign-off's models and cells in place of its own core."""
+    source = path.read_text()
+    if not CORE_INCLUDE.search(source):
+        raise ModelError(f"{path.relative_to(ROOT)} no longer includes the core as expected")
+    text = CORE_INCLUDE.sub(f".include {header}\n.include {netlist}", source)
+    return text.replace("$ROOT", str(ROOT))
+
+
+def circuit_run(work, header, netlist):
+    """The whole circuit of benches/mismatch.sp: its figures and its drawn figure."""
+    deck = prepared(work, "mismatch.sp", with_signoff_cells(ROOT / "benches/mismatch.sp", header, netlist))
+    text = run_ngspice(deck, deck.with_suffix(".log"))
+    temperature, volts = measure.temperature_sweep(deck.parent / "mismatch.raw", "vout")
+    temperature, volts = measure.checked_sweep(temperature, volts)
+    if not np.allclose(temperature, BLOCK_TEMPS):
+        raise ModelError(f"benches/mismatch.sp reads {list(temperature)} C, the model compares at {BLOCK_TEMPS}")
+    return temperature, volts, parse_drawn(text, "whole circuit")
+
+
+def comparison(model, temperature, volts):
+    """The model's trimmed error at -40 and 125 C less the transistors', at each end."""
+    ours = trimmed_errors(temperature, model.vout(temperature))
+    theirs = trimmed_errors(temperature, volts)
+    figures = {}
+    for celsius in ENDS:
+        index = int(np.flatnonzero(temperature == celsius)[0])
+        figures[f"trim_difference_{measure.point_label(celsius)}_c"] = float(ours[index] - theirs[index])
+    figures["trim_difference_c"] = float(measure.worst(list(figures.values())))
+    return figures
+
+
+def sheet_shares(nominal, shifted):
+    """Change of the reading error over the grid for each sheet at 3 sigma, and both drawn apart."""
+    trim_nominal, raw_nominal = nominal.error_curves()
+    figures, trim_changes, raw_changes = {}, [], []
+    for sheet, model in shifted.items():
+        trim, raw = model.error_curves()
+        trim_changes.append(trim - trim_nominal)
+        raw_changes.append(raw - raw_nominal)
+        figures[f"trim_sheet_{sheet}_c"] = float(measure.worst(trim_changes[-1]))
+        figures[f"raw_sheet_{sheet}_c"] = float(measure.worst(raw_changes[-1]))
+    # the kit draws the two sheets independently, so their 3 sigma add as squares
+    figures["trim_sheet_c"] = float(np.max(np.sqrt(np.sum(np.square(trim_changes), axis=0))))
+    figures["raw_sheet_c"] = float(np.max(np.sqrt(np.sum(np.square(raw_changes), axis=0))))
+    return figures
+
+
 # ---------------------------------------------------------------- benches
 
 def signoff_inputs():
     try:
         return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"],
-                os.environ.get("SIGNOFF_RES", "typ"), os.environ.get("SIGNOFF_SEED", ""))
+                os.environ.get("SIGNOFF_SEED", ""))
     except KeyError as missing:
         raise ModelError(f"{missing.args[0]} is not set; the model runs as a sign-off command bench") from None
 
 
 def model_bench():
-    header, netlist, work, sheet, seed = signoff_inputs()
-    points = block_run(work, header, netlist, sheet)
-    model = Model(Parameters(points))
-    figures = model.errors()
+    header, netlist, work, seed = signoff_inputs()
+    work = pathlib.Path(work)
 
-    # noise has no mismatch, so only the nominal run takes it
-    if not seed:
-        point = next(point for point in points if point.temp == TRIM_C)
-        noise = output_noise(model, noise_run(work, header, netlist, point))
+    # the sheet spread and the noise have no mismatch, so only the nominal run takes them
+    sheets = None if seed else sheet_cases(pathlib.Path(header).read_text())
+    runs, drawn_blocks = block_run(work / "blocks", header, netlist, sheets)
+    model = Model(Parameters(runs["nominal"]))
+    figures = model.errors()
+    if sheets:
+        figures.update(sheet_shares(model, {sheet: Model(Parameters(runs[sheet])) for sheet in sheets}))
+        point = next(point for point in runs["nominal"] if point.temp == TRIM_C)
+        noise = output_noise(model, noise_run(work / "noise", header, netlist, point))
         figures["noise_uv"] = 1e6 * noise
         figures["noise_c"] = noise / IDEAL_SLOPE
         for part in ("r1_rppd", "r1_rsil", "r2"):
@@ -472,25 +661,28 @@ def model_bench():
             figures[f"{part}_tc1_ppm"] = tc1 * 1e6
     for celsius in BLOCK_TEMPS:
         figures[f"vout_{measure.point_label(celsius)}_v"] = float(model.vout(celsius))
+
+    # the whole circuit of the same sample
+    temperature, volts, drawn_circuit = circuit_run(work / "circuit", header, netlist)
+    figures["drawn_blocks_mv"] = drawn_blocks
+    figures["drawn_circuit_mv"] = drawn_circuit
+    if abs(drawn_blocks - drawn_circuit) > 1e-6:
+        raise ModelError(f"the block run drew {drawn_blocks} mV and the whole circuit {drawn_circuit} mV "
+                         f"for {DRAWN_DEVICE}; the two runs are not the same sample")
+    figures["trimmed_error_c"] = float(measure.trimmed_error_c(temperature, volts))
+    figures["untrimmed_error_c"] = float(measure.error_at_c(temperature, volts))
+    figures.update(comparison(model, temperature, volts))
     return figures
 
 
-TEMP_BENCH_INCLUDE = re.compile(r"^\.include\s+\$ROOT/circuits/dogts_core\.spice\s*$", re.MULTILINE)
-
-
 def agreement_bench():
-    header, netlist, work, sheet, _ = signoff_inputs()
+    header, netlist, work, _ = signoff_inputs()
     work = pathlib.Path(work)
-    points = block_run(work / "blocks", header, netlist, sheet)
-    model = Model(Parameters(points))
+    runs, _ = block_run(work / "blocks", header, netlist)
+    model = Model(Parameters(runs["nominal"]))
 
     # the transistors' temp bench, with sign-off's models and cells in place of the deck's own
-    source = (ROOT / "benches/temp.sp").read_text()
-    if not TEMP_BENCH_INCLUDE.search(source):
-        raise ModelError("benches/temp.sp no longer includes the core as expected")
-    deck_text = TEMP_BENCH_INCLUDE.sub(f".include {header}\n.include {netlist}", source)
-    deck_text = deck_text.replace("$ROOT", str(ROOT))
-    deck = prepared(work / "temp", "temp.sp", deck_text)
+    deck = prepared(work / "temp", "temp.sp", with_signoff_cells(ROOT / "benches/temp.sp", header, netlist))
     run_ngspice(deck, deck.with_suffix(".log"))
     temperature, volts = measure.temperature_sweep(deck.parent / "temp.raw", "vout")
     temperature, volts = measure.checked_sweep(temperature, volts)
@@ -504,8 +696,9 @@ def agreement_bench():
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dogts.model", description=__doc__)
     parser.add_argument("bench", choices=("model", "agreement"),
-                        help="model: trimmed and untrimmed error of this corner and sample; "
-                             "agreement: largest difference from the transistors' temp bench")
+                        help="model: the model's errors of this corner and sample, the whole circuit's "
+                             "and their difference; agreement: largest difference from the transistors' "
+                             "temp bench")
     args = parser.parse_args(argv)
     try:
         figures = model_bench() if args.bench == "model" else agreement_bench()
