@@ -827,7 +827,7 @@ class Datasheet:
             self.absent["vout"] = "the temp bench is not in the last run"
 
         # trimmed error, model against transistors
-        self.transistor_trim = self.get("mismatch.trimmed_error_c", "Error after trim, transistors",
+        self.transistor_trim = self.get("model.trimmed_error_c", "Error after trim, transistors",
                                         "C")
         # The model's rows at -40 and 125 C are statistics, so its samples come from row
         # trimmed_error (worst of -40 to 125 C in 5 C steps), which lies within a few mC of them.
@@ -1033,7 +1033,8 @@ class Datasheet:
             self.transistor_trim,
             self.model_trim,
             self.get("model.trim_error_c", "Error after trim, -40 to 125 C, model"),
-            self.get("mismatch.untrimmed_error_c", "Untrimmed error at 27 C, transistors"),
+            self.get("model.untrimmed_error_c", "Untrimmed error at 27 C, transistors"),
+            self.get("model.trim_difference_c", "Model less transistors, error after trim"),
             self.get("model.raw_error_c", "Untrimmed error, -40 to 125 C, model"),
             self.get("agreement.max_c", "Largest difference, model against transistors"),
         ]
@@ -1042,8 +1043,8 @@ class Datasheet:
                  "The error after trim is the reading after the firmware's gain trim at 27 C less "
                  "the true temperature, and its worst is taken at -40 and 125 C on transistors "
                  "and in the model's trim_ends_c. Each corner has its own fixed-seed samples. The "
-                 "model and the transistors draw different samples, so they compare in mean and "
-                 "sigma, not sample by sample.\n\n")
+                 "model's block runs draw the same mismatch as the whole circuit in each sample, "
+                 "so the two compare sample by sample.\n\n")
         text += list_table(["Figure", "Corner", "Samples", "Mean", "Sigma", "Range", "Worst",
                             "Limit", "Status", "Source"], accuracy_rows(accuracy, corners)) + "\n"
         text += self.supply_rejection()

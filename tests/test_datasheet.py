@@ -59,7 +59,7 @@ def test_corner_and_source_carried_through():
 
 
 def test_samples_keep_their_corner():
-    trimmed = case_run().result("mismatch.trimmed_error_c")
+    trimmed = case_run().result("model.trimmed_error_c")
     assert [value.sample for value in trimmed.values] == [1, 2, 3]
     count, mean, sigma, span, worst = datasheet.sample_stats(trimmed, "tt")
     assert (count, span, worst) == ("3", "-1.2 to 0.8", "-1.2")
@@ -71,7 +71,7 @@ def test_samples_keep_their_corner():
 @pytest.mark.parametrize("samples, worst", [([-0.4, 1.1, 0.2], "1.1"), ([0.4, -1.1, 0.2], "-1.1")])
 def test_worst_sample_either_sign(samples, worst):
     values = [datasheet.Value(f"tt sample {index}", value) for index, value in enumerate(samples, 1)]
-    result = datasheet.Result("error", "mismatch.trimmed_error_c", "sensor", None, "met", values,
+    result = datasheet.Result("error", "model.trimmed_error_c", "sensor", None, "met", values,
                               "", "C")
     assert datasheet.sample_stats(result, "tt")[4] == worst
 

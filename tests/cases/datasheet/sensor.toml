@@ -15,7 +15,7 @@ deck = "benches/mismatch.sp"
 
 [[spec]]
 name = "mismatch_trimmed"
-figure = "mismatch.trimmed_error_c"
+figure = "model.trimmed_error_c"
 min = -3.0
 max = 3.0
 unit = "C"
