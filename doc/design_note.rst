@@ -490,13 +490,21 @@ Model
 
 ``dogts/model.py`` predicts the output from block runs. It writes
 
-    VOUT(T) = (VOUTC(T) + Vos_b(T)) / (1 + 1/A_b(T)),  VOUTC = m_o(T) I_B(T) R2(T)
+    VOUT(T) = R2(T) (m_o(T) I_B(T) - I_b(T)) + e_b(T)
 
-    I_B(T) R1(T) = nf(T) kT/q ln(8 s(T) m_a(T)) + VG(T)/A_f(T) - Vos_f(T)
+    I_B(T) R1(T) = nf(T) kT/q ln(8 s(T) m_a(T)) - e_f(T)
 
-where m_a and m_o are the mirror's branch A (into Q1) and output branch over branch B (into R1 and the eight npn), s is the pair's saturation-current mismatch, nf(T) = 1.018 (1 + 150 ppm/K (T - 27 C)) is the kit's emission coefficient, Vos and A are each amplifier's offset and gain in Vout = A (V+ - V- + Vos), and R1 is the sum of its rppd and rsil parts, each with its own R(27 C), tc1 and tc2. The reading is T = k VOUT / 3.0 mV/K - 273.15 with the firmware's gain k = 3.0 mV/K x 300.15 K / VOUT(27 C).
+where m_a and m_o are the mirror's branch A (into Q1) and output branch over branch B (into R1 and the eight npn), s is the pair's saturation-current mismatch, nf(T) = 1.018 (1 + 150 ppm/K (T - 27 C)) is the kit's emission coefficient, e_f is the forcing amplifier's input error VA - VB at its operating point (its output VCTL over its gain, less its offset), e_b is the buffer's output less its input, I_b is the buffer's input current (0.53 nA at 125 C, which R2 turns into 0.03 C), and R1 is the sum of its rppd and rsil parts, each with its own R(27 C), tc1 and tc2. The reading is T = k VOUT / 3.0 mV/K - 273.15 with the firmware's gain k = 3.0 mV/K x 300.15 K / VOUT(27 C).
 
-The parameters come from one ngspice run of ``model_blocks.sp`` at the corner and mismatch sample that sign-off gives, through its models and cells (the core extracted). The deck holds four fixtures, each with its own draw: the core with equal branch currents forced into VA, VB and VOUTC (delta Vbe at equal currents, the R1 parts from the labelled nodes between its segments, R2), the mirror with its drains held at the core's voltages and VG from a diode-connected copy of one source (the three branch currents), the forcing amplifier with its inputs at VA and its output held at VG by a shifted feedback, and the buffer as a follower with 10 pF. Each temperature (-40, 27 and 125 C) is a 60 us transient from zero, read before and after a 0.1 V step of both amplifiers' outputs, which gives their gain. Every figure is then carried over temperature as the quadratic through its three points, so a mirror ratio or an offset that moves with temperature reaches the trimmed error, while one that does not is removed by the trim. The reading error is evaluated from -40 to 125 C in 5 C steps (``trim_error_c``, ``raw_error_c``), and at -40 and 125 C alone (``trim_ends_c``) for the comparison with the transistors' mismatch bench, which reads those two points.
+The parameters come from one ngspice run of ``model_blocks.sp`` at the corner and mismatch sample that sign-off gives, through its models and cells (the core extracted). The deck holds every instance of dogts_top in dogts_top's own order (the level shifter, the detector, the bias, the core, the mirror, the buffer, the quiet rails, the hold switch) and nothing ahead of them that draws, so it draws exactly the mismatch of the whole circuit in the same sample. Only the nets between the blocks differ. The mirror's drains are held at the core's voltages by ideal followers, its transconductor is driven by the forcing amplifier inside the core, and each of its three branch currents is copied into the core. The pair, R1, R2 and the forcing amplifier therefore run in place at the loop's own currents, and the buffer follows VOUTC into the ADC's 10 pF. Each temperature (-40, 27 and 125 C) is a transient from zero, enabled at 10 us and read at 50 us like the mismatch bench. Because both amplifiers run in place at their own operating points, their input errors are read directly and need no separate gain. An earlier version read the gain from a 0.1 V step on the amplifiers' outputs, but a second start-up with the step in place stalled the extracted core's npn13G2 at the enable in one ff_hot sample, and a step within the same transient moved the input error by less than the settling drift (the fitted gain came out negative). Every figure is then carried over temperature as the quadratic through its three points, so a mirror ratio or an offset that moves with temperature reaches the trimmed error, while one that does not is removed by the trim. The reading error is evaluated from -40 to 125 C in 5 C steps (``trim_error_c``, ``raw_error_c``), and at -40 and 125 C alone (``trim_ends_c``).
+
+The same command then runs ``benches/mismatch.sp`` on the whole circuit in the same sample and prints the transistors' trimmed and untrimmed error (``trimmed_error_c``, ``untrimmed_error_c``, rows mismatch_trimmed and mismatch_untrimmed) and the model's trimmed error less the transistors' at -40 and 125 C (``trim_difference_c``, row model_match, within 0.5 C in every sample). Both runs print the drawn threshold shift of the mirror's branch A source, which is drawn after the whole core, and the command fails if the two differ. MODEL_MATCH_TEXT
+
+The previous model took its fixtures one by one with their own draws and forced a fixed PTAT reference current into the core. Compared sample by sample with the draws aligned, that fixture current put the model 0.06 to 0.18 C above the transistors at 125 C, because delta Vbe over nf kT/q depends on the current in each device beyond the ideal law (six samples at tt, schematic, ``signoff sim`` of the model bench). The pair term alone reproduced the gap, with or without self-heating. Running the core at the mirror's own currents removed it. Holding the mirror ratios or the forcing amplifier's offset at their 27 C values moved the error at the ends by up to 0.57 and 0.22 C, so both stay temperature-dependent.
+
+The kit's statistical library draws the rsil and rppd sheet resistances independently (4.67 % and 3.3 % sigma), while its bcs and wcs corners move both the same way, and sign-off's samples draw mismatch only. The model bench therefore runs the block deck once more with each sheet at its 3 sigma value, read from the kit's libraries, and prints each sheet's share and their root sum of squares (``trim_sheet_c``, ``raw_sheet_c``, at nominal only, added to no row):
+
+SHEET_TABLE
 
 The noise estimate takes the integrated noise from 1 Hz to 10 kHz of the forcing amplifier and the buffer (as followers), of the mirror's branches A and output with branch B held by a servo on VG as the forcing loop holds it, and adds the thermal noise of R1 and R2 and the shot noise of the pair. At tt without mismatch (``make model``, that is ``signoff sim`` of the model bench with the core extracted) it gives 85 uV (0.028 C rms), 88 and 82 uV at ss_cold and ff_hot, against 99 uV (0.033 C rms) from the noise bench on the whole circuit (``signoff run``, core extracted). The same run prints R1's parts and R2 with their fitted tc1: rppd 155 ppm/K and rsil 3100 ppm/K at tt; the forcing amplifier's 4.2 uV times R2/R1 is most of it.
 

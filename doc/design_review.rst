@@ -18,7 +18,7 @@ The architecture was reviewed twice before design work, against the requirements
    * - Mirror mismatch in weak inversion moves with temperature and survives the trim (1.2 C sigma with 100 um2 devices).
      - serious
      - Mirror devices 25/10 um (250 um2) at gm/Id 5 at 27 C.
-     - The model's rows trimmed_error and trimmed_error_corners over 30 samples at every corner, fed by the mirror's three branch currents at -40, 27 and 125 C from one draw; rows model_mean_* and model_sigma_* set it against the transistors' row mismatch_trimmed.
+     - The model's rows trimmed_error and trimmed_error_corners over 30 samples at every corner, fed by the mirror's three branch currents at -40, 27 and 125 C from one draw; row model_match sets it against the transistors sample by sample.
    * - The forcing amplifier's input pair leaves saturation at 125 C (VSD 0.07 to 0.16 V).
      - serious
      - Re of six rppd units (15.7 kohm) under the npn emitters lifts VA and VB.
@@ -66,7 +66,7 @@ The architecture was reviewed twice before design work, against the requirements
    * - A model that applies one mirror ratio at all temperatures cancels the mismatch that it should judge (second review, case 3).
      - serious
      - The model takes each sample's mirror ratios, pair delta Vbe, resistors and both amplifiers' offset and gain at -40, 27 and 125 C with one draw and interpolates them (``dogts/model.py``). We checked what the rows would see if the 27 C ratios were applied at all temperatures, by recomputing the model in Python from the block runs of ``signoff sim`` of the model bench (30 samples at ss_cold and at ff_hot, core extracted): the trimmed error's sigma falls from 0.47 to 0.34 C at ss_cold and from 0.52 to 0.36 C at ff_hot, against 0.44 and 0.40 C on transistors. That is inside the sigma rows' band, so those rows alone would not catch such a model. The test ``test_ratio_is_read_at_each_temperature`` guards the interpolation itself.
-     - Rows trimmed_error, trimmed_error_corners, model_mean_* and model_sigma_* at every corner.
+     - Rows trimmed_error, trimmed_error_corners and model_match at every corner (model_mean_* and model_sigma_* until finding 21).
    * - Review of the first landing, case 10: the core start-up latches its release from an uncascoded copy while the branches still wait for VCASP, and the fall of VG kicks the forcing amplifier, so ss_cold settles near 75 us from ngspice's ordinary operating point with the ADC switch open.
      - serious
      - A copy cascoded on VCASP senses the core current; while it is low a PMOS injects into Q1 and the forcing amplifier pulls VG itself. Nothing pulls VG from outside and nothing is latched.
@@ -89,8 +89,8 @@ The architecture was reviewed twice before design work, against the requirements
      - The count stays at 1024 cycles (25.6 us at 40 MHz), and the datasheet states that firmware raises req only after VDDA has finished rising. The cosim bench shows that case (rows cosim_ready, cosim_ready_dip, cosim_ready_return, cosim_ready_rises at every corner), and prints the error when req is already high on the ramp (``error_early_mv``), which the datasheet quotes.
    * - Case 15: a sample-by-sample comparison of the model with the transistors compares different draws.
      - serious
-     - The model is compared in mean and sigma over 30 samples at each corner.
-     - Rows model_mean_tt, model_mean_ss, model_mean_ff, model_sigma_tt, model_sigma_ss and model_sigma_ff, against row mismatch_trimmed.
+     - The model was first compared in mean and sigma. Since finding 21 its block runs draw the same mismatch as the whole circuit, and it is compared sample by sample.
+     - Row model_match at every corner.
    * - Case 16: removing the ties beside the npn array may not be seen, because the kit's npn13G2 cell has its own p+ ring.
      - serious
      - The wide-Metal2 slip of the plan is not seen by the kit's deck either (it passes two wide lines facing each other at 0.22 um). The planted fault draws the pSD implant on the well ties instead of the substrate ties.
@@ -123,6 +123,10 @@ The architecture was reviewed twice before design work, against the requirements
      - serious
      - Every node that sat between an off device on each side while disabled gets a switch to the rail of its off side (design note, Disabled operating point). The settle bench has no shunts.
      - Rows settle_op_closed and settle_op_open (ngspice's ordinary operating point without shunts), settle_optran_* and settle_rest_* at every corner, crossing_settling at ff and fs, 3.6 V, -40 C.
+   * - Finding 21: the model over-predicts the spread that it must match (trimmed-error sigma 0.446 C against 0.326 C on transistors at tt), and rows in mean and sigma cannot tell it from scatter.
+     - serious for the model
+     - The model's block deck holds dogts_top's instances in dogts_top's order, so sample k draws the whole circuit's mismatch, and the forcing amplifier, the pair and the resistors are characterised in place at the loop's own currents. The fixed reference current of the old fixture was the term it got wrong. The sheet spread of rsil against rppd is printed from block runs at 3 sigma.
+     - Row model_match (model less transistors at -40 and 125 C within 0.5 C in every sample, 30 samples at every corner); both runs print one device's drawn threshold shift and the bench fails if they differ. Rows trimmed_error, trimmed_error_corners, mismatch_trimmed.
    * - Finding 22: VOUT reaches 2.28 V at tt and 2.93 V at ff_hot after a dip while ready is low.
      - moderate
      - With VG referred to VDDA the peak after a dip's return fell to about 1.5 V at ff_hot. The datasheet gives VOUT's highest value in each state.

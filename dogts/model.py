@@ -30,9 +30,7 @@ ENDS = (-40.0, 125.0)
 GRID = np.arange(-40.0, 125.0 + 2.5, 5.0)
 NOISE_BAND = (1.0, 10e3)
 
-# Each block transient follows benches/mismatch.sp (enabled at 10 us, read at 50 us). A second
-# transient with both amplifiers' outputs shifted by STEP_V gives their gain.
-STEP_V = 0.1
+# Each block transient follows benches/mismatch.sp (enabled at 10 us, read at 50 us)
 READ_AT_US = 50.0
 READ_STEP_US = 0.1
 # largest time step, as in benches/mismatch.sp
@@ -74,7 +72,7 @@ def trimmed_errors(temps, volts):
 
 @dataclass
 class BlockPoint:
-    """What the block runs give at one temperature, at the amplifiers' two output levels."""
+    """What the block run gives at one temperature."""
     temp: float
     pair_v: float               # Vbe(Q1) - Vbe(Q8 group) at the pair's own currents
     pair_a: float               # current into Q1
@@ -89,34 +87,10 @@ class BlockPoint:
     core_va: float
     core_vb: float
     core_voutc: float
-    force_error: tuple          # V(+) - V(-) of the forcing amplifier, VA - VB, at each output level
-    force_out: tuple
-    buffer_in: tuple
-    buffer_out: tuple
+    force_error: float          # V(+) - V(-) of the forcing amplifier, VA - VB, at its operating point
+    buffer_in: float
+    buffer_out: float
     buffer_current: float       # the buffer's input current, drawn from VOUTC
-
-
-@dataclass
-class Amplifier:
-    """Vout = gain (V+ - V- + offset), fitted through two output levels."""
-    gain: float
-    offset: float
-
-    @classmethod
-    def from_error(cls, errors, outputs):
-        gain = (outputs[1] - outputs[0]) / (errors[1] - errors[0])
-        if not math.isfinite(gain) or gain <= 0:
-            raise ModelError(f"forcing amplifier gain {gain:g} from errors {errors} and outputs {outputs}")
-        return cls(gain, outputs[0] / gain - errors[0])
-
-    @classmethod
-    def from_follower(cls, inputs, outputs):
-        follow = (outputs[1] - outputs[0]) / (inputs[1] - inputs[0])
-        if not math.isfinite(follow) or follow <= 0:
-            raise ModelError(f"buffer follows its input by {follow:g}")
-        # a follower that tracks to within the solver's accuracy has no measurable error term
-        gain = follow / (1.0 - follow) if follow < 1.0 else math.inf
-        return cls(gain, outputs[0] / follow - inputs[0])
 
 
 class Parameters:
@@ -149,12 +123,10 @@ class Parameters:
         self.ratio_out = fit([p.current_out / p.current_b for p in points])
         self.vctl = fit([p.vctl for p in points])
 
-        force = [Amplifier.from_error(p.force_error, p.force_out) for p in points]
-        buffer = [Amplifier.from_follower(p.buffer_in, p.buffer_out) for p in points]
-        self.force_offset = fit([a.offset for a in force])
-        self.force_inverse_gain = fit([1.0 / a.gain for a in force])
-        self.buffer_offset = fit([a.offset for a in buffer])
-        self.buffer_inverse_gain = fit([1.0 / a.gain for a in buffer])
+        # Each amplifier runs at its own operating point in the block run, so its input error
+        # there (offset plus output over gain) is read directly.
+        self.force_error = fit([p.force_error for p in points])
+        self.buffer_error = fit([p.buffer_out - p.buffer_in for p in points])
         self.buffer_current = fit([p.buffer_current for p in points])
 
     def resistor_coefficients(self, coefficients):
@@ -163,7 +135,7 @@ class Parameters:
 
 
 class Model:
-    """VOUT = Vos_buf + R2(T) (m(T) (dVbe(T) - Vos_force) / R1(T) - I_buf(T)), with both loops' finite gain."""
+    """VOUT = R2(T) (m(T) (dVbe(T) - e_force(T)) / R1(T) - I_buf(T)) + e_buf(T)."""
 
     def __init__(self, parameters):
         self.p = parameters
@@ -177,9 +149,8 @@ class Model:
         return evaluate(self.p.r1_rppd, celsius) + evaluate(self.p.r1_rsil, celsius)
 
     def force_error(self, celsius):
-        """VA - VB that holds the transconductor's gate: its level over the gain, less the offset."""
-        p = self.p
-        return evaluate(p.force_inverse_gain, celsius) * evaluate(p.vctl, celsius) - evaluate(p.force_offset, celsius)
+        """VA - VB that holds the transconductor's gate."""
+        return evaluate(self.p.force_error, celsius)
 
     def branch_current(self, celsius):
         return (self.delta_vbe(celsius) - self.force_error(celsius)) / self.r1(celsius)
@@ -190,9 +161,7 @@ class Model:
         return current * evaluate(p.r2, celsius)
 
     def vout(self, celsius):
-        p = self.p
-        inverse_gain = evaluate(p.buffer_inverse_gain, celsius)
-        return (self.voutc(celsius) + evaluate(p.buffer_offset, celsius)) / (1.0 + inverse_gain)
+        return self.voutc(celsius) + evaluate(self.p.buffer_error, celsius)
 
     def errors(self, grid=GRID):
         volts = self.vout(grid)
@@ -225,7 +194,6 @@ DRAWN_DEVICE = "n.xmir.xpa.nsg13_hv_pmos"
 R1_RPPD = (("vb", "xcore.r1a"), ("xcore.r1b", "xcore.r1c"), ("xcore.r1d", "xcore.r1e"), ("xcore.r1f", "xcore.r1g"))
 R1_RSIL = (("xcore.r1a", "xcore.r1b"), ("xcore.r1c", "xcore.r1d"), ("xcore.r1e", "xcore.r1f"), ("xcore.r1g", "xcore.nb"))
 
-# read at rest, and those in PAIRED once more with the step
 MEASURES = {
     "pair_v": "v(va) - v(xcore.nb)",
     "pair_a": "i(vqa)",
@@ -241,12 +209,10 @@ MEASURES = {
     "core_vb": "v(vb)",
     "core_voutc": "v(voutc)",
     "force_error": "v(va) - v(vb)",
-    "force_out": "v(vctl)",
     "buffer_in": "v(buffer_in)",
     "buffer_out": "v(buffer_out)",
     "buffer_current": "i(vbi)",
 }
-PAIRED = ("force_error", "force_out", "buffer_in", "buffer_out")
 
 BLOCK_DECK = """* DOGTS model parameters from block runs
 .include {header}
@@ -260,18 +226,16 @@ vdda vdda 0 pwl(0 0 5u {{vdd}})
 vddd vddd 0 pwl(0 0 2u {{vddd}})
 ven enp 0 pwl(0 0 10u 0 10.001u {{vddd}})
 ren enp en 2k
-vstepped stepped 0 dc 0
-bstep step 0 v = v(stepped)*min(1, max(0, (time - 10u)/1u))
 
-* mirror: drains held at the core's voltages, its control the forcing amplifier's output
-* less the step, which loads that output as in the whole circuit
+* mirror: drains held at the core's voltages, its control the forcing amplifier's output,
+* which it loads as in the whole circuit
 vma mirror_a ma1 0
 vmb mirror_b mb1 0
 vmo mirror_out mo1 0
 ema ma1 0 va 0 1
 emb mb1 0 vb 0 1
 emo mo1 0 voutc 0 1
-ectl vctl mirror_vctl step 0 1
+vctl vctl mirror_vctl 0
 
 * core: each branch current copied in, so the pair, R1, R2 and the forcing amplifier sit
 * at the loop's own current
@@ -282,8 +246,8 @@ vqa qa va 0
 vqb qb vb 0
 vqo qo voutc 0
 
-* buffer: a follower at VOUTC, or at VOUTC plus the step, into the ADC's input
-bbp buffer_drive 0 v = v(voutc) + v(step)
+* buffer: a follower at VOUTC into the ADC's input
+ebp buffer_drive 0 voutc 0 1
 vbi buffer_drive buffer_in 0
 rsw buffer_out vadc 500
 cadc vadc 0 10p
@@ -438,18 +402,12 @@ def block_deck(header, netlist, sheets=None):
     for run, alterations in runs:
         loops += alterations
         for celsius in BLOCK_TEMPS:
-            loops += ["reset", f"set temp = {celsius:g}"]
-            # The step comes with the enable, while the input pairs' well rails are still
-            # held at VDDA. A step after the first reading kicks the rails, which then take
-            # about 60 us to settle, and a step from zero made the ramp stall at ff_hot.
-            for index, step in enumerate((0.0, STEP_V)):
-                loops += [f"alter vstepped dc = {step:g}", f"tran {READ_STEP_US:g}u {READ_AT_US:g}u 0 {MAX_STEP_NS:g}n uic", "linearize"]
-                for name, expression in MEASURES.items():
-                    if index and name not in PAIRED:
-                        continue
-                    vector = f"{run}_{measure.point_label(celsius)}_{index}_{name}"
-                    loops.append(f"let {vector} = " + re.sub(r"\b([vi]\([\w.]+\))", rf"\1[{at}]", expression))
-                    loops.append(f"print {vector}")
+            loops += ["reset", f"set temp = {celsius:g}",
+                      f"tran {READ_STEP_US:g}u {READ_AT_US:g}u 0 {MAX_STEP_NS:g}n uic", "linearize"]
+            for name, expression in MEASURES.items():
+                vector = f"{run}_{measure.point_label(celsius)}_0_{name}"
+                loops.append(f"let {vector} = " + re.sub(r"\b([vi]\([\w.]+\))", rf"\1[{at}]", expression))
+                loops.append(f"print {vector}")
     blocks = block_lines((ROOT / "circuits/dogts_top.spice").read_text())
     return BLOCK_DECK.format(header=header, netlist=netlist, blocks=blocks, drawn=DRAWN_DEVICE,
                              loops="\n".join(loops))
@@ -479,12 +437,10 @@ def parse_points(text, run="nominal"):
     for celsius in BLOCK_TEMPS:
         fields = {}
         for name in MEASURES:
-            indices = (0, 1) if name in PAIRED else (0,)
             try:
-                values_read = tuple(values[(celsius, index, name)] for index in indices)
+                fields[name] = values[(celsius, 0, name)]
             except KeyError:
                 raise ModelError(f"the block run printed no {name} at {celsius:g} C ({run})") from None
-            fields[name] = values_read if name in PAIRED else values_read[0]
         points.append(BlockPoint(temp=celsius, **fields))
     return points
 

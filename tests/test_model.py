@@ -23,18 +23,16 @@ def ideal_points(force_offset=0.0, r2_scale=1.0, ratio_a=1.0, buffer_offset=0.0,
         vt = float(model.emission(celsius) * model.thermal_voltage(celsius))
         # Q1 at pair_a times the current of R1, so its Vbe is that much higher
         pair_v = vt * math.log(model.PAIR_RATIO * pair_a)
-        # VA - VB that holds the output at VCTL and at VCTL + step
-        force_error = tuple((out / GAIN - force_offset) for out in (VCTL, VCTL + model.STEP_V))
-        buffer_in = (0.9, 0.9 + model.STEP_V)
-        follow = GAIN / (1 + GAIN)
-        buffer_out = tuple(follow * (vin + buffer_offset) for vin in buffer_in)
+        # VA - VB that holds the output at VCTL, and a follower at 0.9 V with its offset
+        force_error = VCTL / GAIN - force_offset
+        buffer_in = 0.9
+        buffer_out = buffer_in + buffer_offset
         points.append(BlockPoint(
             temp=celsius, pair_v=pair_v, pair_a=5e-6 * pair_a, pair_b=5e-6,
             r1_rppd=R1_RPPD, r1_rsil=R1_RSIL, r2=R2 * r2_scale,
             current_a=5e-6 * ratio_a, current_b=5e-6, current_out=5e-6, vctl=VCTL,
             core_va=0.8, core_vb=0.8, core_voutc=0.9,
-            force_error=force_error, force_out=(VCTL, VCTL + model.STEP_V),
-            buffer_in=buffer_in, buffer_out=buffer_out, buffer_current=buffer_current))
+            force_error=force_error, buffer_in=buffer_in, buffer_out=buffer_out, buffer_current=buffer_current))
     return points
 
 
@@ -43,7 +41,7 @@ def test_output_follows_the_equation():
     for celsius in model.BLOCK_TEMPS:
         vt = float(model.emission(celsius) * model.thermal_voltage(celsius))
         # VA sits VCTL over the gain above VB, which R1 loses
-        expected = R2 / (R1_RPPD + R1_RSIL) * (vt * math.log(8) - VCTL / GAIN) * (GAIN / (1 + GAIN))
+        expected = R2 / (R1_RPPD + R1_RSIL) * (vt * math.log(8) - VCTL / GAIN)
         assert float(sensor.vout(celsius)) == pytest.approx(expected, rel=1e-6)
 
 
@@ -93,17 +91,14 @@ def test_buffer_input_current_is_taken_from_r2():
     assert float(loaded.voutc(125.0) - nominal.voutc(125.0)) == pytest.approx(-0.5e-9 * R2, rel=1e-6)
 
 
-def test_amplifier_fit_does_not_depend_on_point_order():
-    forward = model.Amplifier.from_error((1.0e-5, 2.0e-5), (1.9, 2.0))
-    backward = model.Amplifier.from_error((2.0e-5, 1.0e-5), (2.0, 1.9))
-    assert forward.gain == pytest.approx(1e4)
-    assert backward.gain == pytest.approx(forward.gain)
-    assert backward.offset == pytest.approx(forward.offset)
-
-
-def test_amplifier_with_a_wrong_sign_fails():
-    with pytest.raises(ModelError):
-        model.Amplifier.from_error((2.0e-5, 1.0e-5), (1.9, 2.0))
+@pytest.mark.parametrize("buffer_out, buffer_in", [(0.9002, 0.9), (0.9, 0.9002)])
+def test_buffer_error_is_output_less_input(buffer_out, buffer_in):
+    points = ideal_points()
+    for point in points:
+        point.buffer_out, point.buffer_in = buffer_out, buffer_in
+    nominal, shifted = Model(Parameters(ideal_points())), Model(Parameters(points))
+    expected = buffer_out - buffer_in
+    assert float(shifted.vout(27.0) - nominal.vout(27.0)) == pytest.approx(expected, rel=1e-6)
 
 
 def test_zero_branch_current_fails():
@@ -139,9 +134,7 @@ def block_text(points, run="nominal"):
     lines = []
     for point in points:
         for name in model.MEASURES:
-            value = getattr(point, name)
-            for index, reading in enumerate(value if name in model.PAIRED else (value,)):
-                lines.append(f"{run}_{measure.point_label(point.temp)}_{index}_{name} = {reading:.12e}")
+            lines.append(f"{run}_{measure.point_label(point.temp)}_0_{name} = {getattr(point, name):.12e}")
     return "\n".join(lines)
 
 
@@ -160,7 +153,7 @@ def test_parse_points_keeps_the_runs_apart():
 
 
 def test_parse_points_fails_on_a_missing_value():
-    text = block_text(ideal_points()).replace("nominal_125_1_buffer_out", "nominal_125_1_buffer_gone")
+    text = block_text(ideal_points()).replace("nominal_125_0_buffer_out", "nominal_125_0_buffer_gone")
     with pytest.raises(ModelError, match="buffer_out at 125"):
         model.parse_points(text)
 
@@ -173,7 +166,7 @@ def test_parse_points_fails_on_a_missing_run():
 @pytest.mark.parametrize("garbage", ["", "abc", "nan"])
 def test_parse_points_fails_on_a_garbled_value(garbage):
     text = block_text(ideal_points())
-    broken = text.replace(text.splitlines()[3], f"nominal_m40_1_r1_rppd = {garbage}")
+    broken = text.replace(text.splitlines()[3], f"nominal_m40_0_r1_rppd = {garbage}")
     with pytest.raises(ModelError):
         model.parse_points(broken)
 
@@ -241,14 +234,14 @@ def test_block_deck_places_exactly_dogts_tops_instances_first():
 def test_block_deck_adds_one_run_per_sheet():
     sheets = {"rsil": {"nominal": 7.0, "shifted": 7.98}, "rppd": {"nominal": 260.0, "shifted": 285.7}}
     deck = model.block_deck("header.spice", "cells.spice", sheets)
-    # each temperature runs once at rest and once with the step
-    assert deck.count("tran ") == 18
+    # one transient at each temperature of each run
+    assert deck.count("tran ") == 9
     rsil_at = deck.index("alterparam rsh_rsil = 7.98")
     rppd_at = deck.index("alterparam rsh_rppd = 285.7")
     # the rsil sheet is put back before the rppd run
     assert rsil_at < deck.index("alterparam rsh_rsil = 7\n") < rppd_at
-    assert "print rppd_125_1_buffer_out" in deck
-    assert "rppd_125_1_buffer_current" not in deck
+    assert "print rppd_125_0_buffer_out" in deck
+    assert "_1_" not in deck
 
 
 # ---------------------------------------------------------------- sheet spread
