@@ -6,7 +6,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/dogts.toml
-BENCHES := temp line loop_force loop_buffer settle startup offset noise mismatch sample vdet \
+BENCHES := temp line psrr loop_force loop_buffer settle startup offset noise mismatch sample vdet \
 	model agreement cosim seq_bench seq_reset seq_flow
 CORNER ?= tt
 

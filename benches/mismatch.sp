@@ -16,7 +16,8 @@ cadc vadc 0 10p
 set num_threads=1
 save v(vout)
 
-* powered up disabled from zero and enabled at 10 us, as in the temp bench
+* powered up disabled from zero and enabled at 10 us, as in the temp bench, and read 20 us
+* later, where the settle bench is within microvolts
 * Steps of at most 20 ns: with 100 ns the npn13G2 self-heating stalled at the enable in
 * two of 30 samples at ff_hot, and with 50 ns in one of them.
 let celsius = vector(3)
@@ -28,8 +29,8 @@ while k < 3
   let point = celsius[k]
   reset
   set temp = $&point
-  tran 100n 50u 0 20n uic
-  meas tran settled find v(vout) at=50u
+  tran 100n 30u 0 20n uic
+  meas tran settled find v(vout) at=30u
   let k = k + 1
 end
 

@@ -30,8 +30,8 @@ ENDS = (-40.0, 125.0)
 GRID = np.arange(-40.0, 125.0 + 2.5, 5.0)
 NOISE_BAND = (1.0, 10e3)
 
-# Each block transient follows benches/mismatch.sp (enabled at 10 us, read at 50 us)
-READ_AT_US = 50.0
+# Each block transient follows benches/mismatch.sp (enabled at 10 us, read at 30 us)
+READ_AT_US = 30.0
 READ_STEP_US = 0.1
 # largest time step, as in benches/mismatch.sp
 MAX_STEP_NS = 20

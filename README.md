@@ -14,14 +14,15 @@ DOGTS is an analog PTAT temperature sensor macro for IHP SG13G2. It delivers 3.0
                          IB3, ISU (cascode bias, core start-up)       VOUT ──> 10 pF ADC input
 ```
 
-The forcing amplifier holds VA equal to VB, so the delta Vbe of the 1:8 pair lies across R1. R1 carries a 5.5 % rsil share that gives R2/R1 a negative temperature coefficient, which cancels the curvature of the kit's npn13G2 (its nf grows with temperature). The design is explained in [doc/design_note.rst](doc/design_note.rst).
+The forcing amplifier holds VA equal to VB, so the delta Vbe of the 1:8 pair lies across R1. It drives an NMOS transconductor into a PMOS diode whose gate is VG, so the mirror's sources follow VDDA, and the input pairs' wells sit on filtered rails, which keeps supply ripple off the output. R1 carries a 5.5 % rsil share that gives R2/R1 a negative temperature coefficient, which cancels the curvature of the kit's npn13G2 (its nf grows with temperature). The design is explained in [doc/design_note.rst](doc/design_note.rst).
 
 | Cell | File | Function |
 |---|---|---|
 | dogts_seq | rtl/dogts_seq.sv | enable synchroniser and settle counter in the 1.2 V domain |
 | dogts_top | circuits/dogts_top.spice | instances, VOUT hold switch driven from VDDD, estimated wire loads |
 | dogts_core | circuits/dogts_core.spice | npn13G2 pair, R1, R2, Re, forcing amplifier; drawn by scripts/layout_core.py |
-| dogts_mirror | circuits/dogts_mirror.spice | cascoded PTAT sources, core start-up, VG pull-up |
+| dogts_mirror | circuits/dogts_mirror.spice | VG diode and its transconductor, cascoded PTAT sources, core start-up, power-down switches |
+| dogts_quiet | circuits/dogts_quiet.spice | filtered n-well rails of the two op-amps' input pairs |
 | dogts_vdet | circuits/dogts_vdet.spice | VDDA detector with hysteresis that gates ACK |
 | dogts_opamp | circuits/dogts_opamp.spice | two-stage Miller op-amp, forcing amplifier and buffer |
 | dogts_bias | circuits/dogts_bias.spice | beta-multiplier reference with start-up and power-down |
@@ -81,10 +82,10 @@ Two commands do all set-up:
     make bench    # the main job: every sign-off bench at typical
     make test     # the tests: measurement code, model, datasheet, layout rules, sequencer
 
-`make bench` and CI need the project's sign-off tool, `signoff`, which judges every figure against the specification's locked limits (`signoff help`). Only its last line SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. `make test` first draws the core (`make layout`, which needs KLayout with the kit's PCells) and then runs the tests, among them our own measurement of the kit's LU.b and wide-metal rules on the drawn core and the sequencer's benches in Icarus.
+Both create the Python environment build/venv from requirements.txt the first time, and put it first on PATH for the benches. `make bench` and CI need the project's sign-off tool, `signoff`, which judges every figure against the specification's locked limits (`signoff help`). Only its last line SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. `make test` first draws the core (`make layout`, which needs KLayout with the kit's PCells) and then runs the tests, among them our own measurement of the kit's LU.b and wide-metal rules on the drawn core and the sequencer's benches in Icarus.
 
-Other targets: `make model` runs the model without mismatch at the three corners and its agreement with the transistors, `make seq` the sequencer's bench and reset test, `make seq_flow` its OpenROAD flow, `make cosim_long` the whole circuit with the sequencer at 40 MHz over 1 ms ramps, `make datasheet` writes doc/datasheet.rst from the last sign-off run, `make signoff` runs the three configurations, `make gmid` writes the gm/Id tables in doc/gmid/, `make operating-points` the device tables in doc/operating_points/, and `make plots` the curves.
+Other targets: `make model` runs the model without mismatch at the three corners and its agreement with the transistors, `make seq` the sequencer's bench and reset test, `make seq_flow` its OpenROAD flow, `make cosim_long` the whole circuit with the sequencer at 40 MHz over 1 ms ramps, `make ripple` 50 mV of VDDA ripple from 10 kHz to 10 MHz at the three corners and the rejection with the wells driven alone, `make datasheet` writes doc/datasheet.rst from the last sign-off run, `make signoff` runs the three configurations, `make gmid` writes the gm/Id tables in doc/gmid/, `make operating-points` the device tables in doc/operating_points/, and `make plots` the curves.
 
-The tools are ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic and Netgen (for sign-off's DRC, LVS and extraction), Icarus Verilog 13 (the sequencer's benches and ngspice's d_cosim), Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with the packages of requirements.txt, and `make`. `.ci/run` installs the Python packages in a fresh environment, runs `make test`, runs `signoff run` on every configuration in signoff/ side by side and prints the pending list.
+The tools are ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic and Netgen (for sign-off's DRC, LVS and extraction), Icarus Verilog 13 (the sequencer's benches and ngspice's d_cosim), Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with the packages of requirements.txt, and `make`. `.ci/run` runs `make test` in a fresh environment, runs `signoff run` on every configuration in signoff/ side by side and prints the pending list.
 
 Longer runs outside CI are `python3 scripts/crossings.py` (every bench at seven crossings, doc/crossings.csv), `python3 scripts/rz_sweep.py` (buffer margin against Rz) and `make cosim_long`; [doc/signoff_runs.rst](doc/signoff_runs.rst) records their last results.
