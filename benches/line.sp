@@ -4,9 +4,9 @@
 .include $ROOT/circuits/dogts_core.spice
 
 .param supply = {vdd}
-vdda vdda 0 pwl(0 0 5u {supply})
-vddd vddd 0 pwl(0 0 2u {vddd})
-ven enp 0 pwl(0 0 10u 0 10.001u {vddd})
+vdda vdda 0 pwl(0 0 2u {supply})
+vddd vddd 0 pwl(0 0 1u {vddd})
+ven enp 0 pwl(0 0 4u 0 4.001u {vddd})
 ren enp en 2k
 xdut vdda vddd 0 en ack vout dogts_top
 rsw vout vadc 500
@@ -15,20 +15,41 @@ cadc vadc 0 10p
 .options method=gear reltol=1e-4 itl1=1000 itl4=50
 .control
 set num_threads=1
+set step_retries = 0
+* A transient that stops short is run again once at 10 ns steps and counted in
+* step_retries: at the enable the npn13G2's self-heating node took NaN in about one enable
+* in a hundred, set by the step sequence alone (Design failures, Self-heating NaN at the
+* enable).
 save v(vout)
 
-* settled output 40 us after enable at the corner's supply, then at each
+* settled output 12 us after enable at the corner's supply, then at each
 * supply from 2.5 to 3.6 V, each powered up disabled from zero as in the temp bench
 let points = 12
 let k = 0
-tran 100n 50u uic
-meas tran settled find v(vout) at=50u
+tran 100n 16u uic
+let reached = time[length(time) - 1]
+if reached < 15.9984e-6
+  destroy $curplot
+  let count = $step_retries + 1
+  set step_retries = $&count
+  reset
+  tran 100n 16u 0 10n uic
+end
+meas tran settled find v(vout) at=16u
 while k < points
   let volts = 2.5 + 0.1*k
   alterparam supply = $&volts
   reset
-  tran 100n 50u uic
-  meas tran settled find v(vout) at=50u
+  tran 100n 16u uic
+  let reached = time[length(time) - 1]
+  if reached < 15.9984e-6
+    destroy $curplot
+    let count = $step_retries + 1
+    set step_retries = $&count
+    reset
+    tran 100n 16u 0 10n uic
+  end
+  meas tran settled find v(vout) at=16u
   let k = k + 1
 end
 
@@ -46,5 +67,6 @@ let bottom = vecmin(vout)
 let delta_mv = 1000*(top - bottom)
 echo "vout_min_v = $&bottom"
 echo "delta_mv = $&delta_mv"
+echo "step_retries = $step_retries"
 .endc
 .end

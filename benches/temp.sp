@@ -3,9 +3,9 @@
 .include $ROOT/circuits/dogts_top.spice
 .include $ROOT/circuits/dogts_core.spice
 
-vdda vdda 0 pwl(0 0 5u {vdd})
-vddd vddd 0 pwl(0 0 2u {vddd})
-ven enp 0 pwl(0 0 10u 0 10.001u {vddd})
+vdda vdda 0 pwl(0 0 2u {vdd})
+vddd vddd 0 pwl(0 0 1u {vddd})
+ven enp 0 pwl(0 0 4u 0 4.001u {vddd})
 ren enp en 2k
 xdut vdda vddd 0 en ack vout dogts_top
 
@@ -16,10 +16,16 @@ cadc vadc 0 10p
 .options method=gear reltol=1e-4 itl1=1000 itl4=50
 .control
 set num_threads=1
+set step_retries = 0
+* A transient that stops short is run again once at 10 ns steps and counted in
+* step_retries: at the enable the npn13G2's self-heating node took NaN in about one enable
+* in a hundred, set by the step sequence alone (Design failures, Self-heating NaN at the
+* enable).
 save v(vout)
 
 * Each point starts from zero (uic), ramps the supplies with the macro disabled and
-* enables it at 10 us, as a user would. The output is read 40 us after the enable.
+* enables it at 4 us, as a user would. The output is read 12 us after the enable, where
+* the settle bench is within microvolts.
 * An operating point of the disabled macro is not used: Newton gave NaN at some
 * temperatures, and the transient op then failed at its first time point on Q1 in a
 * few mismatch samples at ff_hot.
@@ -29,9 +35,18 @@ while k < points
   let celsius = -40 + 5*k
   reset
   set temp = $&celsius
-  tran 100n 50u uic
-  meas tran settled find v(vout) at=50u
-  meas tran earlier find v(vout) at=40u
+  tran 100n 16u uic
+  let reached = time[length(time) - 1]
+  if reached < 15.9984e-6
+    destroy $curplot
+    let count = $step_retries + 1
+    set step_retries = $&count
+    reset
+    set temp = $&celsius
+    tran 100n 16u 0 10n uic
+  end
+  meas tran settled find v(vout) at=16u
+  meas tran earlier find v(vout) at=14u
   let k = k + 1
 end
 
@@ -52,5 +67,6 @@ setscale temperature
 let drift_mv = 1000*vecmax(drift)
 echo "drift_mv = $&drift_mv"
 write temp.raw temperature vout
+echo "step_retries = $step_retries"
 .endc
 .end

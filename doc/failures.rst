@@ -189,3 +189,8 @@ Zero-current npn13G2 at the fast cold crossings
 -----------------------------------------------
 
 With switches holding VA and VB at VSS while disabled, and the core's npn13G2 now carrying the kit's self-heating as in the extracted layout, the start-up bench's 1 us supply ramp stopped on 'timestep too small' on a Q2 device at fs, 3.6 V, -40 C, and the forcing loop's transient operating point failed at ff and fs, 3.6 V, -40 C. The same ramp ran with either the switches or the self-heating removed. Fix: VA and VB have no switch, since Q1 and Q2 hold them on leakage. The transient operating points and ramps at those crossings still depended on the time step (the settle bench's transient op stopped at 10 ns steps at ff and at 20 ns at fs, on the detector's Q1 at its first time point). The step sizes that ran at all three corners and seven crossings were kept: 5 ns for the settle bench's transient op, 20 ns for the loop bench's, and 10 and 20 ns for the start-up bench's 1 us and 100 us ramps.
+
+Self-heating NaN at the enable
+------------------------------
+
+The temp, line and mismatch benches and the model's block runs power the macro up from zero and enable it. In the first CI run of this work, one run of 90 (the mismatch bench's whole circuit at ff_hot, sample 20, 27 C) stopped 11 ns after the enable on 'timestep too small' at Q1, after ngspice printed 'The temperature limiting function received NaN'. With the benches shortened to read 12 us after the enable, the temp bench stopped the same way at ff_hot, -40 C. The voltages at the stop are ordinary (VA 0.76 V and rising, the emitters' node at 12 mV). The same point ran through and settled to the same output with any other step sequence tried: a largest step of 10, 20 or 50 ns, trap, a tenth of the reltol, another vntol, abstol or gmin; only Gear of order 2 stopped at the same instant. The NaN comes from a Newton iterate of the npn13G2's self-heating node, which both views of the core carry. Fix: each of those benches checks that its transient reached its end, runs a short one once more at 10 ns steps and prints ``step_retries``; the model accepts a stop only where its deck ran the transient again, and a second stop is an error.
