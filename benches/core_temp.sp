@@ -22,11 +22,8 @@ cadc vadc 0 10p
 .options method=gear reltol=1e-4 itl1=1000 itl4=50
 .control
 set num_threads=1
-set step_retries = 0
-* A transient that stops short is run again once at 10 ns steps and counted in
-* step_retries: at the enable the npn13G2's self-heating node took NaN in about one enable
-* in a hundred, set by the step sequence alone (Design failures, Self-heating NaN at the
-* enable).
+* Steps of at most 50 ns: at the default 100 ns the npn13G2's self-heating node took NaN at
+* the enable at ff_hot, -40 C (Design failures, Self-heating NaN at the enable).
 save v(xdut.voutc)
 
 * The point loop of the temp bench: each point starts from zero (uic), ramps the
@@ -40,16 +37,7 @@ while k < points
   let celsius = -40 + 5*k
   reset
   set temp = $&celsius
-  tran 100n 16u uic
-  let reached = time[length(time) - 1]
-  if reached < 15.9984e-6
-    destroy $curplot
-    let count = $step_retries + 1
-    set step_retries = $&count
-    reset
-    set temp = $&celsius
-    tran 100n 16u 0 10n uic
-  end
+  tran 100n 16u 0 50n uic
   meas tran settled find v(xdut.voutc) at=16u
   meas tran earlier find v(xdut.voutc) at=14u
   let k = k + 1
@@ -72,6 +60,5 @@ setscale temperature
 let drift_mv = 1000*vecmax(drift)
 echo "drift_mv = $&drift_mv"
 write core_temp.raw temperature voutc
-echo "step_retries = $step_retries"
 .endc
 .end

@@ -15,40 +15,21 @@ cadc vadc 0 10p
 .options method=gear reltol=1e-4 itl1=1000 itl4=50
 .control
 set num_threads=1
-set step_retries = 0
-* A transient that stops short is run again once at 10 ns steps and counted in
-* step_retries: at the enable the npn13G2's self-heating node took NaN in about one enable
-* in a hundred, set by the step sequence alone (Design failures, Self-heating NaN at the
-* enable).
+* Steps of at most 50 ns: at the default 100 ns the npn13G2's self-heating node took NaN at
+* the enable at ff_hot, -40 C (Design failures, Self-heating NaN at the enable).
 save v(vout)
 
 * settled output 12 us after enable at the corner's supply, then at each
 * supply from 2.5 to 3.6 V, each powered up disabled from zero as in the temp bench
 let points = 12
 let k = 0
-tran 100n 16u uic
-let reached = time[length(time) - 1]
-if reached < 15.9984e-6
-  destroy $curplot
-  let count = $step_retries + 1
-  set step_retries = $&count
-  reset
-  tran 100n 16u 0 10n uic
-end
+tran 100n 16u 0 50n uic
 meas tran settled find v(vout) at=16u
 while k < points
   let volts = 2.5 + 0.1*k
   alterparam supply = $&volts
   reset
-  tran 100n 16u uic
-  let reached = time[length(time) - 1]
-  if reached < 15.9984e-6
-    destroy $curplot
-    let count = $step_retries + 1
-    set step_retries = $&count
-    reset
-    tran 100n 16u 0 10n uic
-  end
+  tran 100n 16u 0 50n uic
   meas tran settled find v(vout) at=16u
   let k = k + 1
 end
@@ -67,6 +48,5 @@ let bottom = vecmin(vout)
 let delta_mv = 1000*(top - bottom)
 echo "vout_min_v = $&bottom"
 echo "delta_mv = $&delta_mv"
-echo "step_retries = $step_retries"
 .endc
 .end

@@ -14,17 +14,13 @@ cadc vadc 0 10p
 .options method=gear reltol=1e-4 itl1=1000 itl4=50
 .control
 set num_threads=1
-set step_retries = 0
-* A transient that stops short is run again once at 10 ns steps and counted in
-* step_retries: at the enable the npn13G2's self-heating node took NaN in about one enable
-* in a hundred, set by the step sequence alone (Design failures, Self-heating NaN at the
-* enable).
 save v(vout)
 
 * powered up disabled from zero and enabled at 4 us, as in the temp bench, and read 12 us
 * later, where the settle bench is within microvolts
 * Steps of at most 20 ns: with 100 ns the npn13G2 self-heating stalled at the enable in
-* two of 30 samples at ff_hot, and with 50 ns in one of them.
+* two of 30 samples at ff_hot, and with 50 ns in one of them (Design failures,
+* Self-heating NaN at the enable).
 let celsius = vector(3)
 let celsius[0] = -40
 let celsius[1] = 27
@@ -35,15 +31,6 @@ while k < 3
   reset
   set temp = $&point
   tran 100n 16u 0 20n uic
-  let reached = time[length(time) - 1]
-  if reached < 15.9984e-6
-    destroy $curplot
-    let count = $step_retries + 1
-    set step_retries = $&count
-    reset
-    set temp = $&point
-    tran 100n 16u 0 10n uic
-  end
   meas tran settled find v(vout) at=16u
   let k = k + 1
 end
@@ -66,6 +53,5 @@ while k < 3
 end
 setscale temperature
 write mismatch.raw temperature vout
-echo "step_retries = $step_retries"
 .endc
 .end

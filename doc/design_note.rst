@@ -89,7 +89,7 @@ On the whole circuit the temp bench gives (``signoff run signoff/dogts.toml``, c
      - 0.171 (not a row)
      - 1.13
 
-Each point of the temp bench starts from zero, ramps VDDD and VDDA in 1 and 2 us with the macro disabled, enables it at 4 us and reads the output 12 us later, as a user would enable it. The output moves by at most 3 uV between 10 and 12 us after the enable at any point of the three corners and three crossings (``drift_mv``, ``signoff sim`` of the temp bench). Until this issue the bench read 40 us after an enable at 10 us; the shorter run takes a third of the time. At 12 us the quiet rails' bypass (Supply rejection) still holds the wells on VDDA; when it opens, 20 to 30 us after the enable, the output moves by up to 11 uV (0.004 C) at 125 C (mismatch deck at ff_hot, sample 20, run to 60 us by hand with ngspice). A point whose transient stops short is run again once at 10 ns steps (``step_retries``, Design failures, Self-heating NaN at the enable). The curves are in ``doc/plots/vout_temperature.png`` (schematic, ``scripts/design_plots.py``).
+Each point of the temp bench starts from zero, ramps VDDD and VDDA in 1 and 2 us with the macro disabled, enables it at 4 us and reads the output 12 us later, as a user would enable it. The output moves by at most 3 uV between 10 and 12 us after the enable at any point of the three corners and three crossings (``drift_mv``, ``signoff sim`` of the temp bench). Until this issue the bench read 40 us after an enable at 10 us; the shorter run takes a third of the time. At 12 us the quiet rails' bypass (Supply rejection) still holds the wells on VDDA; when it opens, 20 to 30 us after the enable, the output moves by up to 11 uV (0.004 C) at 125 C (mismatch deck at ff_hot, sample 20, run to 60 us by hand with ngspice). Its largest step is 50 ns, the step that ran at every corner and crossing (Design failures, Self-heating NaN at the enable). The curves are in ``doc/plots/vout_temperature.png`` (schematic, ``scripts/design_plots.py``).
 
 Operating points
 ----------------
@@ -496,7 +496,7 @@ Model
 
 where m_a and m_o are the mirror's branch A (into Q1) and output branch over branch B (into R1 and the eight npn), s is the pair's saturation-current mismatch, nf(T) = 1.018 (1 + 150 ppm/K (T - 27 C)) is the kit's emission coefficient, e_f is the forcing amplifier's input error VA - VB at its operating point (its output VCTL over its gain, less its offset), e_b is the buffer's output less its input, I_b is the buffer's input current (0.53 nA at 125 C, which R2 turns into 0.03 C), and R1 is the sum of its rppd and rsil parts, each with its own R(27 C), tc1 and tc2. The reading is T = k VOUT / 3.0 mV/K - 273.15 with the firmware's gain k = 3.0 mV/K x 300.15 K / VOUT(27 C).
 
-The parameters come from one ngspice run of ``model_blocks.sp`` at the corner and mismatch sample that sign-off gives, through its models and cells (the core extracted). The deck holds every instance of dogts_top in dogts_top's own order (the level shifter, the detector, the bias, the core, the mirror, the buffer, the quiet rails, the hold switch) and nothing ahead of them that draws, so it draws exactly the mismatch of the whole circuit in the same sample. Only the nets between the blocks differ. The mirror's drains are held at the core's voltages by ideal followers, its transconductor is driven by the forcing amplifier inside the core, and each of its three branch currents is copied into the core. The pair, R1, R2 and the forcing amplifier therefore run in place at the loop's own currents, and the buffer follows VOUTC into the ADC's 10 pF. Each temperature (-40, 27 and 125 C) is a transient from zero, enabled at 4 us and read at 16 us like the mismatch bench and the temp bench, and run again once at 10 ns steps if it stops short (``step_retries``). Because both amplifiers run in place at their own operating points, their input errors are read directly and need no separate gain. An earlier version read the gain from a 0.1 V step on the amplifiers' outputs, but a second start-up with the step in place stalled the extracted core's npn13G2 at the enable in one ff_hot sample, and a step within the same transient moved the input error by less than the settling drift (the fitted gain came out negative). Every figure is then carried over temperature as the quadratic through its three points, so a mirror ratio or an offset that moves with temperature reaches the trimmed error, while one that does not is removed by the trim. The reading error is evaluated from -40 to 125 C in 5 C steps (``trim_error_c``, ``raw_error_c``), and at -40 and 125 C alone (``trim_ends_c``).
+The parameters come from one ngspice run of ``model_blocks.sp`` at the corner and mismatch sample that sign-off gives, through its models and cells (the core extracted). The deck holds every instance of dogts_top in dogts_top's own order (the level shifter, the detector, the bias, the core, the mirror, the buffer, the quiet rails, the hold switch) and nothing ahead of them that draws, so it draws exactly the mismatch of the whole circuit in the same sample. Only the nets between the blocks differ. The mirror's drains are held at the core's voltages by ideal followers, its transconductor is driven by the forcing amplifier inside the core, and each of its three branch currents is copied into the core. The pair, R1, R2 and the forcing amplifier therefore run in place at the loop's own currents, and the buffer follows VOUTC into the ADC's 10 pF. Each temperature (-40, 27 and 125 C) is a transient from zero, enabled at 4 us and read at 16 us like the mismatch bench and the temp bench, at steps of at most 25 ns (Design failures, Self-heating NaN at the enable). Because both amplifiers run in place at their own operating points, their input errors are read directly and need no separate gain. An earlier version read the gain from a 0.1 V step on the amplifiers' outputs, but a second start-up with the step in place stalled the extracted core's npn13G2 at the enable in one ff_hot sample, and a step within the same transient moved the input error by less than the settling drift (the fitted gain came out negative). Every figure is then carried over temperature as the quadratic through its three points, so a mirror ratio or an offset that moves with temperature reaches the trimmed error, while one that does not is removed by the trim. The reading error is evaluated from -40 to 125 C in 5 C steps (``trim_error_c``, ``raw_error_c``), and at -40 and 125 C alone (``trim_ends_c``).
 
 The same command then runs ``benches/mismatch.sp`` on the whole circuit in the same sample and prints the transistors' trimmed and untrimmed error (``trimmed_error_c``, ``untrimmed_error_c``, rows mismatch_trimmed and mismatch_untrimmed) and the model's trimmed error less the transistors' at -40 and 125 C (``trim_difference_c``, row model_match, within 0.5 C in every sample). Both runs print the drawn threshold shift of the mirror's branch A source, which is drawn after the whole core, and the command fails if the two differ. MODEL_MATCH_TEXT
 

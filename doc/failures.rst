@@ -193,4 +193,4 @@ With switches holding VA and VB at VSS while disabled, and the core's npn13G2 no
 Self-heating NaN at the enable
 ------------------------------
 
-The temp, line and mismatch benches and the model's block runs power the macro up from zero and enable it. In the first CI run of this work, one run of 90 (the mismatch bench's whole circuit at ff_hot, sample 20, 27 C) stopped 11 ns after the enable on 'timestep too small' at Q1, after ngspice printed 'The temperature limiting function received NaN'. With the benches shortened to read 12 us after the enable, the temp bench stopped the same way at ff_hot, -40 C. The voltages at the stop are ordinary (VA 0.76 V and rising, the emitters' node at 12 mV). The same point ran through and settled to the same output with any other step sequence tried: a largest step of 10, 20 or 50 ns, trap, a tenth of the reltol, another vntol, abstol or gmin; only Gear of order 2 stopped at the same instant. The NaN comes from a Newton iterate of the npn13G2's self-heating node, which both views of the core carry. Fix: each of those benches checks that its transient reached its end, runs a short one once more at 10 ns steps and prints ``step_retries``; the model accepts a stop only where its deck ran the transient again, and a second stop is an error.
+The temp, line and mismatch benches and the model's block runs power the macro up from zero and enable it. In the first CI run of this work, one run of 90 (the mismatch bench's whole circuit at ff_hot, sample 20, 27 C) stopped 11 ns after the enable on 'timestep too small' at Q1, after ngspice printed 'The temperature limiting function received NaN'. With the benches shortened to read 12 us after an enable at 4 us, the temp bench stopped the same way at ff_hot, -40 C, at its default 100 ns step, and the model's block run with R1's rppd sheet at 3 sigma stopped at ff_hot, 27 C, at 20 ns. The voltages at the stop are ordinary (VA 0.76 V and rising, the emitters' node at 12 mV). The same point ran through and settled to the same output with any other step sequence tried: a largest step of 10, 15, 25, 30 or 50 ns, trap, a tenth of the reltol, another vntol, abstol or gmin; only Gear of order 2 stopped at the same instant. The NaN comes from a Newton iterate of the npn13G2's self-heating node, which both views of the core carry; ngspice's limiter on that node replaces a NaN only the first time in a process. A second run of a stopped transient at smaller steps was tried and dropped: sign-off rightly counts a stop in a bench's log as a failed run. Fix: the largest steps that ran everywhere they are used, 50 ns for the temp and line benches (three corners, three crossings and the extracted core's temp bench), 20 ns for the mismatch bench and 25 ns for the model's block runs (90 samples and the three corners without mismatch). A change of the circuit can move such a stop to another point, so every CI run is the check.

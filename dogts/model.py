@@ -33,10 +33,9 @@ NOISE_BAND = (1.0, 10e3)
 # Each block transient follows benches/mismatch.sp (enabled at 4 us, read at 16 us)
 READ_AT_US = 16.0
 READ_STEP_US = 0.1
-# largest time step, as in benches/mismatch.sp, and that of a transient run again because
-# the first stopped short (Design failures, Self-heating NaN at the enable)
-MAX_STEP_NS = 20
-RETRY_STEP_NS = 10
+# largest time step: the steps that ran at every corner and sample (Design failures,
+# Self-heating NaN at the enable); benches/mismatch.sp takes 20 ns
+MAX_STEP_NS = 25
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -258,13 +257,9 @@ cadc vadc 0 10p
 .control
 set num_threads=1
 set numdgt=12
-set step_retries = 0
 let drawn_mv = 1000*@{drawn}[delvto]
 print drawn_mv
-* A transient that stops short is run again once at smaller steps and counted, as in
-* benches/mismatch.sp.
 {loops}
-echo "step_retries = $step_retries"
 .endc
 .end
 """
@@ -394,27 +389,6 @@ def sheet_cases(header):
     return cases
 
 
-def retried_tran(celsius):
-    """The block transient, run again once at RETRY_STEP_NS if it stops short; a second stop
-    prints an error line, which run_ngspice reports. The temperature is set again after the
-    reset, which would restore the header's."""
-    short = f"{READ_AT_US * 0.9999:.6g}e-6"
-    return [f"tran {READ_STEP_US:g}u {READ_AT_US:g}u 0 {MAX_STEP_NS:g}n uic",
-            "let reached = time[length(time) - 1]",
-            f"if reached < {short}",
-            "  destroy $curplot",
-            "  let count = $step_retries + 1",
-            "  set step_retries = $&count",
-            "  reset",
-            f"  set temp = {celsius:g}",
-            f"  tran {READ_STEP_US:g}u {READ_AT_US:g}u 0 {RETRY_STEP_NS:g}n uic",
-            "  let reached = time[length(time) - 1]",
-            f"  if reached < {short}",
-            "    echo \"Error: the block transient stopped short twice\"",
-            "  end",
-            "end"]
-
-
 def block_deck(header, netlist, sheets=None):
     """The block deck; sheets adds the runs with each sheet resistance at 3 sigma."""
     runs = [("nominal", [])]
@@ -429,7 +403,8 @@ def block_deck(header, netlist, sheets=None):
     for run, alterations in runs:
         loops += alterations
         for celsius in BLOCK_TEMPS:
-            loops += ["reset", f"set temp = {celsius:g}"] + retried_tran(celsius) + ["linearize"]
+            loops += ["reset", f"set temp = {celsius:g}",
+                      f"tran {READ_STEP_US:g}u {READ_AT_US:g}u 0 {MAX_STEP_NS:g}n uic", "linearize"]
             for name, expression in MEASURES.items():
                 vector = f"{run}_{measure.point_label(celsius)}_0_{name}"
                 loops.append(f"let {vector} = " + re.sub(r"\b([vi]\([\w.]+\))", rf"\1[{at}]", expression))
@@ -501,25 +476,10 @@ def run_ngspice(deck_path, log_path):
     log_path.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise ModelError(f"ngspice exited with {result.returncode}; see {log_path}")
-    output = result.stdout + result.stderr
-    for line in output.splitlines():
-        if re.search(r"^Error", line, re.IGNORECASE):
+    for line in (result.stdout + result.stderr).splitlines():
+        if re.search(r"^Error|timestep too small", line, re.IGNORECASE):
             raise ModelError(f"ngspice: {line.strip()}; see {log_path}")
-    # a transient that stopped short is allowed only where the deck ran it again
-    stops = len(re.findall(r"timestep too small", output, re.IGNORECASE))
-    retries = parse_retries(output)
-    if stops != retries:
-        raise ModelError(f"ngspice: {stops} transients stopped short and {retries} were run again; "
-                         f"see {log_path}")
     return result.stdout
-
-
-RETRIES_LINE = re.compile(r"^step_retries = (\d+)\s*$", re.MULTILINE)
-
-
-def parse_retries(text):
-    """Transients that a deck ran again (none where it prints no count)."""
-    return sum(int(count) for count in RETRIES_LINE.findall(text))
 
 
 def prepared(work, name, text):
@@ -534,11 +494,11 @@ def prepared(work, name, text):
 
 
 def block_run(work, header, netlist, sheets=None):
-    """Block points of each run, the drawn figure of DRAWN_DEVICE and the transients run again."""
+    """Block points of each run and the drawn figure of DRAWN_DEVICE."""
     deck = prepared(work, "model_blocks.sp", block_deck(header, netlist, sheets))
     text = run_ngspice(deck, deck.with_suffix(".log"))
     runs = {run: parse_points(text, run) for run in ["nominal"] + list(sheets or {})}
-    return runs, parse_drawn(text, "block run"), parse_retries(text)
+    return runs, parse_drawn(text, "block run")
 
 
 def noise_run(work, header, netlist, point):
@@ -589,15 +549,14 @@ def with_signoff_cells(path, header, netlist):
 
 
 def circuit_run(work, header, netlist):
-    """The whole circuit of benches/mismatch.sp: its figures, its drawn figure and the
-    transients run again."""
+    """The whole circuit of benches/mismatch.sp: its figures and its drawn figure."""
     deck = prepared(work, "mismatch.sp", with_signoff_cells(ROOT / "benches/mismatch.sp", header, netlist))
     text = run_ngspice(deck, deck.with_suffix(".log"))
     temperature, volts = measure.temperature_sweep(deck.parent / "mismatch.raw", "vout")
     temperature, volts = measure.checked_sweep(temperature, volts)
     if not np.allclose(temperature, BLOCK_TEMPS):
         raise ModelError(f"benches/mismatch.sp reads {list(temperature)} C, the model compares at {BLOCK_TEMPS}")
-    return temperature, volts, parse_drawn(text, "whole circuit"), parse_retries(text)
+    return temperature, volts, parse_drawn(text, "whole circuit")
 
 
 def comparison(model, temperature, volts):
@@ -644,7 +603,7 @@ def model_bench():
 
     # the sheet spread and the noise have no mismatch, so only the nominal run takes them
     sheets = None if seed else sheet_cases(pathlib.Path(header).read_text())
-    runs, drawn_blocks, retries_blocks = block_run(work / "blocks", header, netlist, sheets)
+    runs, drawn_blocks = block_run(work / "blocks", header, netlist, sheets)
     model = Model(Parameters(runs["nominal"]))
     figures = model.errors()
     if sheets:
@@ -661,7 +620,7 @@ def model_bench():
         figures[f"vout_{measure.point_label(celsius)}_v"] = float(model.vout(celsius))
 
     # the whole circuit of the same sample
-    temperature, volts, drawn_circuit, retries_circuit = circuit_run(work / "circuit", header, netlist)
+    temperature, volts, drawn_circuit = circuit_run(work / "circuit", header, netlist)
     figures["drawn_blocks_mv"] = drawn_blocks
     figures["drawn_circuit_mv"] = drawn_circuit
     if abs(drawn_blocks - drawn_circuit) > 1e-6:
@@ -670,14 +629,13 @@ def model_bench():
     figures["trimmed_error_c"] = float(measure.trimmed_error_c(temperature, volts))
     figures["untrimmed_error_c"] = float(measure.error_at_c(temperature, volts))
     figures.update(comparison(model, temperature, volts))
-    figures["step_retries"] = retries_blocks + retries_circuit
     return figures
 
 
 def agreement_bench():
     header, netlist, work, _ = signoff_inputs()
     work = pathlib.Path(work)
-    runs, _, _ = block_run(work / "blocks", header, netlist)
+    runs, _ = block_run(work / "blocks", header, netlist)
     model = Model(Parameters(runs["nominal"]))
 
     # the transistors' temp bench, with sign-off's models and cells in place of the deck's own

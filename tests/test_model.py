@@ -1,7 +1,6 @@
 import math
 import os
 import pathlib
-import subprocess
 
 import numpy as np
 import pytest
@@ -235,9 +234,8 @@ def test_block_deck_places_exactly_dogts_tops_instances_first():
 def test_block_deck_adds_one_run_per_sheet():
     sheets = {"rsil": {"nominal": 7.0, "shifted": 7.98}, "rppd": {"nominal": 260.0, "shifted": 285.7}}
     deck = model.block_deck("header.spice", "cells.spice", sheets)
-    # one transient at each temperature of each run, and its second try
-    assert deck.count(f"tran 0.1u {model.READ_AT_US:g}u 0 {model.MAX_STEP_NS:g}n uic") == 9
-    assert deck.count(f"tran 0.1u {model.READ_AT_US:g}u 0 {model.RETRY_STEP_NS:g}n uic") == 9
+    # one transient at each temperature of each run
+    assert deck.count("tran ") == 9
     rsil_at = deck.index("alterparam rsh_rsil = 7.98")
     rppd_at = deck.index("alterparam rsh_rppd = 285.7")
     # the rsil sheet is put back before the rppd run
@@ -321,37 +319,17 @@ def stub_runs(monkeypatch, tmp_path, drawn_blocks, drawn_circuit, offset=0.0):
     points = ideal_points()
     temps = np.array(model.BLOCK_TEMPS)
     volts = Model(Parameters(points)).vout(temps) + np.array([0.0, 0.0, offset])
-    monkeypatch.setattr(model, "block_run", lambda *args: ({"nominal": points}, drawn_blocks, 1))
-    monkeypatch.setattr(model, "circuit_run", lambda *args: (temps, volts, drawn_circuit, 0))
+    monkeypatch.setattr(model, "block_run", lambda *args: ({"nominal": points}, drawn_blocks))
+    monkeypatch.setattr(model, "circuit_run", lambda *args: (temps, volts, drawn_circuit))
 
 
 def test_model_bench_compares_the_same_sample(monkeypatch, tmp_path):
     stub_runs(monkeypatch, tmp_path, 0.25, 0.25, offset=1.5e-3)
     figures = model.model_bench()
     assert figures["drawn_blocks_mv"] == figures["drawn_circuit_mv"] == 0.25
-    assert figures["step_retries"] == 1
     assert figures["trim_difference_c"] == pytest.approx(figures["trim_difference_125_c"])
     assert figures["trim_difference_125_c"] < -0.4
     assert figures["trimmed_error_c"] - figures["trim_ends_c"] == pytest.approx(-figures["trim_difference_c"], abs=1e-6)
-
-
-def fake_ngspice(monkeypatch, output):
-    result = subprocess.CompletedProcess(args=[], returncode=0, stdout=output, stderr="")
-    monkeypatch.setattr(model.subprocess, "run", lambda *args, **kwargs: result)
-
-
-STOP = "doAnalyses: TRAN:  Timestep too small; time = 4.01e-06, timestep = 1.25e-19: trouble with q1\n"
-
-
-def test_a_stop_that_the_deck_ran_again_is_accepted(monkeypatch, tmp_path):
-    fake_ngspice(monkeypatch, STOP + "step_retries = 1\n")
-    assert model.parse_retries(model.run_ngspice(tmp_path / "deck.sp", tmp_path / "deck.log")) == 1
-
-
-def test_a_stop_without_a_second_run_fails(monkeypatch, tmp_path):
-    fake_ngspice(monkeypatch, STOP + STOP + "step_retries = 1\n")
-    with pytest.raises(ModelError, match="2 transients stopped short and 1 were run again"):
-        model.run_ngspice(tmp_path / "deck.sp", tmp_path / "deck.log")
 
 
 def test_model_bench_fails_on_different_draws(monkeypatch, tmp_path):
