@@ -37,7 +37,7 @@ Blocks and currents
      - instances, VOUT hold NMOS on VDDD, estimated wire loads on the nets outside the core
      -
 
-The supply current at tt is SUPPLY_TT uA (``signoff run``, settle bench, ``idd_ua``, core extracted). It is SUPPLY_SS uA at ss_cold and SUPPLY_FF uA at ff_hot (same run). The VG diode adds 5 uA to the 51.9 uA of the previous landing.
+The supply current at tt is 56.7 uA (``signoff run``, settle bench, ``idd_ua``, core extracted). It is 40.5 uA at ss_cold and 88.1 uA at ff_hot (same run). The VG diode adds 5 uA to the 51.9 uA of the previous landing.
 
 Curvature and the rsil section
 ------------------------------
@@ -77,19 +77,19 @@ On the whole circuit the temp bench gives (``signoff run signoff/dogts.toml``, c
      - residual (C)
      - untrimmed error (C)
    * - tt
-     - 3.007
-     - 0.147
-     - 0.22
+     - 2.998
+     - 0.071
+     - 0.78
    * - ss_cold
-     - 2.997
-     - 0.128 (not a row)
-     - 0.63
+     - 2.989
+     - 0.050 (not a row)
+     - 1.41
    * - ff_hot
-     - 3.018
-     - 0.171 (not a row)
-     - 1.13
+     - 3.009
+     - 0.093 (not a row)
+     - 0.39
 
-Each point of the temp bench starts from zero, ramps VDDD and VDDA in 1 and 2 us with the macro disabled, enables it at 4 us and reads the output 12 us later, as a user would enable it. The output moves by at most 3 uV between 10 and 12 us after the enable at any point of the three corners and three crossings (``drift_mv``, ``signoff sim`` of the temp bench). Until this issue the bench read 40 us after an enable at 10 us; the shorter run takes a third of the time. At 12 us the quiet rails' bypass (Supply rejection) still holds the wells on VDDA; when it opens, 20 to 30 us after the enable, the output moves by up to 11 uV (0.004 C) at 125 C (mismatch deck at ff_hot, sample 20, run to 60 us by hand with ngspice). Its largest step is 50 ns, the step that ran at every corner and crossing (Design failures, Self-heating NaN at the enable). The curves are in ``doc/plots/vout_temperature.png`` (schematic, ``scripts/design_plots.py``).
+Each point of the temp bench starts from zero, ramps VDDD and VDDA in 1 and 2 us with the macro disabled, enables it at 4 us and reads the output 12 us later, as a user would enable it. The output moves by at most 3 uV between 10 and 12 us after the enable at any point of the three corners and three crossings (``drift_mv``, ``signoff sim`` of the temp bench). The previous landing read 40 us after an enable at 10 us; the shorter run takes a third of the time. At 12 us the quiet rails' bypass (Supply rejection) still holds the wells on VDDA; when it opens, 20 to 30 us after the enable, the output moves by up to 11 uV (0.004 C) at 125 C (mismatch deck at ff_hot, sample 20, run to 60 us by hand with ngspice). Its largest step is 50 ns, the step that ran at every corner and crossing (Design failures, Self-heating NaN at the enable). The curves are in ``doc/plots/vout_temperature.png`` (schematic, ``scripts/design_plots.py``).
 
 Operating points
 ----------------
@@ -190,7 +190,7 @@ The nulling resistor sets the margin. ``scripts/rz_sweep.py`` runs the buffer lo
 Loops
 -----
 
-Both loops are measured by Tian's method at the operating point, with the load of the product, from a 40 us transient op at 10 ns steps (``signoff run``, forcing amplifier extracted with the core, buffer schematic). The curves are in ``doc/plots/loop_gain.png`` (schematic).
+Both loops are measured by Tian's method at the operating point, with the load of the product, from a 40 us transient op at 20 ns steps for the forcing loop and 10 ns for the buffer (``signoff run``, forcing amplifier extracted with the core, buffer schematic). The curves are in ``doc/plots/loop_gain.png`` (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -201,22 +201,22 @@ Both loops are measured by Tian's method at the operating point, with the load o
      - buffer PM (deg)
      - buffer crossing (kHz)
    * - tt
-     - 83.4
-     - 140
-     - 73.1
-     - 576
-   * - ss_cold
-     - 81.0
-     - 164
-     - 76.2
-     - 522
-   * - ff_hot
-     - 77.9
-     - 216
      - 69.5
-     - 670
+     - 221
+     - 69.2
+     - 549
+   * - ss_cold
+     - 72.9
+     - 183
+     - 72.5
+     - 498
+   * - ff_hot
+     - 64.7
+     - 268
+     - 65.2
+     - 636
 
-The forcing loop includes the positive feedback through Q1, and the forcing amplifier drives the three 250 um2 mirror gates and the start-up copy. On the schematic it crosses at 197 kHz at tt with 79.9 degrees. The extracted core adds about 180 fF to VA and VB, of which about 130 fF each is the input pair's gate area that the kit's Magic extraction counts again as poly over NWell, so the extracted crossing is lower and its margin higher.
+The forcing loop includes the positive feedback through Q1. The forcing amplifier now drives the transconductor's 100 um2 gate, and the loop carries the transconductor's gain over the diode's (1.10 to 1.20) and the pole at VG near 1.2 MHz (Supply rejection). Against the previous landing (83.4, 81.0 and 77.9 degrees, crossing at 140 to 216 kHz) the crossing is higher and the margin 8 to 13 degrees lower. The extracted core adds about 180 fF to VA and VB, of which about 130 fF each is the input pair's gate area that the kit's Magic extraction counts again as poly over NWell. The buffer's margin is 3.9 to 4.3 degrees below the previous landing's (73.1, 76.2 and 69.5 degrees); the one change in its loop is its pair's well, which sits on a quiet rail with 10 pF instead of VDDA.
 
 Supply rejection
 ----------------
@@ -229,13 +229,49 @@ The transconductor and the diode scale the forcing loop's gain by gm_t/gm_d and 
 
 The second path was the input pairs' n-wells. In weak inversion most of a pair device's gate capacitance is to its well, about 1.8 pF an input. With the wells on VDDA that capacitance injects the supply into VOUTC, which sits on R2 (180 kohm), and into VA and VB. Driven alone, each well reaches VOUT at about -34 dB at 10 kHz and -14 dB at 100 kHz, with opposite signs for the two amplifiers (``benches/blocks/psrr_paths.sp``, ``make ripple``, schematic). dogts_quiet therefore puts each pair's well on its own rail, VDDA through 6 Mohm of rhigh with 10 pF of cap_cmim (2.7 kHz). The rails carry only leakage, so at DC they are VDDA (13 to 18 mV below it at ff_hot), and neither loop moves at DC. Each pair has a rail of its own because a sample's kick on VOUT reaches the buffer's rail through the pair's inverting half, and on a shared rail it reached VA and VB too. The two rails are equal, so the two wells' paths partly cancel at low frequency, but each rail's filter alone takes about 12 dB off its path at 10 kHz.
 
-A rail that only has the RC would be slow. The amplifiers' start lifts a rail by up to 0.2 V, and the output moves by about 2 mV per volt of well while it returns. A bypass PMOS therefore holds each rail on VDDA while disabled and for 20 to 30 us after ENH rises, through a 4 Mohm and 3 pF delay that an NMOS clears at once on a disable. On a supply step with the bypass open, a PMOS diode holds each rail within about 0.9 V of VDDA. On a slower ramp with EN high (100 us and more) the delay node follows ENH, the bypass stays open and the wells lag. The pairs' sources then run up to about 0.5 V ahead of their wells, at most what the 2 uA tails deliver, and the output is within RAMP_RECOVERY mV of its final value 20 us after a 100 us ramp ends (row ramp_recovery). On a 1 us ramp the delay node lags, the bypass holds, and the wells stay within 13 mV of the sources (startup bench, schematic).
+A rail that only has the RC would be slow. The amplifiers' start lifts a rail by up to 0.2 V, and the output moves by about 2 mV per volt of well while it returns. A bypass PMOS therefore holds each rail on VDDA while disabled and for 20 to 30 us after ENH rises, through a 4 Mohm and 3 pF delay that an NMOS clears at once on a disable. On a supply step with the bypass open, a PMOS diode holds each rail within about 0.9 V of VDDA. On a slower ramp with EN high (100 us and more) the delay node follows ENH, the bypass stays open and the wells lag. The pairs' sources then run up to about 0.5 V ahead of their wells, at most what the 2 uA tails deliver, and the output is within 0.070 mV of its final value 20 us after a 100 us ramp ends (row ramp_recovery). On a 1 us ramp the delay node lags, the bypass holds, and the wells stay within 13 mV of the sources (startup bench, schematic).
 
 The rejection at VOUT (``benches/psrr.sp``, small signal at the operating point, and a transient with 50 mV at 1 MHz on the 10 pF behind 500 ohm; ``signoff run``, core extracted):
 
-PSRR_TABLE
+.. list-table::
+   :header-rows: 1
 
-The worst point lies between the rows' frequencies, near 450 kHz, where the buffer's loop gain has fallen and the rails' filters have not yet taken over. ``make ripple`` puts 50 mV of ripple at 10 kHz, 100 kHz, 1 MHz and 10 MHz on VDDA at the three corners (``doc/ripple_sweep.csv``, schematic): the sampled output carries at most 0.8 mV peak to peak (1 MHz, ff_hot) and its mean moves by at most 7 uV. The datasheet gives the curves.
+   * - Corner
+     - 10 kHz (dB)
+     - 100 kHz (dB)
+     - 1 MHz (dB)
+     - 10 MHz (dB)
+     - worst (dB, at kHz)
+     - ripple on 10 pF, 50 mV at 1 MHz (mV pp)
+     - mean shift (uV)
+   * - tt
+     - 70.4
+     - 50.6
+     - 46.1
+     - 49.6
+     - 33.8 at 501
+     - 0.50
+     - -4.5
+   * - ss_cold
+     - 68.7
+     - 48.3
+     - 48.2
+     - 49.1
+     - 34.6 at 447
+     - 0.39
+     - -6.8
+   * - ff_hot
+     - 68.4
+     - 48.4
+     - 42.3
+     - 50.0
+     - 32.5 at 501
+     - 0.77
+     - -7.0
+
+The rows ask for 40 dB at 10 and 100 kHz, 20 dB at 1 and 10 MHz and a shift under 0.4 mV. Before the cure the same bench read a gain from VDDA to VOUT of about -12 dB at 10 kHz and +11 dB near 280 kHz, and a shift of -1.8 mV, at tt (schematic).
+
+The worst point lies between the rows' frequencies, near 450 to 500 kHz, where the buffer's loop gain has fallen and the rails' filters have not yet taken over. ``make ripple`` puts 50 mV of ripple at 10 kHz, 100 kHz, 1 MHz and 10 MHz on VDDA at the three corners (``doc/ripple_sweep.csv``, schematic): the sampled output carries at most 0.8 mV peak to peak (1 MHz, ff_hot) and its mean moves by at most 7 uV. The datasheet gives the curves.
 
 Start-up and settling
 ---------------------
@@ -246,7 +282,7 @@ The core start-up in the mirror compares a cascoded copy of the PTAT sources, a 
 
 Nothing pulls VG or VCTL from outside while enabled. The first cut pulled VG, and its fast fall kicked the forcing amplifier's first stage through Cc, which left the loop crawling towards its operating point at ss_cold (``doc/failures.rst``). Nor is the release latched: the injection always pushes the loop towards more current, and with it on, the loop's only equilibrium lies above the release point, so no state holds the start-up half released.
 
-The settle bench enables the macro at 1 us from three disabled states: ngspice's ordinary operating point, its transient operating point, and a disabled state reached by a transient (enabled for 59 us, then 200 us at rest). Each runs with the ADC's switch closed (10 pF behind 500 ohm) and open (a kit NMOS with its gate at VSS). No node carries a shunt (below, Disabled operating point). The output is within 0.4 mV of its final value after (``signoff run``, core extracted):
+The settle bench enables the macro at 1 us from three disabled states: ngspice's ordinary operating point, its transient operating point, and a disabled state reached by a transient (enabled for 59 us, then 200 us at rest, in the run from the ordinary operating point; the run from the transient one ends at 60 us, since its state at rest would be the same). Each runs with the ADC's switch closed (10 pF behind 500 ohm) and open (a kit NMOS with its gate at VSS). No node carries a shunt (below, Disabled operating point). The output is within 0.4 mV of its final value after (``signoff run``, core extracted):
 
 .. list-table::
    :header-rows: 1
@@ -256,19 +292,19 @@ The settle bench enables the macro at 1 us from three disabled states: ngspice's
      - transient op, closed / open (us)
      - after rest, closed / open (us)
    * - tt
-     - 9.94 / 10.08
-     - 9.28 / 9.52
-     - 9.36 / 9.60
+     - 6.17 / 6.18
+     - 6.18 / 6.13
+     - 6.17 / 6.14
    * - ss_cold
-     - 13.19 / 13.31
-     - 13.47 / 13.54
-     - 13.28 / 13.39
+     - 7.57 / 7.63
+     - 7.23 / 7.17
+     - 7.26 / 7.24
    * - ff_hot
-     - 6.64 / 6.25
-     - 6.57 / 6.25
-     - 6.63 / 6.26
+     - 6.06 / 6.07
+     - 6.04 / 6.04
+     - 6.05 / 6.06
 
-At ss_cold the first 5 us are the forcing amplifier's node x charging from its disabled clamp at 0 V, and then VG slews down from VDDA at the tail current over Cc. The 20 us row keeps 6.4 us of margin. In the first 2 us VOUT pulses to 0.4 to 0.6 V while the buffer starts (``doc/plots/settle.png``), long before ready. At the crossings ff and fs, 3.6 V, -40 C the worst case settles after 8.3 and 10.2 us (``signoff sim signoff/dogts_crossings.toml settle``, schematic).
+With VG referred to VDDA the start is faster than in the previous landing (9.3 to 13.5 us): at ss_cold the forcing amplifier raises VCTL from VSS at its slew rate instead of VG slewing down from VDDA over Cc. The 20 us row keeps 12.4 us of margin. VOUT rises at most 29 mV above its final value on the way (ss_cold) (``vout_max_enable_v``, 0.907, 0.726 and 1.206 V at tt, ss_cold and ff_hot). At the crossings ff and fs, 3.6 V, -40 C the worst case settles after 5.7 and 6.3 us (``signoff run signoff/dogts_crossings.toml``, settle bench, schematic).
 
 After a 10 us supply ramp with EN high, the output at 50 us is within 0.3 % of the ideal value at all three corners, with the ADC's switch closed or open (startup bench). During that ramp VG lags VDDA, so VOUTC overshoots to 2.3 V at ss_cold and 2.6 V at tt and settles 14 to 18 us after the ramp starts (schematic, ``scripts/spice_run.py``).
 
@@ -304,7 +340,7 @@ An integrator's top-level simulation starts from ngspice's ordinary operating po
      - both rails, the delay node
      - bypass PMOS to VDDA, NMOS to VSS
 
-VA and VB (with R1's inner nodes and the npn13G2's internal nodes) have no switch. Q1 and Q2 are diodes to VSS that carry the off cascodes' leakage, and they hold VA and VB between 2 mV (ss_cold) and 0.52 V (ff, -40 C). Switches to VSS there held the npn13G2 at exactly zero current, and the self-heating of the core's devices then stalled a 1 us supply ramp at fs, 3.6 V, -40 C. Afterwards the shunts' value still moved the bias block's node pb and the two inner nodes of the mirror's cascode diode, which sit between devices that both lead to VDDA, and at ff_hot the bias start-up's two stack nodes, which sit between two nodes held at VSS and are lifted by their own well's leakage to about 1 V. Their neighbours agree, so they have one solution, and we left them as they are. Without shunts the ordinary operating point of the disabled macro now converges by dynamic gmin stepping at all five corners, without the transient fallback. The disabled current stays at DISABLED_NA nA at most (row disabled_current, ``signoff run``).
+VA and VB (with R1's inner nodes and the npn13G2's internal nodes) have no switch. Q1 and Q2 are diodes to VSS that carry the off cascodes' leakage, and they hold VA and VB between 2 mV (ss_cold) and 0.52 V (ff, -40 C). Switches to VSS there held the npn13G2 at exactly zero current, and the self-heating of the core's devices then stalled a 1 us supply ramp at fs, 3.6 V, -40 C. Afterwards the shunts' value still moved the bias block's node pb and the two inner nodes of the mirror's cascode diode, which sit between devices that both lead to VDDA, and at ff_hot the bias start-up's two stack nodes, which sit between two nodes held at VSS and are lifted by their own well's leakage to about 1 V. Their neighbours agree, so they have one solution, and we left them as they are. Without shunts the ordinary operating point of the disabled macro now converges by dynamic gmin stepping at all five corners, without the transient fallback. The disabled current stays at 32.9 nA at most (ff_hot; 1.7 nA at tt) (row disabled_current, ``signoff run``).
 
 VDDA detector
 -------------
@@ -385,18 +421,18 @@ The mismatch bench reads the whole circuit at -40, 27 and 125 C with one draw of
      - untrimmed error at 27 C, sigma (C)
    * - tt
      - 1.50
-     - 0.52 / 0.33
-     - 15.2
+     - 0.46 / 0.44
+     - 13.5
    * - ss_cold
-     - 1.33
-     - 0.32 / 0.44
-     - 15.3
+     - 1.30
+     - 0.20 / 0.51
+     - 13.5
    * - ff_hot
-     - 1.73
-     - 0.64 / 0.40
-     - 15.3
+     - 1.74
+     - 0.71 / 0.38
+     - 13.5
 
-The trimmed error stays within the specification's 3 C in every sample. The untrimmed error comes from the kit's 10 % npn13G2 area mismatch and is PTAT, so the trim removes it, but it leaves the stretch row (10 C, 3 sigma) out of reach with nine devices (about 46 C, 3 sigma).
+The trimmed error stays within the specification's 3 C in every sample. The previous landing gave sigmas of 0.33, 0.44 and 0.40 C; its samples were other draws, because the circuit's instances and devices changed, and its mirror was driven at VG directly. The untrimmed error comes from the kit's 10 % npn13G2 area mismatch and is PTAT, so the trim removes it, but it leaves the stretch row (10 C, 3 sigma) out of reach with nine devices (about 42 C, 3 sigma, at 27 C alone; 55 C over the range from the model).
 
 Power-down
 ----------
@@ -411,9 +447,9 @@ The noise bench integrates the output noise of the whole circuit from 1 Hz to 10
 Drawn core
 ----------
 
-The core is drawn by ``scripts/layout_core.py`` (``make layout``), a gdstk script that writes ``build/gds/dogts_core.gds``. The MOS devices, the rppd and rsil resistors and Cc come from the kit's KLayout PCells, which ``scripts/layout_pcells.py`` writes one GDS a device, and the npn13G2 is the kit's own cell. Every wire is drawn at explicit coordinates. The origin and orientation of each cell or row is written once, and the wiring takes its pins from the placed cells. The core is 174 x 168.5 um (29,319 um2, ``dogts_core.area_um2``). ``doc/plots/layout_core.png`` shows it.
+The core is drawn by ``scripts/layout_core.py`` (``make layout``), a gdstk script that writes ``build/gds/dogts_core.gds``. The MOS devices, the rppd and rsil resistors and Cc come from the kit's KLayout PCells, which ``scripts/layout_pcells.py`` writes one GDS a device, and the npn13G2 is the kit's own cell. Every wire is drawn at explicit coordinates. The origin and orientation of each cell or row is written once, and the wiring takes its pins from the placed cells. The core is 174 x 173.5 um (30,189 um2, ``dogts_core.area_um2``). ``doc/plots/layout_core.png`` shows it.
 
-The left column holds, from the bottom, the VDDA bus beside the VSS ring, the PMOS half of the forcing amplifier in one NWell (the bias row, then the input pair), the NMOS half in a p+ ring (load stacks, second stage, enable inverter and clamp) and the resistor array in its p+ frame. The right column holds Cc (cap_cmim, 60 x 60 um), Rz above it and the npn13G2 array at the top. VA runs down between the columns on Metal4 and VB down through the resistor array on Metal3.
+The left column holds, from the bottom, the VDDA bus beside the VSS ring, the PMOS half of the forcing amplifier (the bias row in an NWell on VDDA, then the input pair in an NWell of its own, which is the pin ``vquiet`` for the quiet rail), the NMOS half in a p+ ring (load stacks, second stage, enable inverter and clamp) and the resistor array in its p+ frame. The right column holds Cc (cap_cmim, 60 x 60 um), Rz above it and the npn13G2 array at the top. VA runs down between the columns on Metal4 and VB down through the resistor array on Metal3.
 
 Matching:
 
@@ -433,15 +469,15 @@ Matching:
      -
      -
    * - VOUTC slope, mV/C (2.88 to 3.12)
-     - 3.007
      - 2.998
-     - 3.018
+     - 2.989
+     - 3.009
    * - residual from the best-fit line, C
-     - 0.149
-     - 0.130
-     - 0.173
+     - 0.073
+     - 0.052
+     - 0.095
 
-The extraction is capacitance only. It gives 186 fF on va, 181 fF on vb, 17.8 fF on vg and 0.9 fF on voutc, 1350 fF in all (``dogts_core.wiring_fF``). Two things differ from the schematic. The extracted npn13G2 carry the kit's default self-heating (selft=1), where the schematic turns it off (4 uW gives 0.05 K). And about 130 fF each on va and vb is the input pair's gate area, counted again by the kit's Magic rules as poly over NWell.
+The extraction is capacitance only. It gives 186 fF on va, 185 fF on vb, 17.8 fF on vctl, 0.9 fF on voutc and 316 fF on the pair's well ``vquiet``, 1371 fF in all (``dogts_core.wiring_fF``, ``signoff run``). About 130 fF each on va and vb is the input pair's gate area, counted again by the kit's Magic rules as poly over NWell. The extracted npn13G2 carry the kit's default self-heating (selft=1), and the schematic's now do too, so both views have the same devices.
 
 We measure two of the kit's rules again with our own script, ``python3 -m dogts.layout_rules build/gds/dogts_core.gds``, which ``make test`` runs on the drawn core. It reads the GDS with KLayout's Python module, checks the layer numbers it uses against the kit's layer map, and prints one figure per rule and layer. For LU.b (SG13G2 Layout Rules, section 7.2) the N+ area is Activ that is not under pSD or nSD:block and lies outside NWell and PWell:block. A substrate tie is pSD Activ outside NWell that carries at least one contact. The script reports the largest distance from any point of the N+ area to the nearest tie as ``lub_max_um``, against the limit of 20 um, good to a few nanometres. ``lub_kit_max_um`` repeats the measurement with every pSD Activ in PWell taken as a tie, as the kit's deck counts the uncontacted ring of the npn13G2 cell. For the wide-metal rules (sections 5.16, 5.17 and 5.25) a wide line is what remains of a metal shape after it is shrunk and regrown by half the width limit, as in the kit's deck. Pairs of facing edges count when their joined parallel run is longer than the rule's run, and the script prints the smallest margin, the space less the required space, per layer and rule. Where a layer has no wide line it prints a plain line instead of a number. On the core, ``lub_max_um`` is 13.05 um and the M1.e and M2.e margins are 0.030 and 0.000 um (the supply buses sit exactly 0.24 um apart).
 
@@ -498,13 +534,45 @@ where m_a and m_o are the mirror's branch A (into Q1) and output branch over bra
 
 The parameters come from one ngspice run of ``model_blocks.sp`` at the corner and mismatch sample that sign-off gives, through its models and cells (the core extracted). The deck holds every instance of dogts_top in dogts_top's own order (the level shifter, the detector, the bias, the core, the mirror, the buffer, the quiet rails, the hold switch) and nothing ahead of them that draws, so it draws exactly the mismatch of the whole circuit in the same sample. Only the nets between the blocks differ. The mirror's drains are held at the core's voltages by ideal followers, its transconductor is driven by the forcing amplifier inside the core, and each of its three branch currents is copied into the core. The pair, R1, R2 and the forcing amplifier therefore run in place at the loop's own currents, and the buffer follows VOUTC into the ADC's 10 pF. Each temperature (-40, 27 and 125 C) is a transient from zero, enabled at 4 us and read at 16 us like the mismatch bench and the temp bench, at steps of at most 25 ns (Design failures, Self-heating NaN at the enable). Because both amplifiers run in place at their own operating points, their input errors are read directly and need no separate gain. An earlier version read the gain from a 0.1 V step on the amplifiers' outputs, but a second start-up with the step in place stalled the extracted core's npn13G2 at the enable in one ff_hot sample, and a step within the same transient moved the input error by less than the settling drift (the fitted gain came out negative). Every figure is then carried over temperature as the quadratic through its three points, so a mirror ratio or an offset that moves with temperature reaches the trimmed error, while one that does not is removed by the trim. The reading error is evaluated from -40 to 125 C in 5 C steps (``trim_error_c``, ``raw_error_c``), and at -40 and 125 C alone (``trim_ends_c``).
 
-The same command then runs ``benches/mismatch.sp`` on the whole circuit in the same sample and prints the transistors' trimmed and untrimmed error (``trimmed_error_c``, ``untrimmed_error_c``, rows mismatch_trimmed and mismatch_untrimmed) and the model's trimmed error less the transistors' at -40 and 125 C (``trim_difference_c``, row model_match, within 0.5 C in every sample). Both runs print the drawn threshold shift of the mirror's branch A source, which is drawn after the whole core, and the command fails if the two differ. MODEL_MATCH_TEXT
+The same command then runs ``benches/mismatch.sp`` on the whole circuit in the same sample and prints the transistors' trimmed and untrimmed error (``trimmed_error_c``, ``untrimmed_error_c``, rows mismatch_trimmed and mismatch_untrimmed) and the model's trimmed error less the transistors' at -40 and 125 C (``trim_difference_c``, row model_match, within 0.5 C in every sample). Both runs print the drawn threshold shift of the mirror's branch A source, which is drawn after the whole core, and the command fails if the two differ. In the sign-off run the two differ by at most 0.003 C in any of the 90 samples (ff_hot sample 22), and the sigma of the trimmed error over 30 samples is 0.442, 0.506 and 0.382 C from the model against 0.442, 0.506 and 0.383 C on transistors at tt, ss_cold and ff_hot (``signoff sim`` of the model bench at the three corners with 30 samples, core extracted, on the commit that CI then ran). At -40 and 125 C the model's parameters are read at those very temperatures, so this comparison shows that the equations put the blocks together without a missing term; between the three temperatures the model interpolates, and row model_agreement compares it with the temp bench at 34 temperatures (tt, no mismatch).
 
 The previous model took its fixtures one by one with their own draws and forced a fixed PTAT reference current into the core. Compared sample by sample with the draws aligned, that fixture current put the model 0.06 to 0.18 C above the transistors at 125 C, because delta Vbe over nf kT/q depends on the current in each device beyond the ideal law (six samples at tt, schematic, ``signoff sim`` of the model bench). The pair term alone reproduced the gap, with or without self-heating. Running the core at the mirror's own currents removed it. Holding the mirror ratios or the forcing amplifier's offset at their 27 C values moved the error at the ends by up to 0.57 and 0.22 C, so both stay temperature-dependent.
 
 The kit's statistical library draws the rsil and rppd sheet resistances independently (4.67 % and 3.3 % sigma), while its bcs and wcs corners move both the same way, and sign-off's samples draw mismatch only. The model bench therefore runs the block deck once more with each sheet at its 3 sigma value, read from the kit's libraries, and prints each sheet's share and their root sum of squares (``trim_sheet_c``, ``raw_sheet_c``, at nominal only, added to no row):
 
-SHEET_TABLE
+.. list-table:: Share of each sheet at 3 sigma in the reading error (C), model bench without mismatch (``signoff sim`` of the model bench, core extracted)
+   :header-rows: 1
+
+   * - Corner
+     - rsil, after trim
+     - rppd, after trim
+     - both (root sum of squares), after trim
+     - rsil, before trim
+     - rppd, before trim
+     - both, before trim
+   * - tt
+     - -0.76
+     - 0.53
+     - 0.92
+     - -3.63
+     - 2.44
+     - 4.37
+   * - ss_cold
+     - -0.78
+     - 0.54
+     - 0.95
+     - -3.75
+     - 2.50
+     - 4.51
+   * - ff_hot
+     - -0.73
+     - 0.51
+     - 0.89
+     - -3.48
+     - 2.37
+     - 4.21
+
+A 3 sigma rsil sheet moves the curvature correction of R1, and a 3 sigma rppd sheet moves R1 and R2 together; after the one-point trim each leaves under 0.8 C at the worst temperature. The shares are not added to any row, because sign-off's samples hold the sheets at their corner values.
 
 The noise estimate takes the integrated noise from 1 Hz to 10 kHz of the forcing amplifier and the buffer (as followers), of the mirror's branches A and output with branch B held by a servo on VG as the forcing loop holds it, and adds the thermal noise of R1 and R2 and the shot noise of the pair. At tt without mismatch (``make model``, that is ``signoff sim`` of the model bench with the core extracted) it gives 85 uV (0.028 C rms), 88 and 82 uV at ss_cold and ff_hot, against 99 uV (0.033 C rms) from the noise bench on the whole circuit (``signoff run``, core extracted). The same run prints R1's parts and R2 with their fitted tc1: rppd 155 ppm/K and rsil 3100 ppm/K at tt; the forcing amplifier's 4.2 uV times R2/R1 is most of it.
 
@@ -513,7 +581,7 @@ Sequencer
 
 ``rtl/dogts_seq.sv`` enables the macro while firmware holds req high and raises ready SETTLE_CYCLES clock cycles (1024 by default, 25.6 us at 40 MHz) after the synchronised ACK. req and ACK each pass two flops. A low req clears en, ready and the count at once, through the asynchronous clear of every flop, and the clear is released through the req synchroniser, so a low pulse shorter than a clock period restarts the whole sequence and a stopped clock can never leave en high. ACK low while req is high (a VDDA dip, or the detector's wake-up) clears ready and the count.
 
-The count covers the settling of the settle bench (13.5 us at ss_cold) with margin, and it must be longer than the detector's wake-up: when EN rises below the trip, ACK pulses for up to 1.5 us (VDDA detector, above), and with 16 cycles at 40 MHz the bench saw ready rise at VDDA 1.9 V. It does not cover the rest of a slow supply ramp, because ACK rises at the detector's trip near 2.2 V while VDDA may still rise to 3.6 V. Firmware therefore raises req only once VDDA has finished rising, which the datasheet states, and the whole-circuit run below shows both cases.
+The count covers the settling of the settle bench (7.6 us at ss_cold, 13.5 us before VG was referred to VDDA) with margin, and it must be longer than the detector's wake-up: when EN rises below the trip, ACK pulses for up to 1.5 us (VDDA detector, above), and with 16 cycles at 40 MHz the bench saw ready rise at VDDA 1.9 V. It does not cover the rest of a slow supply ramp, because ACK rises at the detector's trip near 2.2 V while VDDA may still rise to 3.6 V. Firmware therefore raises req only once VDDA has finished rising, which the datasheet states, and the whole-circuit run below shows both cases.
 
 ``tests/seq/seq_bench.sv`` checks the RTL against a behavioural model of the macro (ACK after the level shifter's delay and only above the detector's trips, the wake-up pulse, dips) through normal enables, dropped and sub-period req pulses, a stopped clock, dips, both supply orders and rst_n, at SETTLE_CYCLES of 1024 and 64. ``tests/seq/seq_reset.sv`` checks that en and ready are never unknown from reset onwards with req and ACK at 0, 1, x or z. ``scripts/seq_sim.py`` runs both in Icarus, and ``scripts/seq_flow.sh`` takes the RTL through the kit's stock OpenROAD flow (``flow/dogts_seq``): 40 MHz, slow and fast Liberty with a 5 % derate, the asynchronous inputs bounded at 5 ns to their first flops, about 70 cells on a 140 um die.
 
@@ -527,6 +595,4 @@ At every corner ready rises 31.8 us after req with VOUT within 1 uV of its final
 Open items
 ----------
 
-The untrimmed error is the one row not met. It is a stretch row of the specification, and the kit's 10 % npn13G2 area mismatch puts it near 75 C (3 sigma) with nine devices, as the budget in DOGTS architecture (section Budgets) says. More units in the same 1:8 ratio would reduce it by the square root of their count. No such attempt has been made yet.
-
-The extracted core's npn13G2 instances carry the kit's default self-heating, while the schematic sets ``selft=0``. In the co-simulation bench at tt, VOUT settles at 0.899869 V with the extracted netlist as it is and at 0.900583 V, the schematic's value, with ``selft=0`` added to a scratch copy of it: 0.7 mV or 0.24 C. Every row is met either way, but the two views should carry the same device parameters. ``signoff/pending`` lists both items.
+The untrimmed error is the one row not met. It is a stretch row of the specification, and the kit's 10 % npn13G2 area mismatch puts it near 55 C (3 sigma at tt, model over -40 to 125 C; about 42 C at 27 C alone on transistors) with nine devices, as the budget in DOGTS architecture (section Budgets) says. More units in the same 1:8 ratio would reduce it by the square root of their count. No such attempt has been made yet.

@@ -1,7 +1,7 @@
 Sign-off runs
 =============
 
-The figures of the README, the design note and the datasheet come from the last ``.ci/run`` in a clean clone of main (commit "Model rows at every corner, shorter block transients, the long co-simulation outside sign-off, datasheet generator") with an empty HOME and nothing beside the clone, on 8 cores, and from ``signoff sim`` of single benches where the design note says so. It exited 0 after 22 min 35 s: the Python environment, ``make layout``, 218 tests in 25 s, then the three configurations below, side by side. With no lock folder beside the clone, the lock check had nothing to compare. ``doc/datasheet.rst`` was written by ``scripts/datasheet.py`` from that run's ``build/signoff``.
+The figures of the README, the design note and the datasheet come from the last ``.ci/run`` in a clean clone of main (commit "Largest steps that ran at every corner, crossing and sample in place of a second run: ...") with an empty HOME and nothing beside the clone, on 8 cores, and from ``signoff sim`` of single benches where the design note says so. It exited 0 after 25 min 43 s: the Python environment, ``make layout``, 264 tests in 18 s, then the three configurations below, side by side. With no lock folder beside the clone, the lock check had nothing to compare. ``doc/datasheet.rst`` was written by ``scripts/datasheet.py`` from that run's ``build/signoff``.
 
 .. list-table:: Configurations in that run
    :header-rows: 1
@@ -11,19 +11,21 @@ The figures of the README, the design note and the datasheet come from the last 
      - Wall time
      - Longest part
    * - ``signoff/dogts.toml``
-     - SIGNOFF PASS (the stretch row untrimmed_error missed, 75.7 C at tt, 3 sigma)
-     - 1308 s (spec 1176 s, faults 132 s)
-     - the model's 90 block runs and the mismatch bench's 90 runs, and the co-simulation from ngspice's ordinary operating point (up to 7 min a run)
+     - SIGNOFF PASS (the stretch rows untrimmed_error, 55.3 C at tt, and mismatch_untrimmed, 42.2 C at ff_hot, 3 sigma, missed)
+     - 1513 s (spec 1379 s, faults 132 s)
+     - the model bench's 93 runs (block deck and whole circuit in each, about 40 s a run), the settle bench (up to 6 min a corner) and the co-simulation
    * - ``signoff/dogts_core.toml``
      - SIGNOFF PASS
-     - 670 s
+     - 544 s
      - core_temp with the extracted core, and the two planted layout faults
    * - ``signoff/dogts_crossings.toml``
      - SIGNOFF PASS
-     - 608 s
+     - 521 s
      - temp at three crossings, settle at two and the level shifter bench
 
-The planted faults were all caught: ``rsil_as_rppd`` moved the model's trimmed error to 5.8 to 8.5 C in every sample, ``settle_count_short`` gave 78 and 86 failed checks in the sequencer bench, and ``rz_open`` failed row phase_margin_buffer, with no margin printed in two of its three runs because the loop gain had no crossing. The run before it (commit "README: model, sequencer and whole-circuit rows ...", configurations side by side, co-simulation rows last in the file) took 29 min 55 s, which is why the co-simulation's rows now come first.
+The planted faults were all caught: ``rsil_as_rppd`` moved the model's trimmed error without mismatch to 6.42 to 6.58 C at the three corners (row trimmed_error_nominal), ``settle_count_short`` gave 78 and 86 failed checks in the sequencer bench, and ``rz_open`` failed row phase_margin_buffer, with no margin printed at tt because the loop gain had no crossing.
+
+Two earlier runs of this work failed and did not land. The first (commit "Model: amplifiers' input errors read at their operating points ...") exited 1 after 36 min: the model bench's whole-circuit run at ff_hot, sample 20, stopped at the enable on 'timestep too small' at Q1 (Design failures, Self-heating NaN at the enable), and ``signoff/dogts.toml`` alone took 2132 s. The benches were then shortened to read 12 us after an enable at 4 us, and the settle bench's second run to 60 us. The next run (commit "Benches read 12 us after an enable at 4 us; ...") was stopped after ``signoff/dogts_core.toml`` failed: its temp bench stopped the same way at ff_hot, -40 C, and sign-off counted the stop although the bench had run the point again. The bench's second try was removed, and the largest steps were set to those that ran everywhere.
 
 Outside CI
 ----------
@@ -33,8 +35,10 @@ Outside CI
 
    * - Run
      - What it gave
-   * - ``python3 scripts/crossings.py`` (seven crossings, twelve benches, schematic)
-     - every bench ran at every crossing in 13 min 31 s on 6 jobs; the settle bench was run again at every crossing after its shunt change; figures in ``doc/crossings.csv``
+   * - ``python3 scripts/crossings.py`` (seven crossings, thirteen benches with the supply-rejection bench, schematic), at commit "Crossings rerun on the changed circuit; ...", before the benches' shorter reads
+     - every bench ran at every crossing (91 runs); figures in ``doc/crossings.csv``
+   * - ``make ripple`` (50 mV of VDDA ripple at 10 kHz, 100 kHz, 1 MHz and 10 MHz at the three corners, and the wells driven alone; schematic)
+     - at most 0.8 mV peak to peak on the 10 pF (1 MHz, ff_hot) and a mean shift of at most 7 uV; figures in ``doc/ripple_sweep.csv``
    * - ``python3 scripts/rz_sweep.py`` (buffer margin against Rz)
      - ``doc/rz_sweep.csv`` and ``doc/plots/rz_margin.png`` in 2 min
    * - ``benches/blocks/brownout.sp`` at ss_cold and ff_hot (``scripts/spice_run.py``)

@@ -388,6 +388,11 @@ class Run:
                 if entry.figure == figure and (row is None or entry.name == row)]
         bench, _, name = figure.partition(".")
         source = self.source(bench)
+        # a row without samples beside sampled rows of the same figure reads the bench's run
+        # without mismatch; it has its own line in the rows table, and the figure is the samples'
+        sampled = [entry for entry in rows if entry.samples]
+        if row is None and sampled and len(sampled) < len(rows):
+            rows = sampled
         if len(rows) > 1:
             return self.merged(rows, figure, label, source)
 
@@ -775,12 +780,13 @@ BLOCK_DIAGRAM = """\
                              :
           +-----------+  EN  :  +--------+  ENH  +------+  IB  +-------------------+
  clk ---->|           |-------->|        |------>| bias |----->| forcing amplifier |
- req ---->| dogts_seq |  ACK  :  | lshift |       +------+      | drives VG so that |
- ready <--|           |<--------|        |<--+                 | VA equals VB      |
+ req ---->| dogts_seq |  ACK  :  | lshift |       +------+      | drives VCTL so    |
+ ready <--|           |<--------|        |<--+                 | that VA equals VB |
           +-----------+      :  +--------+   | good            +---------+---------+
-                             :           +--------+                      | VG
+                             :           +--------+                      | VCTL
                              :           |  vdet  |                      v
                              :           +--------+      +-------------------------------+
+                             :                           | NMOS into a PMOS diode (VG),  |
                              :                           |  mirror: three PTAT sources   |
                              :                           +-----+-----------+---------+---+
                              :                                 | IA        | IB      | IO
@@ -937,8 +943,11 @@ class Datasheet:
                      f"{vout_at(curve, 125):.3f} V at 125 C (temp bench, "
                      f"{main.source('temp')}).\n\n")
         text += (
-            "A forcing amplifier holds the delta Vbe of a 1:8 npn13G2 pair across R1. A cascoded "
-            "PMOS mirror copies the branch current into R2, and a unity-gain buffer of the same "
+            "A forcing amplifier holds the delta Vbe of a 1:8 npn13G2 pair across R1. It drives "
+            "an NMOS transconductor into a PMOS diode whose gate VG sets a cascoded PMOS mirror, "
+            "so VG follows VDDA and ripple on VDDA leaves the mirror's current, and the "
+            "amplifiers' input pairs sit in wells on filtered rails. The mirror copies the branch "
+            "current into R2, and a unity-gain buffer of the same "
             "op-amp cell drives VOUT. A small rsil share of R1 cancels the curvature of the kit's "
             "npn13G2. dogts_seq raises EN when firmware asserts req and counts from ACK, which "
             "the VDDA detector gates, before it asserts ready.\n\n")

@@ -76,6 +76,20 @@ def test_worst_sample_either_sign(samples, worst):
     assert datasheet.sample_stats(result, "tt")[4] == worst
 
 
+def test_nominal_row_beside_sampled_rows_leaves_the_samples(tmp_path):
+    # a row without samples on the figure of the sampled trimmed_error row
+    own = open(os.path.join(CASE, "sensor.toml"), encoding="utf-8").read()
+    nominal = ('\n[[spec]]\nname = "trimmed_error_nominal"\nfigure = "model.trim_error_c"\n'
+               'min = -3.0\nmax = 3.0\nunit = "C"\nabout = "no mismatch"\n')
+    path = tmp_path / "sensor.toml"
+    path.write_text(own + nominal)
+    config = datasheet.load_config(str(path))
+    run = datasheet.Run(config, os.path.join(CASE, "run"), datasheet.read_pending(os.path.join(CASE, "pending")))
+    trimmed = run.result("model.trim_error_c")
+    assert trimmed.row.name == "trimmed_error"
+    assert run.result("model.trim_error_c", row="trimmed_error_nominal").row.name == "trimmed_error_nominal"
+
+
 def test_missing_row_is_listed_as_missing():
     run = case_run()
     agreement = run.result("agreement.max_c")
