@@ -194,3 +194,13 @@ Self-heating NaN at the enable
 ------------------------------
 
 The temp, line and mismatch benches and the model's block runs power the macro up from zero and enable it. In the first CI run of this work, one run of 90 (the mismatch bench's whole circuit at ff_hot, sample 20, 27 C) stopped 11 ns after the enable on 'timestep too small' at Q1, after ngspice printed 'The temperature limiting function received NaN'. With the benches shortened to read 12 us after an enable at 4 us, the temp bench stopped the same way at ff_hot, -40 C, at its default 100 ns step, and the model's block run with R1's rppd sheet at 3 sigma stopped at ff_hot, 27 C, at 20 ns. The voltages at the stop are ordinary (VA 0.76 V and rising, the emitters' node at 12 mV). The same point ran through and settled to the same output with any other step sequence tried: a largest step of 10, 15, 25, 30 or 50 ns, trap, a tenth of the reltol, another vntol, abstol or gmin; only Gear of order 2 stopped at the same instant. The NaN comes from a Newton iterate of the npn13G2's self-heating node, which both views of the core carry; ngspice's limiter on that node replaces a NaN only the first time in a process. A second run of a stopped transient at smaller steps was tried and dropped: sign-off rightly counts a stop in a bench's log as a failed run. Fix: the largest steps that ran everywhere they are used, 50 ns for the temp and line benches (three corners, three crossings and the extracted core's temp bench), 20 ns for the mismatch bench and 25 ns for the model's block runs (90 samples and the three corners without mismatch). A change of the circuit can move such a stop to another point, so every CI run is the check.
+
+Amplifier gain from a step in the model's block run
+---------------------------------------------------
+
+The model read each amplifier's gain from a second transient with 0.1 V added to its output. That second start-up stalled the extracted core's npn13G2 at the enable in one ff_hot sample, and a step within the same transient moved the forcing amplifier's input error by less than its settling drift, so the fitted gain came out negative in some samples. Fix: the block run holds both amplifiers at their own operating points, so their input errors are read directly and no gain is fitted.
+
+CI over its 30 minutes
+----------------------
+
+With the rows at every corner and the planted fault rsil_as_rppd aimed at the 30-sample trimmed-error row, the main configuration took 2132 s and its faults 1480 s: the fault ran the model bench's 90 samples again, and every temp, line, mismatch and model transient ran 40 us past its enable. Fix: the fault is aimed at the model's row without mismatch (trimmed_error_nominal, three runs), the benches read 12 us after an enable at 4 us, and the settle bench's run from the transient operating point ends at 60 us. The main configuration then took 1513 s and its faults 132 s.

@@ -406,7 +406,7 @@ def block_deck(header, netlist, sheets=None):
             loops += ["reset", f"set temp = {celsius:g}",
                       f"tran {READ_STEP_US:g}u {READ_AT_US:g}u 0 {MAX_STEP_NS:g}n uic", "linearize"]
             for name, expression in MEASURES.items():
-                vector = f"{run}_{measure.point_label(celsius)}_0_{name}"
+                vector = f"{run}_{measure.point_label(celsius)}_{name}"
                 loops.append(f"let {vector} = " + re.sub(r"\b([vi]\([\w.]+\))", rf"\1[{at}]", expression))
                 loops.append(f"print {vector}")
     blocks = block_lines((ROOT / "circuits/dogts_top.spice").read_text())
@@ -414,7 +414,7 @@ def block_deck(header, netlist, sheets=None):
                              loops="\n".join(loops))
 
 
-POINT_LINE = re.compile(r"^([a-z]+)_(m?\d+)_([01])_(\w+) = (\S+)\s*$")
+POINT_LINE = re.compile(r"^([a-z]+)_(m?\d+)_(\w+) = (\S+)\s*$")
 NOISE_LINE = re.compile(r"^noise (\w+) = (\S+)\s*$")
 DRAWN_LINE = re.compile(r"^drawn_mv = (\S+)\s*$", re.MULTILINE)
 LABELS = {measure.point_label(celsius): celsius for celsius in BLOCK_TEMPS}
@@ -425,21 +425,21 @@ def parse_points(text, run="nominal"):
     for line in text.splitlines():
         match = POINT_LINE.match(line)
         if match and match.group(1) == run and match.group(2) in LABELS:
-            _, label, index, name, value = match.groups()
+            _, label, name, value = match.groups()
             try:
                 number = float(value)
             except ValueError:
                 raise ModelError(f"unreadable value in: {line}") from None
             if not math.isfinite(number):
                 raise ModelError(f"non-finite value in: {line}")
-            values[(LABELS[label], int(index), name)] = number
+            values[(LABELS[label], name)] = number
 
     points = []
     for celsius in BLOCK_TEMPS:
         fields = {}
         for name in MEASURES:
             try:
-                fields[name] = values[(celsius, 0, name)]
+                fields[name] = values[(celsius, name)]
             except KeyError:
                 raise ModelError(f"the block run printed no {name} at {celsius:g} C ({run})") from None
         points.append(BlockPoint(temp=celsius, **fields))

@@ -134,7 +134,7 @@ def block_text(points, run="nominal"):
     lines = []
     for point in points:
         for name in model.MEASURES:
-            lines.append(f"{run}_{measure.point_label(point.temp)}_0_{name} = {getattr(point, name):.12e}")
+            lines.append(f"{run}_{measure.point_label(point.temp)}_{name} = {getattr(point, name):.12e}")
     return "\n".join(lines)
 
 
@@ -153,7 +153,7 @@ def test_parse_points_keeps_the_runs_apart():
 
 
 def test_parse_points_fails_on_a_missing_value():
-    text = block_text(ideal_points()).replace("nominal_125_0_buffer_out", "nominal_125_0_buffer_gone")
+    text = block_text(ideal_points()).replace("nominal_125_buffer_out", "nominal_125_buffer_gone")
     with pytest.raises(ModelError, match="buffer_out at 125"):
         model.parse_points(text)
 
@@ -166,7 +166,7 @@ def test_parse_points_fails_on_a_missing_run():
 @pytest.mark.parametrize("garbage", ["", "abc", "nan"])
 def test_parse_points_fails_on_a_garbled_value(garbage):
     text = block_text(ideal_points())
-    broken = text.replace(text.splitlines()[3], f"nominal_m40_0_r1_rppd = {garbage}")
+    broken = text.replace(text.splitlines()[3], f"nominal_m40_r1_rppd = {garbage}")
     with pytest.raises(ModelError):
         model.parse_points(broken)
 
@@ -240,8 +240,7 @@ def test_block_deck_adds_one_run_per_sheet():
     rppd_at = deck.index("alterparam rsh_rppd = 285.7")
     # the rsil sheet is put back before the rppd run
     assert rsil_at < deck.index("alterparam rsh_rsil = 7\n") < rppd_at
-    assert "print rppd_125_0_buffer_out" in deck
-    assert "_1_" not in deck
+    assert "print rppd_125_buffer_out" in deck
 
 
 # ---------------------------------------------------------------- sheet spread
