@@ -486,7 +486,7 @@ Our measurement is stricter than the kit's deck in three places. The deck flags 
 Crossings
 ---------
 
-``scripts/crossings.py`` runs the whole circuit's temp, settle, startup, loop, sample and vdet benches and each block's shortest bench (bias, op-amp poles, level shifter, power-down, detector trip) at sf 2.5 V 125 C, ss 2.5 V 125 C (wcs), ff 2.5 V 125 C (bcs), fs 3.6 V -40 C (VDDD 1.08 V), ff 3.6 V -40 C (bcs), and tt with wcs and with bcs passives (schematic, ``doc/crossings.csv``). Every bench ran at every crossing in the last run. The whole circuit gives, at the worst crossing:
+``scripts/crossings.py`` runs the whole circuit's temp, settle, startup, loop, sample, supply-rejection and vdet benches and each block's shortest bench (bias, op-amp poles, level shifter, power-down, detector trip) at sf 2.5 V 125 C, ss 2.5 V 125 C (wcs), ff 2.5 V 125 C (bcs), fs 3.6 V -40 C (VDDD 1.08 V), ff 3.6 V -40 C (bcs), and tt with wcs and with bcs passives (schematic, ``doc/crossings.csv``). In the last run, on the benches as CI runs them, all 91 runs ran to their end. The temp bench sweeps -40 to 125 C at each crossing's process, passives and supply. The whole circuit gives, at the worst crossing:
 
 .. list-table::
    :header-rows: 1
@@ -495,29 +495,41 @@ Crossings
      - Worst over the seven crossings
      - Crossing
    * - slope (mV/C)
-     - 2.998 to 3.020
-     - tt wcs / ff 2.5 V 125 C
+     - 2.989 to 3.009
+     - ss 2.5 V / ff 3.6 V
    * - residual from the best-fit line (C)
-     - 0.168
-     - ff 2.5 V 125 C
-   * - untrimmed error, no mismatch (C)
-     - 1.43
-     - ff 2.5 V 125 C
-   * - settling to 0.4 mV after enable, worst initial state (us)
-     - 12.7
-     - tt wcs
-   * - start-up ratio at 50 us
-     - 0.999 to 1.004
-     - tt wcs / ff 2.5 V 125 C
-   * - forcing / buffer phase margin (deg)
-     - 76.1 / 69.2
+     - 0.092
      - ff 3.6 V -40 C
+   * - untrimmed error, no mismatch (C)
+     - 1.41
+     - ss 2.5 V 125 C
+   * - settling to 0.4 mV after enable, worst initial state (us); error at 20 us (mV)
+     - 7.57; 0.008
+     - ss 2.5 V 125 C
+   * - start-up ratio at 50 us, 10 us and 1 us ramps
+     - 0.996 to 1.000
+     - tt wcs / ff 2.5 V 125 C
+   * - output 20 us after a 100 us ramp, from its final value (mV)
+     - 0.034
+     - tt wcs
+   * - forcing / buffer phase margin (deg)
+     - 64.6 / 64.9
+     - ff 3.6 V -40 C
+   * - supply rejection at 10 kHz / 100 kHz / 1 MHz / 10 MHz (dB)
+     - 64.6 / 44.1 / 40.3 / 49.0
+     - ss 2.5 V 125 C, ff 3.6 V -40 C
+   * - mean shift with 50 mV at 1 MHz (mV)
+     - 0.008
+     - ss 2.5 V 125 C
    * - acquisition of a 10 pF sample (us)
-     - 4.06
+     - 4.77
      - tt wcs
    * - detector trips, rising / falling (V)
      - 2.166 to 2.188 / 2.057 to 2.075
-     - ff 2.5 V 125 C, ss 2.5 V 125 C
+     - ff 2.5 V 125 C, ss 2.5 V 125 C / sf 2.5 V 125 C, ff 3.6 V -40 C
+   * - disabled supply current (nA)
+     - 24.7
+     - ff 2.5 V 125 C
 
 Every case that failed once at a crossing is a row of ``signoff/dogts_crossings.toml`` (``doc/failures.rst`` gives the causes), and ``doc/signoff_runs.rst`` records the runs.
 

@@ -35,8 +35,8 @@ Outside CI
 
    * - Run
      - What it gave
-   * - ``python3 scripts/crossings.py`` (seven crossings, thirteen benches with the supply-rejection bench, schematic), at commit "Crossings rerun on the changed circuit; ...", before the benches' shorter reads
-     - every bench ran at every crossing (91 runs); figures in ``doc/crossings.csv``
+   * - ``python3 scripts/crossings.py --jobs 5`` (seven crossings, thirteen benches with the supply-rejection bench, schematic), at commit "Model: one block reading a temperature, ...", with the benches as CI runs them
+     - every bench ran at every crossing (91 runs) in 14 min 37 s, beside ``make bench`` in a fresh clone; figures in ``doc/crossings.csv``
    * - ``make ripple`` (50 mV of VDDA ripple at 10 kHz, 100 kHz, 1 MHz and 10 MHz at the three corners, and the wells driven alone; schematic)
      - at most 0.8 mV peak to peak on the 10 pF (1 MHz, ff_hot) and a mean shift of at most 7 uV; figures in ``doc/ripple_sweep.csv``
    * - ``python3 scripts/rz_sweep.py`` (buffer margin against Rz)
