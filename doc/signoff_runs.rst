@@ -47,6 +47,8 @@ Outside CI
      - trip table of the design note
    * - 40 MHz co-simulation over 1 ms ramps (the deck of ``make cosim_long``: ``benches/cosim.sp`` with period 25 ns and ramp 1 ms, transient operating point, tt, schematic core, ``scripts/spice_run.py``)
      - ran to the end in 110 min of one core (2.0 million time points). ready rose 25.7 us after req with VOUT within 0.1 uV of its final value, fell 1.2 us into the dip and rose again 25.2 us after VDDA returned, within 1 uV. With req already high, ACK rose at 2.177 V and ready came with 248.5 us of the ramp left, VOUT 10.8 mV off. An ss_cold run at 625 kHz over a 1 ms ramp gave 10.2 mV in that case.
+   * - ``make bench`` in a fresh clone with an empty HOME (every sign-off bench at tt through ``signoff sim``, at commit "Model: one block reading a temperature, ...")
+     - built the Python environment and the core, and every bench ran in 26 min beside the crossings run; every row met but the stretch rows untrimmed_error (55.3 C) and mismatch_untrimmed (41.7 C at tt)
    * - ``make operating-points``, ``make plots``
      - ``doc/operating_points``, ``doc/plots`` (schematic)
 
