@@ -89,7 +89,7 @@ On the whole circuit the temp bench gives (``signoff run signoff/dogts.toml``, c
      - 0.093 (not a row)
      - 0.39
 
-Each point of the temp bench starts from zero, ramps VDDD and VDDA in 1 and 2 us with the macro disabled, enables it at 4 us and reads the output 12 us later, as a user would enable it. The output moves by at most 3 uV between 10 and 12 us after the enable at any point of the three corners and three crossings (``drift_mv``, ``signoff sim`` of the temp bench). The previous landing read 40 us after an enable at 10 us; the shorter run takes a third of the time. At 12 us the quiet rails' bypass (Supply rejection) still holds the wells on VDDA; when it opens, 20 to 30 us after the enable, the output moves by up to 11 uV (0.004 C) at 125 C (mismatch deck at ff_hot, sample 20, run to 60 us by hand with ngspice). Its largest step is 50 ns, the step that ran at every corner and crossing (Design failures, Self-heating NaN at the enable). The curves are in ``doc/plots/vout_temperature.png`` (schematic, ``scripts/design_plots.py``).
+Each point of the temp bench starts from zero, ramps VDDD and VDDA in 1 and 2 us with the macro disabled, enables it at 4 us and reads the output 12 us later, as a user would enable it. The output moves by at most 3 uV between 10 and 12 us after the enable at any point of the three corners and three crossings (``drift_mv``, ``signoff sim`` of the temp bench, core extracted at the corners, schematic at the crossings). The previous landing read 40 us after an enable at 10 us; the shorter run takes a third of the time. At 12 us the quiet rails' bypass (Supply rejection) still holds the wells on VDDA; when it opens, 20 to 30 us after the enable, the output moves by up to 11 uV (0.004 C) at 125 C (mismatch deck at ff_hot, sample 20, core extracted, run to 60 us by hand with ngspice). Its largest step is 50 ns, the step that ran at every corner and crossing (Design failures, Self-heating NaN at the enable). The curves are in ``doc/plots/vout_temperature.png`` (schematic, ``scripts/design_plots.py``).
 
 Operating points
 ----------------
@@ -304,7 +304,7 @@ The settle bench enables the macro at 1 us from three disabled states: ngspice's
      - 6.04 / 6.04
      - 6.05 / 6.06
 
-With VG referred to VDDA the start is faster than in the previous landing (9.3 to 13.5 us): at ss_cold the forcing amplifier raises VCTL from VSS at its slew rate instead of VG slewing down from VDDA over Cc. The 20 us row keeps 12.4 us of margin. VOUT rises at most 29 mV above its final value on the way (ss_cold) (``vout_max_enable_v``, 0.907, 0.726 and 1.206 V at tt, ss_cold and ff_hot). At the crossings ff and fs, 3.6 V, -40 C the worst case settles after 5.7 and 6.3 us (``signoff run signoff/dogts_crossings.toml``, settle bench, schematic).
+With VG referred to VDDA the start is faster than in the previous landing (9.3 to 13.5 us): at ss_cold the forcing amplifier raises VCTL from VSS at its slew rate instead of VG slewing down from VDDA over Cc. The 20 us row keeps 12.4 us of margin. VOUT rises at most 29 mV above its final value on the way (ss_cold; ``vout_max_enable_v`` of the same run, 0.907, 0.726 and 1.206 V at tt, ss_cold and ff_hot). At the crossings ff and fs, 3.6 V, -40 C the worst case settles after 5.7 and 6.3 us (``signoff run signoff/dogts_crossings.toml``, settle bench, schematic).
 
 After a 10 us supply ramp with EN high, the output at 50 us is within 0.3 % of the ideal value at all three corners, with the ADC's switch closed or open (startup bench). During that ramp VG lags VDDA, so VOUTC overshoots to 2.3 V at ss_cold and 2.6 V at tt and settles 14 to 18 us after the ramp starts (schematic, ``scripts/spice_run.py``).
 
