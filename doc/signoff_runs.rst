@@ -1,7 +1,7 @@
 Sign-off runs
 =============
 
-The figures of the README, the design note and the datasheet come from the last ``.ci/run`` in a clean clone of main (commit "Largest steps that ran at every corner, crossing and sample in place of a second run: ...") with an empty HOME and nothing beside the clone, on 8 cores, and from ``signoff sim`` of single benches where the design note says so. It exited 0 after 25 min 43 s: the Python environment, ``make layout``, 264 tests in 18 s, then the three configurations below, side by side. With no lock folder beside the clone, the lock check had nothing to compare. ``doc/datasheet.rst`` was written by ``scripts/datasheet.py`` from that run's ``build/signoff``.
+The figures of the README, the design note and the datasheet come from the last ``.ci/run`` in a clean clone of main (commit "Runs record: make bench in a fresh clone"; the commits after it change only this record and the design note's wording) with an empty HOME and nothing beside the clone, on 8 cores, and from ``signoff sim`` of single benches where the design note says so. It exited 0 after 23 min 41 s: the Python environment, ``make layout``, 265 tests in 18 s, then the three configurations below, side by side. With no lock folder beside the clone, the lock check had nothing to compare. ``doc/datasheet.rst`` was written by ``scripts/datasheet.py`` from that run's ``build/signoff``.
 
 .. list-table:: Configurations in that run
    :header-rows: 1
@@ -12,20 +12,20 @@ The figures of the README, the design note and the datasheet come from the last 
      - Longest part
    * - ``signoff/dogts.toml``
      - SIGNOFF PASS (the stretch rows untrimmed_error, 55.3 C at tt, and mismatch_untrimmed, 42.2 C at ff_hot, 3 sigma, missed)
-     - 1513 s (spec 1379 s, faults 132 s)
+     - 1392 s (spec 1236 s, faults 155 s)
      - the model bench's 93 runs (block deck and whole circuit in each, about 40 s a run), the settle bench (up to 6 min a corner) and the co-simulation
    * - ``signoff/dogts_core.toml``
      - SIGNOFF PASS
-     - 544 s
+     - 496 s
      - core_temp with the extracted core, and the two planted layout faults
    * - ``signoff/dogts_crossings.toml``
      - SIGNOFF PASS
-     - 521 s
+     - 481 s
      - temp at three crossings, settle at two and the level shifter bench
 
 The planted faults were all caught: ``rsil_as_rppd`` moved the model's trimmed error without mismatch to 6.42 to 6.58 C at the three corners (row trimmed_error_nominal), ``settle_count_short`` gave 78 and 86 failed checks in the sequencer bench, and ``rz_open`` failed row phase_margin_buffer, with no margin printed at tt because the loop gain had no crossing.
 
-Two earlier runs of this work failed and did not land. The first (commit "Model: amplifiers' input errors read at their operating points ...") exited 1 after 36 min: the model bench's whole-circuit run at ff_hot, sample 20, stopped at the enable on 'timestep too small' at Q1 (Design failures, Self-heating NaN at the enable), and ``signoff/dogts.toml`` alone took 2132 s. The benches were then shortened to read 12 us after an enable at 4 us, and the settle bench's second run to 60 us. The next run (commit "Benches read 12 us after an enable at 4 us; ...") was stopped after ``signoff/dogts_core.toml`` failed: its temp bench stopped the same way at ff_hot, -40 C, and sign-off counted the stop although the bench had run the point again. The bench's second try was removed, and the largest steps were set to those that ran everywhere.
+The same figures came from the run before it on 8 cores (commit "Largest steps that ran at every corner, crossing and sample ...", 25 min 43 s). Two earlier runs of this work failed and did not land. The first (commit "Model: amplifiers' input errors read at their operating points ...") exited 1 after 36 min: the model bench's whole-circuit run at ff_hot, sample 20, stopped at the enable on 'timestep too small' at Q1 (Design failures, Self-heating NaN at the enable), and ``signoff/dogts.toml`` alone took 2132 s. The benches were then shortened to read 12 us after an enable at 4 us, and the settle bench's second run to 60 us. The next run (commit "Benches read 12 us after an enable at 4 us; ...") was stopped after ``signoff/dogts_core.toml`` failed: its temp bench stopped the same way at ff_hot, -40 C, and sign-off counted the stop although the bench had run the point again. The bench's second try was removed, and the largest steps were set to those that ran everywhere.
 
 Outside CI
 ----------
