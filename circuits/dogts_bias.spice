@@ -20,36 +20,41 @@ xrb ra rb vss rppd w=1e-6 l=139.5e-6
 xrc rb rc vss rppd w=1e-6 l=139.5e-6
 xrd rc vss vss rppd w=1e-6 l=139.5e-6
 
-* PMOS cascode bias, 0.5 uA
-* weak diode, Vsg 1.3 V, a 1/12 stack of two (the kit draws 10 um at most)
-xmdpa pcas pcas pdp vdda sg13_hv_pmos w=1u l=6u ng=1
-xmdpb pdp pcas vdda vdda sg13_hv_pmos w=1u l=6u ng=1
-xmnp pcas nbias vss vss sg13_hv_nmos w=1u l=10u ng=1
+* PMOS cascode bias, 2 uA
+* weak diode, Vsg 1.3 V, a 4/12 stack of two (the kit draws 10 um at most)
+* Both cascode biases carry 2 uA rather than 0.5 uA. At 0.5 uA the gmin that ngspice's
+* operating point steps through starved them, the cascodes stayed off, and the stepping
+* failed at ss_cold.
+xmdpa pcas pcas pdp vdda sg13_hv_pmos w=4u l=6u ng=1
+xmdpb pdp pcas vdda vdda sg13_hv_pmos w=4u l=6u ng=1
+xmnp pcas nbias vss vss sg13_hv_nmos w=4u l=10u ng=1
 
-* NMOS cascode bias, 0.5 uA
-xmpn pn pbias vdda vdda sg13_hv_pmos w=2u l=4u ng=1
-xmpcn ncas pcas pn vdda sg13_hv_pmos w=2u l=2u ng=1
-* weak diode, Vgs 1.3 V, a 1/40 stack of four
-xmdna ncas ncas dn1 vss sg13_hv_nmos w=1u l=10u ng=1
-xmdnb dn1 ncas dn2 vss sg13_hv_nmos w=1u l=10u ng=1
-xmdnc dn2 ncas dn3 vss sg13_hv_nmos w=1u l=10u ng=1
-xmdnd dn3 ncas vss vss sg13_hv_nmos w=1u l=10u ng=1
+* NMOS cascode bias, 2 uA
+xmpn pn pbias vdda vdda sg13_hv_pmos w=8u l=4u ng=1
+xmpcn ncas pcas pn vdda sg13_hv_pmos w=8u l=2u ng=1
+* weak diode, Vgs 1.3 V, a 4/40 stack of four
+xmdna ncas ncas dn1 vss sg13_hv_nmos w=4u l=10u ng=1
+xmdnb dn1 ncas dn2 vss sg13_hv_nmos w=4u l=10u ng=1
+xmdnc dn2 ncas dn3 vss sg13_hv_nmos w=4u l=10u ng=1
+xmdnd dn3 ncas vss vss sg13_hv_nmos w=4u l=10u ng=1
 
 * start-up
-xmse sa enhb vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
-* weak, so the detector wins once the core runs, a 0.5/20 stack of two
-xmsla sl ncas sa vdda sg13_hv_pmos w=0.5u l=10u ng=1
-xmslb sb ncas sl vdda sg13_hv_pmos w=0.5u l=10u ng=1
-xmss start latch sb vdda sg13_hv_pmos w=1u l=0.5u ng=1
-xmsd start nbias vss vss sg13_hv_nmos w=2u l=10u ng=1
+* A copy of the running bias pulls sense up against 2.7 Mohm to VSS. Until the copy
+* carries about a third of its 2 uA, sense stays low and start opens the multiplier.
+* Nothing is latched, and the pull-down side is the weak one, so a gmin that ngspice
+* steps through only holds the start-up on longer (a latch here made the stepping fail).
+xmsc1 sense pbias vdda vdda sg13_hv_pmos w=4u l=4u ng=1
+xmsc2 sense pbias vdda vdda sg13_hv_pmos w=4u l=4u ng=1
+xrsd1 sense rsd1 vss rhigh w=0.5e-6 l=206e-6
+xrsd2 rsd1 rsd2 vss rhigh w=0.5e-6 l=206e-6
+xrsd3 rsd2 rsd3 vss rhigh w=0.5e-6 l=206e-6
+xrsd4 rsd3 rsd4 vss rhigh w=0.5e-6 l=206e-6
+xmsw rsd4 enh vss vss sg13_hv_nmos w=1u l=1u ng=1 ; gate sees VDDA
+xmsp start sense vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
+xmsn start sense vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 xmsi pbias start nbias vss sg13_hv_nmos w=1u l=1u ng=1 ; gate sees VDDA
 xmsj pcas start nbias vss sg13_hv_nmos w=1u l=1u ng=1 ; opens the PMOS cascodes too
-xmsr start enhb vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
-
-* start-up latch, set by the core current and cleared while disabled
-xmlc latch pbias vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
-xmlp latch start vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
-xmlr latch enhb vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
+xmsoff sense enh vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 ; start held low while disabled
 
 * power-down
 xmoffp pbias enh vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1
@@ -62,7 +67,6 @@ xmoffpa pa enh vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1
 xmoffpn pn enh vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1
 xmoffpd pdp enh vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1
 xmoffnb nb enhb vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
-xmoffsa sa enhb vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
 
 * output sinks
 xmo1 ib1 nbias vss vss sg13_hv_nmos w=2u l=10u ng=1

@@ -13,7 +13,10 @@ xmhp hold eni vddd vddd sg13_hv_pmos w=2u l=0.45u ng=1
 xmhn hold eni vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 
 * cross-coupled shifter
-xmn1 qa eni vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ; gate from VDDD must beat a PMOS with the full VDDA on its gate
+* xmn1 takes EN itself rather than the buffered eni. Under the gmin that ngspice's
+* operating point steps through, eni sagged to 0.77 V at ss, -40 C, the latch settled
+* disabled and the stepping failed when it had to flip.
+xmn1 qa en vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ; gate from VDDD must beat a PMOS with the full VDDA on its gate
 xmn2 qb enb vss vss sg13_hv_nmos w=4u l=0.45u ng=1
 xmp1 qa qb vdda vdda sg13_hv_pmos w=0.5u l=1u ng=1
 xmp2 qb qa vdda vdda sg13_hv_pmos w=0.5u l=1u ng=1

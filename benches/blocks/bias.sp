@@ -44,7 +44,7 @@ set num_threads=1
 
 * operating point of the edge copy from a 150 us transient op
 optran 0 0 0 50n 150u 0
-save i(vblk_e) i(vl1_e) i(vblk_r) i(vl1_r) @n.xbe.xmse.nsg13_hv_pmos[ids] @n.xbe.xmlc.nsg13_hv_pmos[ids]
+save i(vblk_e) i(vl1_e) i(vblk_r) i(vl1_r) @n.xbe.xmsc1.nsg13_hv_pmos[ids] @n.xbe.xmsc2.nsg13_hv_pmos[ids] @n.xbe.xmsi.nsg13_hv_nmos[ids]
 
 * start-up transients
 tran 2n 30u
@@ -53,20 +53,22 @@ meas tran off_ib1 find i(vl1_e) at=0.9u
 meas tran fin_e find i(vl1_e) at=29u
 meas tran fin_r find i(vl1_r) at=29u
 meas tran blk_e find i(vblk_e) at=29u
-meas tran start_pull find @n.xbe.xmse.nsg13_hv_pmos[ids] at=29u
-meas tran start_latch find @n.xbe.xmlc.nsg13_hv_pmos[ids] at=29u
+meas tran start_copy1 find @n.xbe.xmsc1.nsg13_hv_pmos[ids] at=29u
+meas tran start_copy2 find @n.xbe.xmsc2.nsg13_hv_pmos[ids] at=29u
+meas tran start_inject find @n.xbe.xmsi.nsg13_hv_nmos[ids] at=29u
 let err_e = abs(i(vl1_e)/fin_e - 1)
 let err_r = abs(i(vl1_r)/fin_r - 1)
 meas tran t_e when err_e=0.01 cross=last
 meas tran t_r when err_r=0.01 cross=last
 let i_ib1_ua = fin_e*1e6
 let i_block_ua = blk_e*1e6
-let i_start_ua = (abs(start_pull) + abs(start_latch))*1e6
+let i_start_ua = (abs(start_copy1) + abs(start_copy2))*1e6
+let i_inject_na = abs(start_inject)*1e9
 let i_off_block_na = off_blk*1e9
 let i_off_ib1_na = off_ib1*1e9
 let t_settle_us = (t_e - 1u)*1e6
 let t_ramp_us = (t_r - 11u)*1e6
 let i_ib1_ramp_ua = fin_r*1e6
-print i_ib1_ua i_block_ua i_start_ua i_off_block_na i_off_ib1_na t_settle_us t_ramp_us i_ib1_ramp_ua
+print i_ib1_ua i_block_ua i_start_ua i_inject_na i_off_block_na i_off_ib1_na t_settle_us t_ramp_us i_ib1_ramp_ua
 .endc
 .end
