@@ -6,11 +6,13 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/dogts.toml
-BENCHES := temp line psrr loop_force loop_buffer settle startup offset noise mismatch sample vdet \
-	model agreement cosim seq_bench seq_reset seq_flow
+BENCHES := temp line psrr op_enabled op_unpowered loop_force loop_buffer settle startup offset noise \
+	mismatch sample vdet model agreement cosim seq_bench seq_reset seq_flow
+SAMPLED := model offset
 CORNER ?= tt
+JOBS ?= $(shell nproc)
 
-.PHONY: all venv bench test gmid plots operating-points signoff layout model datasheet seq seq_flow cosim_long ripple clean
+.PHONY: all venv bench samples test gmid plots operating-points signoff layout model datasheet seq seq_flow cosim_long ripple clean
 
 all: test bench
 
@@ -22,11 +24,13 @@ $(VENV)/installed: requirements.txt
 
 venv: $(VENV)/installed
 
+# every bench at one corner, side by side, without mismatch samples
 bench: layout
-	@set -e; for bench in $(BENCHES); do \
-		echo "== $$bench at $(CORNER)"; \
-		signoff sim $(CONFIG) $$bench --corner $(CORNER); \
-	done
+	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) --samples 0 -j $(JOBS) --out build/bench
+
+# the benches whose rows read mismatch samples, with every sample of those rows
+samples: layout
+	signoff sim $(CONFIG) $(SAMPLED) --corner $(CORNER) -j $(JOBS) --out build/samples
 
 # the drawn core's own rule measurement is one of the tests
 test: layout
