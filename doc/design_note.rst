@@ -276,7 +276,7 @@ The worst point lies between the rows' frequencies, near 450 to 500 kHz, where t
 Start-up and settling
 ---------------------
 
-The bias block has its own start-up, a weak pull-up that injects into the multiplier until it runs and is then cut by a latch set from the running bias. The latch is a node held by capacitance, so a dip that kills the bias takes it down with VDDA and re-arms the start-up (``benches/blocks/brownout.sp``, below).
+The bias block has its own start-up, which injects into the multiplier until a copy of the running bias cuts it (below, The macro in an integrator's simulation). It is not latched, so a dip that kills the bias re-arms it (``benches/blocks/brownout.sp``, below).
 
 The core start-up in the mirror compares a cascoded copy of the PTAT sources, a quarter of one source, with the 0.25 uA ``isu`` reference from the bias block. The copy's cascode sits on VCASP like the three branches, so the copy carries current only when the branches do. While the copy is the smaller, ``isu`` stays low and a 1/10 um PMOS whose gate is ``isu`` injects 12 to 25 uA into Q1 (ss_cold to ff at 3.6 V and -40 C). VA then sits hundreds of millivolts above VB, and the forcing amplifier raises VCTL at its own slew rate, so that the transconductor pulls VG down until the branches carry current. As ``isu`` rises the injection fades out, near a fifth of the nominal current, and once the loop has settled the injector's VSG is a few tens of millivolts (1.7 fA at tt).
 
@@ -308,7 +308,7 @@ With VG referred to VDDA the start is faster than in the previous landing (9.3 t
 
 After a 10 us supply ramp with EN high, the output at 50 us is within 0.3 % of the ideal value at all three corners, with the ADC's switch closed or open (startup bench). During that ramp VG lags VDDA, so VOUTC overshoots to 2.3 V at ss_cold and 2.6 V at tt and settles 14 to 18 us after the ramp starts (schematic, ``scripts/spice_run.py``).
 
-Brown-out: ``benches/blocks/brownout.sp`` drops VDDA to 0.2 V for 1 ms with EN held high, which takes down the bias, the core and the bias start-up latch, and brings it back in 100 us and in 1 ms. At ss_cold and ff_hot VOUT is within 0.4 mV of its value before the dip no more than 4 us after VDDA has stopped rising (schematic, ``scripts/spice_run.py``). While VDDA still rises, VOUT follows it, which the sequencer must wait out (design review, case 14).
+Brown-out: ``benches/blocks/brownout.sp`` drops VDDA to 0.2 V for 1 ms with EN held high, which takes down the bias and the core, and brings it back in 100 us and in 1 ms. At ss_cold and ff_hot VOUT is within 0.4 mV of its final value 6.8 and 2.2 us after a 100 us return ends, and before a 1 ms return ends (schematic, ``scripts/spice_run.py``; the previous landing gave 4 us before the core's npn13G2 carried self-heating, and with it that circuit's run stopped on 'timestep too small' at a core npn13G2 at 1.12 and 1.18 ms). While VDDA still rises, VOUT follows it, which the sequencer must wait out (design review, case 14).
 
 Disabled operating point
 ------------------------
@@ -331,7 +331,7 @@ An integrator's top-level simulation starts from ngspice's ordinary operating po
      - VCTL
      - NMOS to VSS on ENHB
    * - dogts_bias
-     - the PMOS mirror's and the NMOS cascode bias's source-cascode nodes, the cascode diode's inner node, the NMOS pair's drain, the start-up's top node
+     - the PMOS mirror's and the NMOS cascode bias's source-cascode nodes, the cascode diode's inner node, the NMOS pair's drain, the start-up's sense node
      - PMOS to VDDA on ENH, NMOS to VSS on ENHB
    * - dogts_vdet
      - comparator tail and mirror, the pull-down limit's diode
@@ -341,6 +341,23 @@ An integrator's top-level simulation starts from ngspice's ordinary operating po
      - bypass PMOS to VDDA, NMOS to VSS
 
 VA and VB (with R1's inner nodes and the npn13G2's internal nodes) have no switch. Q1 and Q2 are diodes to VSS that carry the off cascodes' leakage, and they hold VA and VB between 2 mV (ss_cold) and 0.52 V (ff, -40 C). Switches to VSS there held the npn13G2 at exactly zero current, and the self-heating of the core's devices then stalled a 1 us supply ramp at fs, 3.6 V, -40 C. Afterwards the shunts' value still moved the bias block's node pb and the two inner nodes of the mirror's cascode diode, which sit between devices that both lead to VDDA, and at ff_hot the bias start-up's two stack nodes, which sit between two nodes held at VSS and are lifted by their own well's leakage to about 1 V. Their neighbours agree, so they have one solution, and we left them as they are. Without shunts the ordinary operating point of the disabled macro now converges by dynamic gmin stepping at all five corners, without the transient fallback. The disabled current stays at 32.9 nA at most (ff_hot; 1.7 nA at tt) (row disabled_current, ``signoff run``).
+
+The macro in an integrator's simulation
+---------------------------------------
+
+An integrator runs the macro inside a radio's top level, from ngspice's ordinary operating point, with ngspice's own options and without node shunts. With EN tied high that operating point did not converge on the previous landing: the first Newton iteration ended in NaN, gmin stepping and source stepping failed, and ngspice's last rung, a 1 us transient, started from the NaN state and stopped. Three things in the circuit made the stepping fail, and we found each by lowering a conductance from every node to VSS in small steps and watching which nodes ran away (``doc/failures.rst``).
+
+* The bias start-up's latch is a regenerative loop, and it folded as the gmin fell (tt). The start-up now has no latch. A copy of the running bias (2 uA at the nominal point) pulls the node ``sense`` up against 2.7 Mohm of rhigh switched to VSS, and an inverter of ``sense`` drives the two injectors into the multiplier. Until the copy carries about a third of its current, the multiplier is pulled on. The weak side of the comparison pulls towards VSS, as a gmin does, so the stepping only holds the start-up on longer. Once released, ``start`` sits at VSS and the injectors leak femtoamps (``benches/blocks/bias.sp``, ``i_inject_na``). The copy's 1.1 uA flows at all times.
+* The multiplier's two cascode biases ran at 0.5 uA, which a gmin of 1.6e-8 S starved at ss_cold, so the multiplier's NMOS cascode stayed off while the start-up had already let go. They now run at 2 uA (3 uA more in all).
+* Under the gmin, the level shifter's buffered enable sagged to 0.77 V at ss and -40 C, and its cross-coupled latch settled disabled. The pull-down that sets the shifter now takes EN itself.
+
+Each change costs supply current (the bias block draws 7.1 uA at tt against 3.0 uA before) but no accuracy: the reference current changes by 0.14 % and the start-up settles 1.7 to 1.8 us after an enable instead of 1.3 us (``benches/blocks/bias.sp`` at tt, ss_cold and ff_hot, ``scripts/spice_run.py``, schematic). After a 1 ms dip to 0.2 V with EN high, VOUT is within 0.4 mV of its final value 6.8 us (ss_cold) and 2.2 us (ff_hot) after a 100 us return ends, and before a 1 ms return ends (``benches/blocks/brownout.sp``, schematic, ``scripts/spice_run.py``).
+
+``benches/op_enabled.sp`` runs ngspice's ordinary operating point of the enabled macro with ngspice's default options, 10 pF behind 500 ohm and no shunts, then a 40 us transient operating point with the benches' options as the reference, and 20 us of transient after it. Rows op_enabled (VOUT within 0.4 mV of the reference), op_enabled_current (the VDDA current within 2 %) and op_transient_settled (VOUT moves less than 0.4 mV in the 20 us) hold at the three corners (``signoff run``, core extracted) and at the eight crossings (``signoff/dogts_crossings.toml``, schematic). The operating point converges by dynamic gmin stepping everywhere it was run.
+
+It still depends on the path that the stepping takes, which no circuit can make robust. The kit's npn13G2 carries a self-heating node, and at some Newton iterates it turns NaN ('The temperature limiting function received NaN'). With the core's self-heating turned off in a scratch copy of the schematic, the stepping completed at the four corners tried (tt, ss_cold, ff_hot, sf at 3.6 V and -40 C); with it on, a netlist of this circuit that differed only in the start-up's node and device names and their order failed at ss_cold. An integrator who needs a robust operating point with the sensor on (for an .op or .ac) should take it from a transient: ``optran 0 0 0 10n 40u 0`` before the analysis. Our psrr, loop and noise benches do exactly that, and row op_transient_settled shows that 40 us suffices. The datasheet gives the settings.
+
+With VDDA at 0 V and VDDD up, as at the first point of a transient that ramps VDDA from zero, ``benches/op_unpowered.sp`` runs the ordinary operating point with EN low and high. VDDD draws under 1 nA (row unpowered_vddd_current at the three corners). At sf and ff, 3.6 V and -40 C the operating point does not converge (``signoff/dogts_crossings.toml``, row crossing_unpowered_vddd_current, in ``signoff/pending``). There the first iteration ends in NaN at the node EN although no device is biased (the core's self-heating was off in that test), and dynamic gmin stepping stops at 5.3e-6 S while the solutions at 5.2e-6 and 5.34e-6 S, reached directly, both exist and differ by less than 60 mV, so the circuit's own path has no fold there. Without the detector block the same operating point converges at the first iteration, but removing any one of its parts does not help, so we found no circuit cause. A transient operating point (``optran 0 0 0 10n 10u 0``) converges there.
 
 VDDA detector
 -------------

@@ -204,3 +204,28 @@ CI over its 30 minutes
 ----------------------
 
 With the rows at every corner and the planted fault rsil_as_rppd aimed at the 30-sample trimmed-error row, the main configuration took 2132 s and its faults 1480 s: the fault ran the model bench's 90 samples again, and every temp, line, mismatch and model transient ran 40 us past its enable. Fix: the fault is aimed at the model's row without mismatch (trimmed_error_nominal, three runs), the benches read 12 us after an enable at 4 us, and the settle bench's run from the transient operating point ends at 60 us. The main configuration then took 1513 s and its faults 132 s.
+
+Bias start-up latch under gmin stepping
+---------------------------------------
+
+With EN tied high and no shunts, ngspice's default operating point failed at tt: the first iteration ended in NaN, dynamic gmin stepping stopped, source stepping failed, and the transient fallback started from the NaN state and stopped on 'timestep too small'. Running the stepping by hand as a DC sweep of a conductance from every node to VSS showed where it broke. Near 2e-7 S per node the bias start-up's ``start`` node accelerated: the latch (``start`` set it, the running bias cleared it, and it gated the start-up's own pull-up) is a regenerative loop, and its state folded while the gmin was lowered. Fix: the start-up is no longer latched (below).
+
+Level shifter latch under gmin stepping
+---------------------------------------
+
+At ss, 2.5 V and -40 C the next stop was the level shifter. Under a gmin of 3.3e-6 S its buffered enable ``eni`` sagged to 0.77 V, too little for the 4/0.45 um pull-down against the cross-coupled PMOS, so the latch settled disabled, and the stepping failed where it had to flip. Fix: the pull-down of ``qa`` takes EN itself, which the driver outside holds at its level whatever the gmin.
+
+A start-up pull-up that grew with VDDA
+--------------------------------------
+
+The first start-up without a latch kept the weak PMOS pull-up (two 0.5/10 um devices with their gates on the NMOS cascode bias) against a copy of the bias current. Its current grows with VDDA less the cascode bias, about 22 times between 2.5 and 3.6 V, and at 3.6 V and -40 C it matched the 1 uA copy: ``start`` sat at 1.9 V, the start-up fed the multiplier for good and the macro drew 8.6 uA more. Fix: the sense is reversed. A copy of the running bias (two 4/4 um PMOS, 2 uA) pulls ``sense`` up against four rhigh units (2.7 Mohm) switched to VSS, and an inverter makes ``start``. The weak side now pulls towards VSS, which a gmin to VSS only reinforces.
+
+Starved cascode biases under gmin stepping
+------------------------------------------
+
+With that start-up the bias block alone still failed its operating point at ss_cold. At a gmin of 1.6e-8 S the 0.5 uA NMOS cascode bias (a stack of four 1/10 um diodes) sat at 0.52 V, the multiplier's NMOS cascode was off, and the PMOS side ran on the gmin alone, so the start-up released while the multiplier carried nothing. When the gmin fell further the multiplier snapped on. Fix: both cascode biases carry 2 uA (every device four times as wide), which costs 3 uA. The bias block alone then converges by dynamic gmin stepping at fourteen corners and crossings.
+
+Transient fallback after a NaN
+------------------------------
+
+ngspice's last rung, a 1 us transient operating point, did not rescue the enabled macro. After a first iteration that ended in NaN it starts from that state and stops at once ('timestep too small' on the detector's Q1). Started from zero (``optran 0 0 0 10n 1u 0``) it runs, but 1 us is too short for the macro: VOUT was 0.56 V at tt against 0.898 V settled. The operating point therefore has to come from the stepping. The NaN itself comes from the npn13G2's self-heating node, and ngspice's limiter replaces a NaN there only the first time in a process.

@@ -4,7 +4,7 @@
 .include $ROOT/circuits/dogts_core.spice
 
 * Both dips fall in 1 us to 0.2 V and stay there 1 ms, long enough for the bias,
-* the core and the start-up latch of the bias block to lose their state. The supply
+* the core and the start-up of the bias block to lose their state. The supply
 * comes back in 100 us on one copy and in 1 ms on the other.
 vddfast vddfast 0 pwl(0 0 5u {vdd} 100u {vdd} 101u 0.2 1.101m 0.2 1.201m {vdd})
 vddslow vddslow 0 pwl(0 0 5u {vdd} 100u {vdd} 101u 0.2 1.101m 0.2 2.101m {vdd})
