@@ -1248,6 +1248,7 @@ class Datasheet:
             text += (f"The acquisition row is {acquisition.status_text()}, so no acquisition time "
                      f"can be given yet.\n\n")
 
+        text += self.simulation()
         text += self.power_sequencing()
         text += self.vout_highest()
 
@@ -1266,6 +1267,50 @@ class Datasheet:
                  "version of the circuit, DOGTS plan review, section Review of the first landing, "
                  "finding 13). No sign-off row covers this case. Firmware must not read VOUT "
                  "unless ready is high.\n")
+        return text
+
+    def simulation(self):
+        crossings = self.runs[CROSSINGS]
+        text = ("Simulating the macro\n~~~~~~~~~~~~~~~~~~~~\n\n"
+                "The macro is a set of ngspice subcircuits on the kit's models, with no node "
+                "shunts, and it takes the kit's npn13G2 with their self-heating. Disabled, its "
+                "ordinary operating point converges. Enabled, with EN tied high, ngspice's "
+                "ordinary operating point with ngspice's own options")
+        parts = []
+        for runs, row in ((self.main, "op_enabled"), (crossings, "crossing_op_enabled")):
+            result = runs.result("op_enabled.error_mv", row=row)
+            if result.measured:
+                worst = max(result.values, key=lambda value: value.value)
+                parts.append(f"{number(worst.value)} mV at worst ({worst.where}, "
+                             f"{literal(runs.config.command)}, row {row} {result.status})")
+            else:
+                parts.append(f"row {row} {result.status_text()}")
+        text += (" gives a VOUT within 0.4 mV of the settled value (" + "; ".join(parts) + "). "
+                 "It converges by gmin stepping, and that stepping can meet a not-a-number value of the "
+                 "npn13G2's self-heating node on its way, which depends on the netlist around "
+                 "the macro. For an .op, .ac or .noise with the sensor on, take the operating "
+                 "point from a transient of 40 us:\n\n"
+                 "::\n\n"
+                 "   optran 0 0 0 10n 40u 0\n\n")
+        drift = self.get("op_enabled.drift_mv", unit="mV")
+        if drift.measured:
+            text += (f"VOUT then moves by at most {number(max(v.value for v in drift.values))} mV "
+                     f"over the next 20 us (row op_transient_settled, op_enabled bench, "
+                     f"{self.origin('op_enabled')}), and the psrr, loop and noise benches take "
+                     f"their operating points this way. ")
+        unpowered = self.get("op_unpowered.vddd_current_na", unit="nA")
+        crossing = crossings.result("op_unpowered.vddd_current_na",
+                                    row="crossing_unpowered_vddd_current")
+        text += ("A transient that ramps VDDA from zero with VDDD up starts from the macro with "
+                 "VDDA at 0 V")
+        if unpowered.measured:
+            text += (f", where VDDD draws at most "
+                     f"{number(max(v.value for v in unpowered.values))} nA (row "
+                     f"unpowered_vddd_current, EN low and high)")
+        text += (". At sf and ff, 3.6 V and -40 C ngspice's ordinary operating point of that "
+                 f"state fails (row crossing_unpowered_vddd_current {crossing.status_text()}); "
+                 "start such a transient with a transient operating point "
+                 "(``optran 0 0 0 10n 10u 0``) or with uic.\n\n")
         return text
 
     def power_sequencing(self):
