@@ -7,8 +7,8 @@ venh enhsrc 0 {vdd}
 renh enhsrc enh 2k
 
 xbias enh 0 ib1 ib2 ib3 isu vdda 0 dogts_bias
-* unused bias outputs
-vib2 vdda ib2 0
+* unused bias outputs (the buffer takes ib2, as in dogts_top)
+vib1 vdda ib1 0
 vib3 vdda ib3 0
 visu vdda isu 0
 
@@ -17,7 +17,7 @@ bvoutc voutc 0 v=3.0e-3*(temper+273.15)
 xr2 voutc inp 0 rppd w=2e-6 l=1300e-6
 
 xquiet vquiet spare enh 0 vdda 0 dogts_quiet
-xamp inp inn out ib1 enh vquiet vdda 0 dogts_opamp
+xamp inp inn out ib2 enh vquiet vdda 0 dogts_opamp
 
 * loop probe: voltage in series out -> inn, current injected into out
 vprobe inn out dc 0 ac 1

@@ -70,7 +70,8 @@ xmoffnb nb enhb vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
 
 * output sinks
 xmo1 ib1 nbias vss vss sg13_hv_nmos w=2u l=10u ng=1
-xmo2 ib2 nbias vss vss sg13_hv_nmos w=2u l=10u ng=1
+xmo2a ib2 nbias vss vss sg13_hv_nmos w=2u l=10u ng=1 ; buffer at 2 uA, so it slews back from a 10 pF sample in time
+xmo2b ib2 nbias vss vss sg13_hv_nmos w=2u l=10u ng=1
 xmo3 ib3 nbias vss vss sg13_hv_nmos w=2u l=10u ng=1
 xmsu isu nbias vss vss sg13_hv_nmos w=0.5u l=10u ng=1 ; 0.25 uA, so the core start-up releases near a fifth of the PTAT current
 
