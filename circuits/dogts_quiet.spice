@@ -36,9 +36,12 @@ xcqb quietb vss cap_cmim w=55u l=55u
 * and for 20 to 30 us after ENH rises, on an RC delay, and let go gradually
 * as the delay node passes VDDA less a threshold. On a supply ramp with EN high the
 * delay node follows ENH, so the bypasses hold only on ramps faster than about 20 us.
-xrd1 enh rd1 vss rhigh w=0.5e-6 l=37e-6 b=16 ; 5.7 Mohm and 1.9 pF, about 11 us
-xrd2 rd1 rd2 vss rhigh w=0.5e-6 l=37e-6 b=16
-xrd3 rd2 late vss rhigh w=0.5e-6 l=37e-6 b=16
+xrd1 enh rd1 vss rhigh w=0.5e-6 l=39e-6 b=7 ; 5.6 Mohm and 1.9 pF, about 11 us
+xrd2 rd1 rd2 vss rhigh w=0.5e-6 l=39e-6 b=7
+xrd3 rd2 rd3 vss rhigh w=0.5e-6 l=39e-6 b=7
+xrd4 rd3 rd4 vss rhigh w=0.5e-6 l=39e-6 b=7
+xrd5 rd4 rd5 vss rhigh w=0.5e-6 l=39e-6 b=7
+xrd6 rd5 late vss rhigh w=0.5e-6 l=39e-6 b=7
 xcd late vss cap_cmim w=36u l=36u
 xnd late enhb vss vss sg13_hv_nmos w=1u l=1u ng=1 ; clears the delay at once on a disable
 xpba quieta late vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
