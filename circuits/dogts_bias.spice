@@ -43,6 +43,8 @@ xmdnd dn3 ncas vss vss sg13_hv_nmos w=4u l=10u ng=1
 * carries about a third of its 2 uA, sense stays low and start opens the multiplier.
 * Nothing is latched, and the pull-down side is the weak one, so a gmin that ngspice
 * steps through only holds the start-up on longer (a latch here made the stepping fail).
+* Sense rests at VSS while disabled and start is a NOR of sense and ENHB, so the start-up
+* fires at the enable edge, not after sense has discharged through the 2.7 Mohm.
 xmsc1 sense pbias vdda vdda sg13_hv_pmos w=4u l=4u ng=1
 xmsc2 sense pbias vdda vdda sg13_hv_pmos w=4u l=4u ng=1
 xrsd1 sense rsd1 vss rhigh w=0.5e-6 l=206e-6
@@ -50,11 +52,13 @@ xrsd2 rsd1 rsd2 vss rhigh w=0.5e-6 l=206e-6
 xrsd3 rsd2 rsd3 vss rhigh w=0.5e-6 l=206e-6
 xrsd4 rsd3 rsd4 vss rhigh w=0.5e-6 l=206e-6
 xmsw rsd4 enh vss vss sg13_hv_nmos w=1u l=1u ng=1 ; gate sees VDDA
-xmsp start sense vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
+xmsp start sense sn vdda sg13_hv_pmos w=1u l=0.5u ng=1
+xmsq sn enhb vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
 xmsn start sense vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+xmsm start enhb vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ; gate sees VDDA
 xmsi pbias start nbias vss sg13_hv_nmos w=1u l=1u ng=1 ; gate sees VDDA
 xmsj pcas start nbias vss sg13_hv_nmos w=1u l=1u ng=1 ; opens the PMOS cascodes too
-xmsoff sense enh vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 ; start held low while disabled
+xmsoff sense enhb vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ; gate sees VDDA
 
 * power-down
 xmoffp pbias enh vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1

@@ -347,11 +347,11 @@ The macro in an integrator's simulation
 
 An integrator runs the macro inside a radio's top level, from ngspice's ordinary operating point, with ngspice's own options and without node shunts. With EN tied high that operating point did not converge on the previous landing: the first Newton iteration ended in NaN, gmin stepping and source stepping failed, and ngspice's last rung, a 1 us transient, started from the NaN state and stopped. Three things in the circuit made the stepping fail, and we found each by lowering a conductance from every node to VSS in small steps and watching which nodes ran away (``doc/failures.rst``).
 
-* The bias start-up's latch is a regenerative loop, and it folded as the gmin fell (tt). The start-up now has no latch. A copy of the running bias (2 uA at the nominal point) pulls the node ``sense`` up against 2.7 Mohm of rhigh switched to VSS, and an inverter of ``sense`` drives the two injectors into the multiplier. Until the copy carries about a third of its current, the multiplier is pulled on. The weak side of the comparison pulls towards VSS, as a gmin does, so the stepping only holds the start-up on longer. Once released, ``start`` sits at VSS and the injectors leak femtoamps (``benches/blocks/bias.sp``, ``i_inject_na``). The copy's 1.1 uA flows at all times.
+* The bias start-up's latch is a regenerative loop, and it folded as the gmin fell (tt). The start-up now has no latch. A copy of the running bias (2 uA at the nominal point) pulls the node ``sense`` up against 2.7 Mohm of rhigh switched to VSS, and ``start``, a NOR of ``sense`` and ENHB, drives the two injectors into the multiplier. Until the copy carries about a third of its current, the multiplier is pulled on. ``sense`` rests at VSS while disabled, so the start-up fires at the enable edge. The weak side of the comparison pulls towards VSS, as a gmin does, so the stepping only holds the start-up on longer. Once released, ``start`` sits at VSS and the injectors leak femtoamps (``benches/blocks/bias.sp``, ``i_inject_na``). The copy's 1.1 uA flows at all times.
 * The multiplier's two cascode biases ran at 0.5 uA, which a gmin of 1.6e-8 S starved at ss_cold, so the multiplier's NMOS cascode stayed off while the start-up had already let go. They now run at 2 uA (3 uA more in all).
 * Under the gmin, the level shifter's buffered enable sagged to 0.77 V at ss and -40 C, and its cross-coupled latch settled disabled. The pull-down that sets the shifter now takes EN itself.
 
-Each change costs supply current (the bias block draws 7.1 uA at tt against 3.0 uA before) but no accuracy: the reference current changes by 0.14 % and the start-up settles 1.7 to 1.8 us after an enable instead of 1.3 us (``benches/blocks/bias.sp`` at tt, ss_cold and ff_hot, ``scripts/spice_run.py``, schematic). After a 1 ms dip to 0.2 V with EN high, VOUT is within 0.4 mV of its final value 6.8 us (ss_cold) and 2.2 us (ff_hot) after a 100 us return ends, and before a 1 ms return ends (``benches/blocks/brownout.sp``, schematic, ``scripts/spice_run.py``).
+Each change costs supply current (the bias block draws 7.1 uA at tt against 3.0 uA before) but no accuracy: the reference current changes by 0.14 % and the start-up settles 1.6 to 1.8 us after an enable instead of 1.3 us (``benches/blocks/bias.sp`` at tt, ss_cold and ff_hot, ``scripts/spice_run.py``, schematic). After a 1 ms dip to 0.2 V with EN high, VOUT is within 0.4 mV of its final value 6.8 us (ss_cold) and 2.2 us (ff_hot) after a 100 us return ends, and before a 1 ms return ends (``benches/blocks/brownout.sp``, schematic, ``scripts/spice_run.py``).
 
 ``benches/op_enabled.sp`` runs ngspice's ordinary operating point of the enabled macro with ngspice's default options, 10 pF behind 500 ohm and no shunts, then a 40 us transient operating point with the benches' options as the reference, and 20 us of transient after it. Rows op_enabled (VOUT within 0.4 mV of the reference), op_enabled_current (the VDDA current within 2 %) and op_transient_settled (VOUT moves less than 0.4 mV in the 20 us) hold at the three corners (``signoff run``, core extracted) and at the eight crossings (``signoff/dogts_crossings.toml``, schematic). The operating point converges by dynamic gmin stepping everywhere it was run.
 

@@ -155,3 +155,19 @@ The architecture was reviewed twice before design work, against the requirements
      - correction
      - The design note says so. On a 100 us ramp the pairs' sources run up to about 0.5 V ahead of their wells, limited by the tail sources, and the output recovers.
      - Row ramp_recovery; the startup bench prints well_forward_mv.
+   * - Finding 32: with EN tied high and no shunts, ngspice's default operating point (iteration, gmin and source stepping, its 1 us transient fallback) ends with every node NaN at tt once the core's npn13G2 carry self-heating, and a VDDA starting from 1.0 V fails at several corners. With VDDA at 0 V and VDDD up it fails at sf, -40 C.
+     - serious for integration
+     - Three circuit causes made the stepping fail, each found by stepping a conductance to VSS by hand: the bias start-up latch folded (tt), the multiplier's 0.5 uA cascode biases starved (ss_cold), and the level shifter latched disabled under a sagging buffered enable (ss, -40 C). The start-up is now a copy of the running bias against 2.7 Mohm with no latch, the cascode biases run at 2 uA, and the shifter's pull-down takes EN itself. The residue depends on the stepping's path, which the npn13G2's self-heating node can turn NaN, so the datasheet gives a 40 us transient operating point for analyses with the sensor on. With VDDA at 0 V the operating point still fails at sf and ff, 3.6 V, -40 C (a 'tool:' row of ``signoff/pending`` with what was seen). The 1.0 V case has no row: it converged at 7 of 12 corners and crossings tried (scratch decks on the schematic, before the quiet rails were resized).
+     - Rows op_enabled, op_enabled_current and op_transient_settled at every corner (``benches/op_enabled.sp``, core extracted) and crossing_op_enabled, crossing_op_enabled_current at the eight crossings (schematic); rows unpowered_vddd_current (every corner) and crossing_unpowered_vddd_current (every crossing) on ``benches/op_unpowered.sp``, EN low and high.
+   * - Finding 33: the sample from 0 V takes 4.57 us at ss_cold (3.87 us before the quiet rails), with 0.19 V of overshoot; from 1.3 V it takes 1.5 to 1.85 us.
+     - moderate
+     - The buffer's recovery is slew-limited: its 2 uA tail slews 5.4 pF of Cc and its ten 1 uA output units charge the 10 pF. The buffer's bias sink is now two 2/10 um units (2 uA), which doubles both, and the second stage's gm with them, so the buffer's margin rose.
+     - Row acquisition (5 us, at every corner); the sample bench also prints the acquisition from 1.3 V and the kick on the buffer's well rail. Rows phase_margin_buffer and the psrr rows.
+   * - Finding 34: the select lines cannot share the pair-well rail.
+     - serious for the precision mode
+     - Taken into the plan of the precision mode, which is built later.
+     - Not yet covered; the precision mode's circuit brings its select rail and the rows on it.
+   * - Finding 35: the quiet rails are half the drawn core (two 10 pF rails and a 3 pF delay of cap_cmim, about 15,500 um2 of capacitor).
+     - moderate, for the drawn macro
+     - Each rail is 12.8 Mohm of rhigh in nine serpentines and 4.5 pF of cap_cmim (2.4 kHz), where the rhigh and cap_cmim areas of a rail are about equal, and the bypass delay is 5.7 Mohm and 1.9 pF. The capacitor area falls to about 7,300 um2 (design note, Supply rejection).
+     - The psrr rows, ripple_shift_1meg, startup_fast, ramp_recovery, the settle rows and vdet_recover_* at every corner.

@@ -229,3 +229,8 @@ Transient fallback after a NaN
 ------------------------------
 
 ngspice's last rung, a 1 us transient operating point, did not rescue the enabled macro. After a first iteration that ended in NaN it starts from that state and stops at once ('timestep too small' on the detector's Q1). Started from zero (``optran 0 0 0 10n 1u 0``) it runs, but 1 us is too short for the macro: VOUT was 0.56 V at tt against 0.898 V settled. The operating point therefore has to come from the stepping. The NaN itself comes from the npn13G2's self-heating node, and ngspice's limiter replaces a NaN there only the first time in a process.
+
+Late bias start-up and a NaN at the enable
+------------------------------------------
+
+In that first form ``sense`` rested at VDDA while disabled and had to discharge through the 2.7 Mohm before ``start`` rose, about 110 ns after the enable. Meanwhile the core start-up's reference ``isu`` was kicked to -0.3 V by the enable edge and its injector drove Q1 hard, and three of the sign-off's power-up runs stopped on 'timestep too small' at Q1 after the npn13G2's self-heating node turned NaN (the line bench at tt and 2.6 V, two mismatch samples at tt and one model block run at ss_cold). Fix: ``sense`` rests at VSS while disabled and ``start`` is a NOR of ``sense`` and ENHB, so the bias starts within a few nanoseconds of the enable. The line point that had stopped then ran through.

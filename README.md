@@ -84,12 +84,12 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst). What is not met stands 
 
 Two commands do all set-up:
 
-    make bench    # the main job: every sign-off bench at typical
+    make bench    # the main job: every sign-off bench at typical, side by side, without mismatch samples
     make test     # the tests: measurement code, model, datasheet, layout rules, sequencer
 
 Both create the Python environment build/venv from requirements.txt the first time, and put it first on PATH for the benches. `make bench` and CI need the project's sign-off tool, `signoff`, which judges every figure against the specification's locked limits (`signoff help`). Only its last line SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. `make test` first draws the core (`make layout`, which needs KLayout with the kit's PCells) and then runs the tests, among them our own measurement of the kit's LU.b and wide-metal rules on the drawn core and the sequencer's benches in Icarus.
 
-Other targets: `make model` runs the model without mismatch at the three corners and its agreement with the transistors, `make seq` the sequencer's bench and reset test, `make seq_flow` its OpenROAD flow, `make cosim_long` the whole circuit with the sequencer at 40 MHz over 1 ms ramps, `make ripple` 50 mV of VDDA ripple from 10 kHz to 10 MHz at the three corners and the rejection with the wells driven alone, `make datasheet` writes doc/datasheet.rst from the last sign-off run, `make signoff` runs the three configurations, `make gmid` writes the gm/Id tables in doc/gmid/, `make operating-points` the device tables in doc/operating_points/, and `make plots` the curves.
+Other targets: `make samples` runs the benches whose rows read mismatch samples (the model bench with the whole circuit's 30 samples, and the offset bench) at typical, `make model` runs the model without mismatch at the three corners and its agreement with the transistors, `make seq` the sequencer's bench and reset test, `make seq_flow` its OpenROAD flow, `make cosim_long` the whole circuit with the sequencer at 40 MHz over 1 ms ramps, `make ripple` 50 mV of VDDA ripple from 10 kHz to 10 MHz at the three corners and the rejection with the wells driven alone, `make datasheet` writes doc/datasheet.rst from the last sign-off run, `make signoff` runs the three configurations, `make gmid` writes the gm/Id tables in doc/gmid/, `make operating-points` the device tables in doc/operating_points/, and `make plots` the curves.
 
 The tools are ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic and Netgen (for sign-off's DRC, LVS and extraction), Icarus Verilog 13 (the sequencer's benches and ngspice's d_cosim), Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with the packages of requirements.txt, and `make`. `.ci/run` runs `make test` in a fresh environment, runs `signoff run` on every configuration in signoff/ side by side and prints the pending list.
 
