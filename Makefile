@@ -6,7 +6,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/dogts.toml
-BENCHES := temp line psrr op_enabled op_unpowered loop_force loop_buffer settle startup offset noise \
+BENCHES := temp line psrr op_enabled op_transient op_unpowered loop_force loop_buffer settle startup offset noise \
 	mismatch sample vdet model agreement cosim seq_bench seq_reset seq_flow
 SAMPLED := model offset
 CORNER ?= tt

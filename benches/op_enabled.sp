@@ -24,16 +24,13 @@ op
 let vout_op = v(vout)
 let idd_op = -i(vdda)
 
-* reference: a 40 us transient operating point with the benches' settings, and 20 us
-* of transient after it to show that it has settled
+* reference: a 40 us transient operating point with the benches' settings, which the
+* bench op_transient shows to be settled
 option method=gear reltol=1e-4 itl4=50
 optran 0 0 0 10n 40u 0
 op
 let vout_settled = v(vout)
 let idd_settled = -i(vdda)
-tran 100n 20u
-let drift = abs(v(vout) - op2.vout_settled)
-let drift_mv = 1000*vecmax(drift)
 
 let vout_op_v = op1.vout_op
 let error_mv = 1000*abs(op1.vout_op - op2.vout_settled)
@@ -43,7 +40,6 @@ let idd_error_pct = 100*abs(op1.idd_op/op2.idd_settled - 1)
 echo "vout_op_v = $&vout_op_v"
 echo "vout_settled_v = $&vout_settled_v"
 echo "error_mv = $&error_mv"
-echo "drift_mv = $&drift_mv"
 echo "idd_op_ua = $&idd_op_ua"
 echo "idd_error_pct = $&idd_error_pct"
 .endc

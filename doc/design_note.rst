@@ -137,7 +137,7 @@ Gate stress: at ff_hot, 31 of the 167 devices see more than 3.3 V on the gate, e
 Op-amp poles and zeros
 ----------------------
 
-``benches/blocks/opamp_poles.sp`` reads the small-signal values of the buffer at its operating point and derives the poles (schematic, ``scripts/spice_run.py`` at each corner). Each side of the input pair and each level of the load is two parallel halves, which the bench sums:
+``benches/blocks/opamp_poles.sp`` reads the small-signal values of the buffer at its operating point, biased at 2 uA from ib2 as in dogts_top, and derives the poles (schematic, ``scripts/spice_run.py`` at each corner). Each side of the input pair and each level of the load is two parallel halves, which the bench sums:
 
 .. list-table::
    :header-rows: 1
@@ -147,45 +147,45 @@ Op-amp poles and zeros
      - ss_cold
      - ff_hot
    * - gm1 / gm6 (uS)
-     - 25.7 / 157
-     - 24.8 / 147
-     - 28.8 / 171
+     - 47.3 / 249
+     - 45.5 / 231
+     - 52.5 / 270
    * - Cc (pF) / Rz (kohm)
      - 5.41 / 31.4
      - 5.95 / 34.2
      - 4.87 / 28.9
    * - C1 / CL (pF)
-     - 0.18 / 12.1
-     - 0.19 / 12.1
-     - 0.18 / 12.2
-   * - gm1/(2 pi Cc) (kHz)
-     - 757
-     - 662
-     - 941
+     - 0.19 / 12.4
+     - 0.19 / 12.4
+     - 0.18 / 12.5
+   * - gm1/(2 pi Cc) (MHz)
+     - 1.39
+     - 1.22
+     - 1.72
    * - p1 (Hz)
-     - 5.8
-     - 4.8
-     - 9.0
+     - 11.2
+     - 9.3
+     - 18.7
    * - p2 (MHz)
-     - 1.98
-     - 1.84
-     - 2.13
+     - 3.05
+     - 2.82
+     - 3.26
    * - left-half-plane zero (MHz)
-     - 1.17
-     - 0.98
-     - 1.42
+     - 1.07
+     - 0.89
+     - 1.30
    * - Rz pole (MHz)
-     - 28
-     - 25
-     - 31
+     - 27
+     - 24
+     - 30
    * - mirror doublet, pole / zero (MHz)
-     - 0.64 / 1.28
-     - 0.70 / 1.41
-     - 0.53 / 1.06
+     - 0.92 / 1.84
+     - 1.03 / 2.05
+     - 0.76 / 1.52
 
-Rz is larger than (1 + CL/Cc)/gm6 (21 kohm), which puts the zero slightly below p2 and leaves margin for the spread of Rz against Cc. At the measured crossing of 576 kHz (tt) these give -16 degrees from p2, +26 from the zero, -1 from the Rz pole and -18 from the doublet, so about 81 degrees of margin. The loop bench measures 73 degrees. The estimate leaves out the input pole of the 170 kohm R2 with the pair's gate capacitance, and the replica for the load's gm runs at 1 uA at every corner.
+The buffer runs at twice the forcing amplifier's current (ADC sample, below), so gm1 and gm6 are nearly twice what they are in the forcing loop. Rz is well above (1 + CL/Cc)/gm6 (13 kohm at tt), which puts the zero at a third of p2, where it cancels much of the phase of p2 and the doublet. At the measured crossing of 934 kHz (tt, buffer loop bench) these give -17 degrees from p2, +41 from the zero, -2 from the Rz pole and -19 from the doublet, so about 93 degrees of margin. The loop bench measures 77 degrees. The estimate leaves out the input pole of the 170 kohm R2 with the pair's gate capacitance, which matters more at the higher crossing.
 
-The nulling resistor sets the margin. ``scripts/rz_sweep.py`` runs the buffer loop bench with Rz written as 0 to 24 rppd units, and open, at ss_cold and at tt and -40 C (schematic, ``doc/rz_sweep.csv``, ``doc/plots/rz_margin.png``). The margin rises from 43.4 and 40.5 degrees with no Rz to 76.2 and 72.9 degrees at the chosen 12 units, and it passes 55 degrees near 4 units at ss_cold and 5 units at tt, -40 C. With Rz open, Cc hangs on one unit and the buffer oscillates between 0.36 and 0.92 V. The bench's operating point then lands somewhere in that cycle, and the loop gain has no crossing at ss_cold and a margin of -2 degrees at tt, -40 C. That case is the planted fault ``rz_open``.
+The nulling resistor sets the margin. ``scripts/rz_sweep.py`` runs the buffer loop bench with Rz written as 0 to 24 rppd units, and open, at ss_cold and at tt and -40 C (schematic, ``doc/rz_sweep.csv``, ``doc/plots/rz_margin.png``). With the buffer at 2 uA the margin rises from 35.3 and 32.4 degrees with no Rz to 81.3 and 77.2 degrees at the chosen 12 units, and it passes 55 degrees near 5 units at ss_cold and 6 units at tt, -40 C. With Rz open, Cc hangs on one unit and the bench's operating point lands somewhere in an oscillation, so the margin it reads is meaningless: 27.0 degrees at ss_cold and a crossing it places at 378 degrees at tt, -40 C. That case is the planted fault ``rz_open``.
 
 Loops
 -----
@@ -353,9 +353,9 @@ An integrator runs the macro inside a radio's top level, from ngspice's ordinary
 
 Each change costs supply current (the bias block draws 7.1 uA at tt against 3.0 uA before) but no accuracy: the reference current changes by 0.14 % and the start-up settles 1.6 to 1.8 us after an enable instead of 1.3 us (``benches/blocks/bias.sp`` at tt, ss_cold and ff_hot, ``scripts/spice_run.py``, schematic). After a 1 ms dip to 0.2 V with EN high, VOUT is within 0.4 mV of its final value 6.8 us (ss_cold) and 2.2 us (ff_hot) after a 100 us return ends, and before a 1 ms return ends (``benches/blocks/brownout.sp``, schematic, ``scripts/spice_run.py``).
 
-``benches/op_enabled.sp`` runs ngspice's ordinary operating point of the enabled macro with ngspice's default options, 10 pF behind 500 ohm and no shunts, then a 40 us transient operating point with the benches' options as the reference, and 20 us of transient after it. Rows op_enabled (VOUT within 0.4 mV of the reference), op_enabled_current (the VDDA current within 2 %) and op_transient_settled (VOUT moves less than 0.4 mV in the 20 us) hold at the three corners (``signoff run``, core extracted) and at the eight crossings (``signoff/dogts_crossings.toml``, schematic). The operating point converges by dynamic gmin stepping everywhere it was run.
+``benches/op_enabled.sp`` runs ngspice's ordinary operating point of the enabled macro with ngspice's default options, 10 pF behind 500 ohm and no shunts, and then a 40 us transient operating point with the benches' options as the reference. Row op_enabled holds VOUT within 0.4 mV of the reference and row op_enabled_current the VDDA current within 2 %. Both are met at tt and ff_hot (``signoff run``, core extracted) and at the eight crossings (``signoff/dogts_crossings.toml``, schematic), where the operating point converges by dynamic gmin stepping. At ss_cold it does not converge, and both rows stand in ``signoff/pending``.
 
-It still depends on the path that the stepping takes, which no circuit can make robust. The kit's npn13G2 carries a self-heating node, and at some Newton iterates it turns NaN ('The temperature limiting function received NaN'). With the core's self-heating turned off in a scratch copy of the schematic, the stepping completed at the four corners tried (tt, ss_cold, ff_hot, sf at 3.6 V and -40 C); with it on, a netlist of this circuit that differed only in the start-up's node and device names and their order failed at ss_cold. An integrator who needs a robust operating point with the sensor on (for an .op or .ac) should take it from a transient: ``optran 0 0 0 10n 40u 0`` before the analysis. Our psrr, loop and noise benches do exactly that, and row op_transient_settled shows that 40 us suffices. The datasheet gives the settings.
+There the stepping fails on a smooth path. It stops at 7.17e-8 S after the npn13G2's self-heating limiter has reported a NaN ('The temperature limiting function received NaN'), while the operating points with 8e-8 and 6.5e-8 S, reached by the stepping with those values as its target, both exist and differ by less than 0.1 V. Where it fails has moved with changes that leave the circuit's function alone: during this work a netlist that differed only in the start-up's node and device names failed at ss_cold on the schematic, and the quiet rails' resistor split and the start-up's enable gate each moved the extracted run at ss_cold between converging, ending in ngspice's 1 us transient fallback with the supply current 41 % off, and failing. With the core's self-heating off in a scratch copy of the schematic, the stepping still stopped once on a smooth path at ss_cold. We found no further circuit cause. An integrator who needs an operating point with the sensor on (for an .op, .ac or .noise) should take it from a transient: ``optran 0 0 0 10n 40u 0`` before the analysis. ``benches/op_transient.sp`` does exactly that and runs 20 us of transient after it, and row op_transient_settled (VOUT moves less than 0.4 mV) holds at every corner and crossing. Our psrr, loop and noise benches take their operating points the same way. The datasheet gives the settings.
 
 With VDDA at 0 V and VDDD up, as at the first point of a transient that ramps VDDA from zero, ``benches/op_unpowered.sp`` runs the ordinary operating point with EN low and high. VDDD draws under 1 nA (row unpowered_vddd_current at the three corners). At sf and ff, 3.6 V and -40 C the operating point does not converge (``signoff/dogts_crossings.toml``, row crossing_unpowered_vddd_current, in ``signoff/pending``). There the first iteration ends in NaN at the node EN although no device is biased (the core's self-heating was off in that test), and dynamic gmin stepping stops at 5.3e-6 S while the solutions at 5.2e-6 and 5.34e-6 S, reached directly, both exist and differ by less than 60 mV, so the circuit's own path has no fold there. Without the detector block the same operating point converges at the first iteration, but removing any one of its parts does not help, so we found no circuit cause. A transient operating point (``optran 0 0 0 10n 10u 0``) converges there.
 

@@ -234,3 +234,28 @@ Late bias start-up and a NaN at the enable
 ------------------------------------------
 
 In that first form ``sense`` rested at VDDA while disabled and had to discharge through the 2.7 Mohm before ``start`` rose, about 110 ns after the enable. Meanwhile the core start-up's reference ``isu`` was kicked to -0.3 V by the enable edge and its injector drove Q1 hard, and three of the sign-off's power-up runs stopped on 'timestep too small' at Q1 after the npn13G2's self-heating node turned NaN (the line bench at tt and 2.6 V, two mismatch samples at tt and one model block run at ss_cold). Fix: ``sense`` rests at VSS while disabled and ``start`` is a NOR of ``sense`` and ENHB, so the bias starts within a few nanoseconds of the enable. The line point that had stopped then ran through.
+
+Slow acquisition after the quiet rails
+--------------------------------------
+
+A 10 pF sample from 0 V took 4.57 us at ss_cold to come within 0.4 mV (3.87 us before the rails). The sample pulls VOUT down to 0.10 to 0.17 V, and the buffer slews back at about 0.5 V/us, set by its 10 uA output stage into 10 pF and Cc, then overshoots by about 0.19 V while its 2 uA tail brings the second stage's gate back. The kick also reaches the buffer's well rail and, through the pair's gate-to-well capacitance, VOUTC, which recovers through R2 in about 0.45 us. With the well on VDDA the time was 3.86 us. Fix: the buffer's bias sink is two 2/10 um units (2 uA), which doubles the tail and the output stage: 2.24 to 2.49 us at the three corners. 1.5 uA left 3.35 us at ss_cold.
+
+Smaller rails at the old buffer current
+---------------------------------------
+
+Rails of 4.2 pF with the buffer at 1 uA took 4.79 us to acquire at ss_cold, because the sample's kick on the smaller rail doubled to about 0.16 V. Fix: the rails and the buffer's current were sized together.
+
+Rejection at 1 MHz after the faster buffer
+------------------------------------------
+
+With the buffer at 2 uA the rejection at 1 MHz fell from 42 to 48 dB to 34 to 37 dB. VOUTC itself carries about -33 dB of VDDA at 1 MHz, which the slower buffer filtered by about 10 dB. A 1 pF capacitor from ib2 to VDDA did not help. Accepted: the row asks for 20 dB.
+
+Self-heating stops with single rhigh instances
+---------------------------------------------
+
+Rails written as one long rhigh instance each, and variants with 53 and 54 um capacitors or a three-unit delay, were electrically the same but stopped on 'timestep too small' at a core or detector npn13G2 in some benches (temp at ss_cold, 5 C, 4.03 us; vdet at ss_cold, 526 us; vdet at ff, 3.6 V, -40 C, 283 us), and one failed the buffer loop bench's transient operating point at ss_cold. Fix: nine 1.43 Mohm serpentine units a rail, six for the delay, and 55 um capacitors, which ran every bench tried.
+
+The rail capacitor against MIM.g
+--------------------------------
+
+The old rails' 82 x 82 um cap_cmim breaks the kit's MIM.g rule (at most 5,625 um2 a device), which the kit's DRC confirmed on a test cell. The new 55 x 55 um capacitors keep under it.

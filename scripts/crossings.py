@@ -26,7 +26,7 @@ CROSSINGS = {
 # the whole circuit's benches, then each block's shortest one
 BENCHES = ["temp", "settle", "startup", "loop_force", "loop_buffer", "sample", "psrr",
            "blocks/bias", "blocks/opamp_poles", "blocks/lshift", "blocks/powerdown",
-           "blocks/vdet_trip", "vdet"]
+           "blocks/vdet_trip", "vdet", "op_enabled", "op_unpowered"]
 POST = {"temp": ["-m", "dogts.measure", "temp", "{out}/temp.raw", "--vector", "vout"]}
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 # a run that stops, an ngspice error or a measure that finds nothing; singular-matrix

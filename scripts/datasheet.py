@@ -1279,24 +1279,28 @@ class Datasheet:
         parts = []
         for runs, row in ((self.main, "op_enabled"), (crossings, "crossing_op_enabled")):
             result = runs.result("op_enabled.error_mv", row=row)
-            if result.measured:
+            names = [corner["name"] for corner in runs.config.corners]
+            measured = [name for name in names if result.at(name)]
+            missing = [name for name in names if name not in measured]
+            part = f"{literal(runs.config.command)}: "
+            if measured:
                 worst = max(result.values, key=lambda value: value.value)
-                parts.append(f"{number(worst.value)} mV at worst ({worst.where}, "
-                             f"{literal(runs.config.command)}, row {row} {result.status})")
-            else:
-                parts.append(f"row {row} {result.status_text()}")
-        text += (" gives a VOUT within 0.4 mV of the settled value (" + "; ".join(parts) + "). "
-                 "It converges by gmin stepping, and that stepping can meet a not-a-number value of the "
-                 "npn13G2's self-heating node on its way, which depends on the netlist around "
-                 "the macro. For an .op, .ac or .noise with the sensor on, take the operating "
-                 "point from a transient of 40 us:\n\n"
-                 "::\n\n"
-                 "   optran 0 0 0 10n 40u 0\n\n")
-        drift = self.get("op_enabled.drift_mv", unit="mV")
+                part += (f"within {number(worst.value)} mV at {', '.join(measured)}")
+            if missing:
+                part += ("; " if measured else "") + f"no operating point at {', '.join(missing)}"
+            part += f", row {row} {result.status}"
+            parts.append(part)
+        text += (" gives a VOUT close to the settled value where it converges (" +
+                 "; ".join(parts) + "). It converges by gmin stepping, and that stepping can "
+                 "fail on the way, after a not-a-number value of the npn13G2's self-heating "
+                 "node, in a way that depends on the netlist around the macro. For an .op, .ac or "
+                 ".noise with the sensor on, take the operating point from a transient of 40 us:"
+                 "\n\n::\n\n   optran 0 0 0 10n 40u 0\n\n")
+        drift = self.get("op_transient.drift_mv", unit="mV")
         if drift.measured:
             text += (f"VOUT then moves by at most {number(max(v.value for v in drift.values))} mV "
-                     f"over the next 20 us (row op_transient_settled, op_enabled bench, "
-                     f"{self.origin('op_enabled')}), and the psrr, loop and noise benches take "
+                     f"over the next 20 us (row op_transient_settled, op_transient bench, "
+                     f"{self.origin('op_transient')}), and the psrr, loop and noise benches take "
                      f"their operating points this way. ")
         unpowered = self.get("op_unpowered.vddd_current_na", unit="nA")
         crossing = crossings.result("op_unpowered.vddd_current_na",
@@ -1308,7 +1312,8 @@ class Datasheet:
                      f"{number(max(v.value for v in unpowered.values))} nA (row "
                      f"unpowered_vddd_current, EN low and high)")
         text += (". At sf and ff, 3.6 V and -40 C ngspice's ordinary operating point of that "
-                 f"state fails (row crossing_unpowered_vddd_current {crossing.status_text()}); "
+                 f"state fails (row crossing_unpowered_vddd_current {crossing.status}"
+                 f"{', in the pending list' if crossing.pending else ''}); "
                  "start such a transient with a transient operating point "
                  "(``optran 0 0 0 10n 10u 0``) or with uic.\n\n")
         return text

@@ -6,13 +6,13 @@ vdda vdda 0 {vdd}
 venh enhsrc 0 {vdd}
 renh enhsrc enh 2k
 xbias enh 0 ib1 ib2 ib3 isu vdda 0 dogts_bias
-vib2 vdda ib2 0
+vib1 vdda ib1 0
 vib3 vdda ib3 0
 visu vdda isu 0
 bvoutc voutc 0 v=3.0e-3*(temper+273.15)
 xr2 voutc inp 0 rppd w=2e-6 l=1300e-6
 xquiet vquiet spare enh 0 vdda 0 dogts_quiet
-xamp inp out out ib1 enh vquiet vdda 0 dogts_opamp
+xamp inp out out ib2 enh vquiet vdda 0 dogts_opamp
 xhold out 0 0 0 sg13_hv_nmos w=2e-6 l=0.5e-6
 rswitch out adc 500
 cadc adc 0 10p
@@ -33,8 +33,8 @@ xrz11 q10 q11 0 rppd w=2e-6 l=20e-6
 xrz12 q11 0 0 rppd w=2e-6 l=20e-6
 vcc ccp 0 dc 0 ac 1
 
-* replica of one side of the first-stage load at 1 uA, for the stack's gm
-istack 0 sa dc 1u ac 1
+* replica of one side of the first-stage load at 2 uA, as in the buffer, for the stack's gm
+istack 0 sa dc 2u ac 1
 xsa sa sa sb 0 sg13_hv_nmos w=12u l=10u
 xsb sb sa sc 0 sg13_hv_nmos w=12u l=10u
 xsc sc sa 0 0 sg13_hv_nmos w=12u l=10u
