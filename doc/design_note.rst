@@ -13,8 +13,8 @@ Blocks and currents
      - Contents
      - Current at tt, 3.0 V, 27 C (run)
    * - dogts_bias
-     - cascoded beta-multiplier, rppd 145 kohm, latched start-up, four sinks (1, 1, 1 and 0.25 uA)
-     - 3.0 uA in its own branches (``benches/blocks/bias.sp``)
+     - cascoded beta-multiplier, rppd 145 kohm, start-up without a latch, sinks of 1 uA (forcing amplifier), 2 uA (buffer), 1 uA (mirror) and 0.25 uA
+     - 7.1 uA in its own branches (``benches/blocks/bias.sp``)
    * - dogts_core
      - Q1, eight Q2, R1 (4 rppd + 4 rsil), R2 (69 rppd units), Re (6 units), forcing amplifier; drawn
      - 2 x 5.0 uA in the npn branches (``scripts/op_report.py``)
@@ -25,7 +25,7 @@ Blocks and currents
      - PMOS-input two-stage Miller op-amp, Cc 5.4 pF cap_cmim, Rz 31 kohm rppd
      - 13.0 uA each (``scripts/op_report.py``)
    * - dogts_quiet
-     - the input pairs' well rails, each VDDA through 6 Mohm of rhigh with 10 pF of cap_cmim, a delayed bypass and a ramp clamp
+     - the input pairs' well rails, each VDDA through 12.8 Mohm of rhigh with 4.5 pF of cap_cmim, a delayed bypass and a ramp clamp
      - leakage only
    * - dogts_vdet
      - VDDA detector with its own 1:8 npn13G2 pair and rhigh ratios, hysteresis, ACK gate on VDDD
@@ -227,9 +227,11 @@ The first was VG. The mirror's sources have their sources on VDDA, so their curr
 
 The transconductor and the diode scale the forcing loop's gain by gm_t/gm_d and add a pole at VG, gm_d over the capacitance of the four PMOS gates and the transconductor's drain. At tt gm_d is 24.8 uS (gm/Id 4.98 at 4.98 uA) and the pole lies at 1.19 MHz, so the node carries about 3.3 pF. The transfer from VCTL to VG with the loop opened gives a DC ratio of 1.17, 1.10 and 1.20 and a pole at 1.19, 1.16 and 1.19 MHz at tt, ss_cold and ff_hot (a scratch copy of ``benches/loop_force.sp`` that reads VG, run with ``scripts/spice_run.py``, schematic), about six times the loop's crossing. A 10/2 um transconductor would have doubled it and left about 50 degrees at ff_hot, so the transconductor is long.
 
-The second path was the input pairs' n-wells. In weak inversion most of a pair device's gate capacitance is to its well, about 1.8 pF an input. With the wells on VDDA that capacitance injects the supply into VOUTC, which sits on R2 (180 kohm), and into VA and VB. Driven alone, each well reaches VOUT at about -34 dB at 10 kHz and -14 dB at 100 kHz, with opposite signs for the two amplifiers (``benches/blocks/psrr_paths.sp``, ``make ripple``, schematic). dogts_quiet therefore puts each pair's well on its own rail, VDDA through 6 Mohm of rhigh with 10 pF of cap_cmim (2.7 kHz). The rails carry only leakage, so at DC they are VDDA (13 to 18 mV below it at ff_hot), and neither loop moves at DC. Each pair has a rail of its own because a sample's kick on VOUT reaches the buffer's rail through the pair's inverting half, and on a shared rail it reached VA and VB too. The two rails are equal, so the two wells' paths partly cancel at low frequency, but each rail's filter alone takes about 12 dB off its path at 10 kHz.
+The second path was the input pairs' n-wells. In weak inversion most of a pair device's gate capacitance is to its well, about 1.8 pF an input. With the wells on VDDA that capacitance injects the supply into VOUTC, which sits on R2 (180 kohm), and into VA and VB. Driven alone, each well reaches VOUT at about -34 dB at 10 kHz and -14 dB at 100 kHz, with opposite signs for the two amplifiers (``benches/blocks/psrr_paths.sp``, ``make ripple``, schematic). dogts_quiet therefore puts each pair's well on its own rail, VDDA through 12.8 Mohm of rhigh with 4.5 pF of cap_cmim (2.4 kHz; 1.5 kHz at ss_cold and 4.6 kHz at ff_hot). The rails carry only leakage, so at DC they are VDDA (at most about 60 mV below it, 4.5 nA through 12.8 Mohm at ff_hot), and neither loop moves at DC. Each pair has a rail of its own because a sample's kick on VOUT reaches the buffer's rail through the pair's inverting half, and on a shared rail it reached VA and VB too. The two rails are equal, so the two wells' paths partly cancel at low frequency, but each rail's filter alone takes about 12 dB off its path at 10 kHz.
 
-A rail that only has the RC would be slow. The amplifiers' start lifts a rail by up to 0.2 V, and the output moves by about 2 mV per volt of well while it returns. A bypass PMOS therefore holds each rail on VDDA while disabled and for 20 to 30 us after ENH rises, through a 4 Mohm and 3 pF delay that an NMOS clears at once on a disable. On a supply step with the bypass open, a PMOS diode holds each rail within about 0.9 V of VDDA. On a slower ramp with EN high (100 us and more) the delay node follows ENH, the bypass stays open and the wells lag. The pairs' sources then run up to about 0.5 V ahead of their wells, at most what the 2 uA tails deliver, and the output is within 0.070 mV of its final value 20 us after a 100 us ramp ends (row ramp_recovery). On a 1 us ramp the delay node lags, the bypass holds, and the wells stay within 13 mV of the sources (startup bench, schematic).
+A rail that only has the RC would be slow. The amplifiers' start lifts a rail by up to 0.2 V, and the output moves by about 2 mV per volt of well while it returns. A bypass PMOS therefore holds each rail on VDDA while disabled and for 20 to 30 us after ENH rises, through a 5.6 Mohm and 1.9 pF delay (about 11 us) that an NMOS clears at once on a disable. On a supply step with the bypass open, a PMOS diode holds each rail within about 0.9 V of VDDA. On a slower ramp with EN high (100 us and more) the delay node follows ENH, the bypass stays open and the wells lag. The pairs' sources then run up to about 0.5 V ahead of their wells, at most what the 2 uA tails deliver, and the output is within 0.070 mV of its final value 20 us after a 100 us ramp ends (row ramp_recovery). On a 1 us ramp the delay node lags, the bypass holds, and the wells stay within 13 mV of the sources (startup bench, schematic).
+
+The rails are sized for area. At a fixed corner a rail's area is smallest where its rhigh and its cap_cmim take about the same area: with rhigh at about 261 um2 a Mohm (a serpentine of 0.5 um stripes at a 0.68 um pitch, with its heads) the rail takes 8,700 um2 at 5.5 Mohm, 6,650 at 10, 6,510 at the chosen 12.8 and 7,610 at 22 Mohm, and the minimum is flat. Each rail is nine 1.43 Mohm serpentines (0.5/53 um, 8 bends) and a 55 x 55 um cap_cmim, 6,510 um2 in all, and the bypass delay six 0.94 Mohm serpentines with a 36 x 36 um cap_cmim, about 2,900 um2. The rails and delay need about 15,900 um2 (8,200 of rhigh, 7,700 of capacitor with its Metal5 enclosure) against about 19,500 before, and about half the capacitor. The old 82 x 82 um capacitors also broke the kit's MIM.g rule (at most 5,625 um2 a device), which the kit's DRC showed on a test cell. A rhigh serpentine drawn under its cap_cmim passed the kit's DRC on its device layers, which would bring the rails and delay to about 8,200 um2; that arrangement's wiring and extraction are not checked. The areas come from the kit's PCell outlines in KLayout; the rails are not drawn yet. A higher corner would save more, but at 100 kHz the wells' path is -14 dB and the row holds by about 9 dB, so the corner stays.
 
 The rejection at VOUT (``benches/psrr.sp``, small signal at the operating point, and a transient with 50 mV at 1 MHz on the 10 pF behind 500 ohm; ``signoff run``, core extracted):
 
@@ -308,7 +310,7 @@ With VG referred to VDDA the start is faster than in the previous landing (9.3 t
 
 After a 10 us supply ramp with EN high, the output at 50 us is within 0.3 % of the ideal value at all three corners, with the ADC's switch closed or open (startup bench). During that ramp VG lags VDDA, so VOUTC overshoots to 2.3 V at ss_cold and 2.6 V at tt and settles 14 to 18 us after the ramp starts (schematic, ``scripts/spice_run.py``).
 
-Brown-out: ``benches/blocks/brownout.sp`` drops VDDA to 0.2 V for 1 ms with EN held high, which takes down the bias and the core, and brings it back in 100 us and in 1 ms. At ss_cold and ff_hot VOUT is within 0.4 mV of its final value 6.8 and 2.2 us after a 100 us return ends, and before a 1 ms return ends (schematic, ``scripts/spice_run.py``; the previous landing gave 4 us before the core's npn13G2 carried self-heating, and with it that circuit's run stopped on 'timestep too small' at a core npn13G2 at 1.12 and 1.18 ms). While VDDA still rises, VOUT follows it, which the sequencer must wait out (design review, case 14).
+Brown-out: ``benches/blocks/brownout.sp`` drops VDDA to 0.2 V for 1 ms with EN held high, which takes down the bias and the core, and brings it back in 100 us and in 1 ms. At ss_cold and ff_hot VOUT is within 0.4 mV of its final value 6.9 and 2.2 us after a 100 us return ends, and before a 1 ms return ends (schematic, ``scripts/spice_run.py``; the previous landing gave 4 us before the core's npn13G2 carried self-heating, and with it that circuit's run stopped on 'timestep too small' at a core npn13G2 at 1.12 and 1.18 ms). While VDDA still rises, VOUT follows it, which the sequencer must wait out (design review, case 14).
 
 Disabled operating point
 ------------------------
@@ -351,7 +353,7 @@ An integrator runs the macro inside a radio's top level, from ngspice's ordinary
 * The multiplier's two cascode biases ran at 0.5 uA, which a gmin of 1.6e-8 S starved at ss_cold, so the multiplier's NMOS cascode stayed off while the start-up had already let go. They now run at 2 uA (3 uA more in all).
 * Under the gmin, the level shifter's buffered enable sagged to 0.77 V at ss and -40 C, and its cross-coupled latch settled disabled. The pull-down that sets the shifter now takes EN itself.
 
-Each change costs supply current (the bias block draws 7.1 uA at tt against 3.0 uA before) but no accuracy: the reference current changes by 0.14 % and the start-up settles 1.6 to 1.8 us after an enable instead of 1.3 us (``benches/blocks/bias.sp`` at tt, ss_cold and ff_hot, ``scripts/spice_run.py``, schematic). After a 1 ms dip to 0.2 V with EN high, VOUT is within 0.4 mV of its final value 6.8 us (ss_cold) and 2.2 us (ff_hot) after a 100 us return ends, and before a 1 ms return ends (``benches/blocks/brownout.sp``, schematic, ``scripts/spice_run.py``).
+Each change costs supply current (the bias block draws 7.1 uA at tt against 3.0 uA before) but no accuracy: the reference current changes by 0.14 % and the start-up settles 1.6 to 1.8 us after an enable instead of 1.3 us (``benches/blocks/bias.sp`` at tt, ss_cold and ff_hot, ``scripts/spice_run.py``, schematic). After a 1 ms dip to 0.2 V with EN high, VOUT is within 0.4 mV of its final value 6.9 us (ss_cold) and 2.2 us (ff_hot) after a 100 us return ends, and before a 1 ms return ends (``benches/blocks/brownout.sp``, schematic, ``scripts/spice_run.py``).
 
 ``benches/op_enabled.sp`` runs ngspice's ordinary operating point of the enabled macro with ngspice's default options, 10 pF behind 500 ohm and no shunts, and then a 40 us transient operating point with the benches' options as the reference. Row op_enabled holds VOUT within 0.4 mV of the reference and row op_enabled_current the VDDA current within 2 %. Both are met at tt and ff_hot (``signoff run``, core extracted) and at the eight crossings (``signoff/dogts_crossings.toml``, schematic), where the operating point converges by dynamic gmin stepping. At ss_cold it does not converge, and both rows stand in ``signoff/pending``.
 
