@@ -46,7 +46,7 @@ let settle_us = 1e6*last_out
 
 * The buffer pair's well against its source. While a ramp with EN high is slow enough to
 * leave the bypasses of dogts_quiet off, the wells lag VDDA and the pairs' sources run
-* ahead of them, up to about 0.5 V on a 100 us ramp at ss_cold. The tail sources limit
+* ahead of them, up to about 0.3 V at ss_cold. The tail sources limit
 * what those junctions can carry, and the row is that the output recovers. Only the
 * buffer's tail is read, because the forcing amplifier's lies inside the drawn core,
 * whose extraction names it otherwise.

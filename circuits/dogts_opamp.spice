@@ -1,7 +1,8 @@
 * dogts_opamp: PMOS-input two-stage Miller op-amp, forcing amplifier and output buffer
 .subckt dogts_opamp inp inn out ib enh vquiet vdda vss
 
-* bias diode, 1 uA sunk by the bias block
+* bias diode, sunk by the bias block: 1 uA in the forcing amplifier, 2 uA in the buffer,
+* which scales every current below
 xpd   ib   ib vdda vdda sg13_hv_pmos w=4u l=5u ng=1    ; unit source, gm/Id 6, long for output resistance
 
 * tail, two units
@@ -50,10 +51,10 @@ xn3b2 s3a d1 s3b vss sg13_hv_nmos w=6u l=10u ng=1
 xn3c2 s3b d1 vss vss sg13_hv_nmos w=6u l=10u ng=1
 
 * second stage
-xn6 out x vss vss sg13_hv_nmos w=24u l=1u ng=3          ; gm 155 uS at 10 uA
+xn6 out x vss vss sg13_hv_nmos w=24u l=1u ng=3          ; gm 155 uS at 10 uA (forcing amplifier)
 
 * Miller capacitor and nulling resistor
-xcc x cz cap_cmim w=60u l=60u                           ; 5.4 pF, slew 2 uA / Cc = 0.37 V/us
+xcc x cz cap_cmim w=60u l=60u                           ; 5.4 pF, slew 2 uA / Cc = 0.37 V/us (forcing amplifier)
 xrz1  cz  rz1 vss rppd w=2e-6 l=20e-6                  ; 12 units, 31 kohm
 xrz2  rz1 rz2 vss rppd w=2e-6 l=20e-6
 xrz3  rz2 rz3 vss rppd w=2e-6 l=20e-6

@@ -23,7 +23,7 @@ Blocks and currents
      - 5.0 uA into R2 and 5.0 uA in the diode, 1 uA cascode bias, 0.25 uA start-up reference (``scripts/op_report.py``)
    * - dogts_opamp (x2)
      - PMOS-input two-stage Miller op-amp, Cc 5.4 pF cap_cmim, Rz 31 kohm rppd
-     - 13.0 uA each (``scripts/op_report.py``)
+     - 13 times its bias sink: 13.0 uA in the forcing amplifier (1 uA, ``scripts/op_report.py``), 26 uA in the buffer (2 uA)
    * - dogts_quiet
      - the input pairs' well rails, each VDDA through 12.8 Mohm of rhigh with 4.5 pF of cap_cmim, a delayed bypass and a ramp clamp
      - leakage only
@@ -37,7 +37,7 @@ Blocks and currents
      - instances, VOUT hold NMOS on VDDD, estimated wire loads on the nets outside the core
      -
 
-The supply current at tt is 56.7 uA (``signoff run``, settle bench, ``idd_ua``, core extracted). It is 40.5 uA at ss_cold and 88.1 uA at ff_hot (same run). The VG diode adds 5 uA to the 51.9 uA of the previous landing.
+The supply current at tt is 73.7 uA (``signoff run``, settle bench, ``idd_ua``, core extracted). It is 53.3 uA at ss_cold and 113.9 uA at ff_hot (same run).
 
 Curvature and the rsil section
 ------------------------------
@@ -79,22 +79,22 @@ On the whole circuit the temp bench gives (``signoff run signoff/dogts.toml``, c
    * - tt
      - 2.998
      - 0.071
-     - 0.78
+     - 0.79
    * - ss_cold
      - 2.989
      - 0.050 (not a row)
-     - 1.41
+     - 1.42
    * - ff_hot
      - 3.009
-     - 0.093 (not a row)
+     - 0.092 (not a row)
      - 0.39
 
-Each point of the temp bench starts from zero, ramps VDDD and VDDA in 1 and 2 us with the macro disabled, enables it at 4 us and reads the output 12 us later, as a user would enable it. The output moves by at most 3 uV between 10 and 12 us after the enable at any point of the three corners and three crossings (``drift_mv``, ``signoff sim`` of the temp bench, core extracted at the corners, schematic at the crossings). The previous landing read 40 us after an enable at 10 us; the shorter run takes a third of the time. At 12 us the quiet rails' bypass (Supply rejection) still holds the wells on VDDA; when it opens, 20 to 30 us after the enable, the output moves by up to 11 uV (0.004 C) at 125 C (mismatch deck at ff_hot, sample 20, core extracted, run to 60 us by hand with ngspice). Its largest step is 50 ns, the step that ran at every corner and crossing (Design failures, Self-heating NaN at the enable). The curves are in ``doc/plots/vout_temperature.png`` (schematic, ``scripts/design_plots.py``).
+Each point of the temp bench starts from zero, ramps VDDD and VDDA in 1 and 2 us with the macro disabled, enables it at 4 us and reads the output 12 us later, as a user would enable it. The output moves by at most 3 uV between 10 and 12 us after the enable at any point of the three corners, and 4 uV at the three crossings of the temp bench (``drift_mv``, ``signoff run``, core extracted at the corners, schematic at the crossings). The previous landing read 40 us after an enable at 10 us; the shorter run takes a third of the time. At 12 us the quiet rails' bypass (Supply rejection) still holds the wells on VDDA; when it opens, 20 to 30 us after the enable, the output moved by up to 11 uV (0.004 C) at 125 C (mismatch deck at ff_hot, sample 20, core extracted, run to 60 us by hand with ngspice, on the circuit before the buffer's bias was doubled and the rails resized; not run again). Its largest step is 50 ns, the step that ran at every corner and crossing (Design failures, Self-heating NaN at the enable). The datasheet's curve ``doc/plots/datasheet_vout.png`` comes from the same run.
 
 Operating points
 ----------------
 
-``scripts/op_report.py`` writes every MOS device's current, VGS, VDS, VDsat, margin and gm/Id, enabled and disabled, to ``doc/operating_points/CORNER.csv`` (generated files, schematic). The operating point is ngspice's transient op of 40 us at full supply, with 1 Tohm from every node to ground. Selected devices at tt, 3.0 V, 27 C:
+``scripts/op_report.py`` writes every MOS device's current, VGS, VDS, VDsat, margin and gm/Id, enabled and disabled, to ``doc/operating_points/CORNER.csv`` (generated files, schematic). The operating point is ngspice's transient op of 40 us at full supply, with 1 Tohm from every node to ground. Its last run predates the bias block's new start-up and cascode biases, the buffer's doubled bias and the resized rails (``doc/signoff_runs.rst``), and it was not run again, so its buffer and bias-block devices are out of date there: the buffer now carries twice the currents of the forcing amplifier. Selected devices of the forcing loop at tt, 3.0 V, 27 C:
 
 .. list-table::
    :header-rows: 1
@@ -107,10 +107,6 @@ Operating points
      - 0.50
      - 25.8
      - 0.99 / 1.12
-   * - buffer pair xbuf.xp1a/xp2a
-     - 0.50
-     - 25.8
-     - 1.02 / 1.14
    * - mirror sources xmir.xpa/xpb/xpo
      - 4.98
      - 4.97
@@ -119,11 +115,11 @@ Operating points
      - 4.98
      - 7.5
      - 1.36 / 1.32
-   * - second stages xcore.xamp.xn6 / xbuf.xn6
+   * - second stage xcore.xamp.xn6
      - 10.0
-     - 15.9 / 15.7
-     - 1.83 / 0.77
-   * - op-amp tails xpt1
+     - 15.9
+     - 1.83
+   * - forcing amplifier's tail xpt1
      - 1.00 per unit
      - 6.25
      - 0.88
@@ -190,7 +186,7 @@ The nulling resistor sets the margin. ``scripts/rz_sweep.py`` runs the buffer lo
 Loops
 -----
 
-Both loops are measured by Tian's method at the operating point, with the load of the product, from a 40 us transient op at 20 ns steps for the forcing loop and 10 ns for the buffer (``signoff run``, forcing amplifier extracted with the core, buffer schematic). The curves are in ``doc/plots/loop_gain.png`` (schematic).
+Both loops are measured by Tian's method at the operating point, with the load of the product, from a 40 us transient op at 20 ns steps for the forcing loop and 10 ns for the buffer (``signoff run``, forcing amplifier extracted with the core, buffer schematic). The curves are in the datasheet's ``doc/plots/datasheet_loops.png``, from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -201,22 +197,22 @@ Both loops are measured by Tian's method at the operating point, with the load o
      - buffer PM (deg)
      - buffer crossing (kHz)
    * - tt
-     - 69.5
-     - 221
-     - 69.2
-     - 549
+     - 71.5
+     - 211
+     - 77.0
+     - 933
    * - ss_cold
-     - 72.9
-     - 183
-     - 72.5
-     - 498
+     - 73.6
+     - 185
+     - 81.3
+     - 875
    * - ff_hot
-     - 64.7
+     - 65.8
      - 268
-     - 65.2
-     - 636
+     - 72.2
+     - 1039
 
-The forcing loop includes the positive feedback through Q1. The forcing amplifier now drives the transconductor's 100 um2 gate, and the loop carries the transconductor's gain over the diode's (1.10 to 1.20) and the pole at VG near 1.2 MHz (Supply rejection). Against the previous landing (83.4, 81.0 and 77.9 degrees, crossing at 140 to 216 kHz) the crossing is higher and the margin 8 to 13 degrees lower. The extracted core adds about 180 fF to VA and VB, of which about 130 fF each is the input pair's gate area that the kit's Magic extraction counts again as poly over NWell. The buffer's margin is 3.9 to 4.3 degrees below the previous landing's (73.1, 76.2 and 69.5 degrees); the one change in its loop is its pair's well, which sits on a quiet rail with 10 pF instead of VDDA.
+The forcing loop includes the positive feedback through Q1. The forcing amplifier drives the transconductor's 100 um2 gate, and the loop carries the transconductor's gain over the diode's (1.10 to 1.20) and the pole at VG near 1.2 MHz (Supply rejection). The extracted core adds about 180 fF to VA and VB, of which about 130 fF each is the input pair's gate area that the kit's Magic extraction counts again as poly over NWell. The buffer runs at twice the forcing amplifier's bias (ADC sample), so its gm1 and gm6 are nearly twice as large, its crossing lies near 1 MHz, and the zero of its nulling resistor keeps its margin above the forcing loop's (Op-amp poles and zeros).
 
 Supply rejection
 ----------------
@@ -229,9 +225,9 @@ The transconductor and the diode scale the forcing loop's gain by gm_t/gm_d and 
 
 The second path was the input pairs' n-wells. In weak inversion most of a pair device's gate capacitance is to its well, about 1.8 pF an input. With the wells on VDDA that capacitance injects the supply into VOUTC, which sits on R2 (180 kohm), and into VA and VB. Driven alone, each well reaches VOUT at about -34 dB at 10 kHz and -14 dB at 100 kHz, with opposite signs for the two amplifiers (``benches/blocks/psrr_paths.sp``, ``make ripple``, schematic). dogts_quiet therefore puts each pair's well on its own rail, VDDA through 12.8 Mohm of rhigh with 4.5 pF of cap_cmim (2.4 kHz; 1.5 kHz at ss_cold and 4.6 kHz at ff_hot). The rails carry only leakage, so at DC they are VDDA (at most about 60 mV below it, 4.5 nA through 12.8 Mohm at ff_hot), and neither loop moves at DC. Each pair has a rail of its own because a sample's kick on VOUT reaches the buffer's rail through the pair's inverting half, and on a shared rail it reached VA and VB too. The two rails are equal, so the two wells' paths partly cancel at low frequency, but each rail's filter alone takes about 12 dB off its path at 10 kHz.
 
-A rail that only has the RC would be slow. The amplifiers' start lifts a rail by up to 0.2 V, and the output moves by about 2 mV per volt of well while it returns. A bypass PMOS therefore holds each rail on VDDA while disabled and for 20 to 30 us after ENH rises, through a 5.6 Mohm and 1.9 pF delay (about 11 us) that an NMOS clears at once on a disable. On a supply step with the bypass open, a PMOS diode holds each rail within about 0.9 V of VDDA. On a slower ramp with EN high (100 us and more) the delay node follows ENH, the bypass stays open and the wells lag. The pairs' sources then run up to about 0.5 V ahead of their wells, at most what the 2 uA tails deliver, and the output is within 0.070 mV of its final value 20 us after a 100 us ramp ends (row ramp_recovery). On a 1 us ramp the delay node lags, the bypass holds, and the wells stay within 13 mV of the sources (startup bench, schematic).
+A rail that only has the RC would be slow. The amplifiers' start lifts a rail by up to 0.2 V, and the output moves by about 2 mV per volt of well while it returns. A bypass PMOS therefore holds each rail on VDDA while disabled and for 20 to 30 us after ENH rises, through a 5.6 Mohm and 1.9 pF delay (about 11 us) that an NMOS clears at once on a disable. On a supply step with the bypass open, a PMOS diode holds each rail within about 0.9 V of VDDA. On a slower ramp with EN high (100 us and more) the delay node follows ENH, the bypass stays open and the wells lag. The pairs' sources then run ahead of their wells, at most what the tails deliver, and the output is within 0.065 mV of its final value 20 us after a 100 us ramp ends (row ramp_recovery). On a 1 us ramp the delay node lags and the bypass holds. Over the 10 us, 1 us and 100 us ramps the buffer's source runs at most 0.23 to 0.28 V ahead of its well (startup bench, ``well_forward_mv``, ``signoff run``, core extracted).
 
-The rails are sized for area. At a fixed corner a rail's area is smallest where its rhigh and its cap_cmim take about the same area: with rhigh at about 261 um2 a Mohm (a serpentine of 0.5 um stripes at a 0.68 um pitch, with its heads) the rail takes 8,700 um2 at 5.5 Mohm, 6,650 at 10, 6,510 at the chosen 12.8 and 7,610 at 22 Mohm, and the minimum is flat. Each rail is nine 1.43 Mohm serpentines (0.5/53 um, 8 bends) and a 55 x 55 um cap_cmim, 6,510 um2 in all, and the bypass delay six 0.94 Mohm serpentines with a 36 x 36 um cap_cmim, about 2,900 um2. The rails and delay need about 15,900 um2 (8,200 of rhigh, 7,700 of capacitor with its Metal5 enclosure) against about 19,500 before, and about half the capacitor. The old 82 x 82 um capacitors also broke the kit's MIM.g rule (at most 5,625 um2 a device), which the kit's DRC showed on a test cell. A rhigh serpentine drawn under its cap_cmim passed the kit's DRC on its device layers, which would bring the rails and delay to about 8,200 um2; that arrangement's wiring and extraction are not checked. The areas come from the kit's PCell outlines in KLayout; the rails are not drawn yet. A higher corner would save more, but at 100 kHz the wells' path is -14 dB and the row holds by about 9 dB, so the corner stays.
+The rails are sized for area. At a fixed corner a rail's area is smallest where its rhigh and its cap_cmim take about the same area: with rhigh at about 261 um2 a Mohm (a serpentine of 0.5 um stripes at a 0.68 um pitch, with its heads) the rail takes 8,700 um2 at 5.5 Mohm, 6,650 at 10, 6,510 at the chosen 12.8 and 7,610 at 22 Mohm, and the minimum is flat. Each rail is nine 1.43 Mohm serpentines (0.5/53 um, 8 bends) and a 55 x 55 um cap_cmim, 6,510 um2 in all, and the bypass delay six 0.94 Mohm serpentines with a 36 x 36 um cap_cmim, about 2,900 um2. The rails and delay need about 15,900 um2 (8,200 of rhigh, 7,700 of capacitor with its Metal5 enclosure) against about 19,500 before, and about half the capacitor. The old 82 x 82 um capacitors also broke the kit's MIM.g rule (at most 5,625 um2 a device), which the kit's DRC showed on a test cell. A rhigh serpentine drawn under its cap_cmim passed the kit's DRC on its device layers, which would bring the rails and delay to about 8,200 um2; that arrangement's wiring and extraction are not checked. The areas come from the kit's PCell outlines in KLayout; the rails are not drawn yet. A higher corner would save more, but at 100 kHz the wells' path is -14 dB and the row holds by about 10 dB, so the corner stays.
 
 The rejection at VOUT (``benches/psrr.sp``, small signal at the operating point, and a transient with 50 mV at 1 MHz on the 10 pF behind 500 ohm; ``signoff run``, core extracted):
 
@@ -247,33 +243,33 @@ The rejection at VOUT (``benches/psrr.sp``, small signal at the operating point,
      - ripple on 10 pF, 50 mV at 1 MHz (mV pp)
      - mean shift (uV)
    * - tt
-     - 70.4
-     - 50.6
-     - 46.1
-     - 49.6
-     - 33.8 at 501
-     - 0.50
-     - -4.5
+     - 72.0
+     - 52.7
+     - 35.5
+     - 46.5
+     - 31.5 at 562
+     - 1.67
+     - -5.1
    * - ss_cold
-     - 68.7
-     - 48.3
-     - 48.2
-     - 49.1
-     - 34.6 at 447
-     - 0.39
-     - -6.8
+     - 70.3
+     - 50.2
+     - 36.8
+     - 45.7
+     - 31.9 at 501
+     - 1.45
+     - -7.5
    * - ff_hot
-     - 68.4
-     - 48.4
-     - 42.3
-     - 50.0
-     - 32.5 at 501
-     - 0.77
-     - -7.0
+     - 69.5
+     - 50.4
+     - 34.5
+     - 47.0
+     - 31.3 at 631
+     - 1.89
+     - -11.0
 
 The rows ask for 40 dB at 10 and 100 kHz, 20 dB at 1 and 10 MHz and a shift under 0.4 mV. Before the cure the same bench read a gain from VDDA to VOUT of about -12 dB at 10 kHz and +11 dB near 280 kHz, and a shift of -1.8 mV, at tt (schematic).
 
-The worst point lies between the rows' frequencies, near 450 to 500 kHz, where the buffer's loop gain has fallen and the rails' filters have not yet taken over. ``make ripple`` puts 50 mV of ripple at 10 kHz, 100 kHz, 1 MHz and 10 MHz on VDDA at the three corners (``doc/ripple_sweep.csv``, schematic): the sampled output carries at most 0.8 mV peak to peak (1 MHz, ff_hot) and its mean moves by at most 7 uV. The datasheet gives the curves.
+The worst point lies between the rows' frequencies, near 500 to 630 kHz, where the buffer's loop gain has fallen and the rails' filters have not yet taken over. 50 mV of ripple at 1 MHz leaves at most 1.9 mV peak to peak on the 10 pF and moves its mean by at most 11 uV. ``make ripple`` puts the same ripple at 10 kHz, 100 kHz, 1 MHz and 10 MHz on VDDA at the three corners (``doc/ripple_sweep.csv``, schematic); its last run predates the buffer's doubled bias and the resized rails (``doc/signoff_runs.rst``), so its figures describe that circuit. The datasheet gives the curves.
 
 Start-up and settling
 ---------------------
@@ -294,21 +290,21 @@ The settle bench enables the macro at 1 us from three disabled states: ngspice's
      - transient op, closed / open (us)
      - after rest, closed / open (us)
    * - tt
-     - 6.17 / 6.18
-     - 6.18 / 6.13
-     - 6.17 / 6.14
+     - 5.72 / 5.74
+     - 5.68 / 5.69
+     - 5.68 / 5.70
    * - ss_cold
-     - 7.57 / 7.63
-     - 7.23 / 7.17
-     - 7.26 / 7.24
+     - 7.33 / 7.35
+     - 6.85 / 6.85
+     - 6.92 / 6.92
    * - ff_hot
-     - 6.06 / 6.07
-     - 6.04 / 6.04
-     - 6.05 / 6.06
+     - 5.65 / 5.66
+     - 5.63 / 5.63
+     - 5.65 / 5.65
 
-With VG referred to VDDA the start is faster than in the previous landing (9.3 to 13.5 us): at ss_cold the forcing amplifier raises VCTL from VSS at its slew rate instead of VG slewing down from VDDA over Cc. The 20 us row keeps 12.4 us of margin. VOUT rises at most 29 mV above its final value on the way (ss_cold; ``vout_max_enable_v`` of the same run, 0.907, 0.726 and 1.206 V at tt, ss_cold and ff_hot). At the crossings ff and fs, 3.6 V, -40 C the worst case settles after 5.7 and 6.3 us (``signoff run signoff/dogts_crossings.toml``, settle bench, schematic).
+At ss_cold the forcing amplifier raises VCTL from VSS at its slew rate, which sets the start. The 20 us row keeps 12.6 us of margin. VOUT rises up to 185 mV above its final value on the way (ff_hot; ``vout_max_enable_v`` of the same run, 0.996, 0.794 and 1.380 V at tt, ss_cold and ff_hot). At the crossings ff and fs, 3.6 V, -40 C the worst case settles after 5.2 us (``signoff run signoff/dogts_crossings.toml``, settle bench, schematic).
 
-After a 10 us supply ramp with EN high, the output at 50 us is within 0.3 % of the ideal value at all three corners, with the ADC's switch closed or open (startup bench). During that ramp VG lags VDDA, so VOUTC overshoots to 2.3 V at ss_cold and 2.6 V at tt and settles 14 to 18 us after the ramp starts (schematic, ``scripts/spice_run.py``).
+After a 10 us supply ramp with EN high, the output at 50 us is within 0.4 % of the ideal value at all three corners, with the ADC's switch closed or open (startup bench). On that ramp VOUTC peaks at most 93 mV above its final value, and VOUT is within 0.4 mV of its final value 13.1 to 14.6 us after the ramp starts (startup bench, ``voutc_peak_v`` and ``settle_us``, ``signoff run``, core extracted).
 
 Brown-out: ``benches/blocks/brownout.sp`` drops VDDA to 0.2 V for 1 ms with EN held high, which takes down the bias and the core, and brings it back in 100 us and in 1 ms. At ss_cold and ff_hot VOUT is within 0.4 mV of its final value 6.9 and 2.2 us after a 100 us return ends, and before a 1 ms return ends (schematic, ``scripts/spice_run.py``; the previous landing gave 4 us before the core's npn13G2 carried self-heating, and with it that circuit's run stopped on 'timestep too small' at a core npn13G2 at 1.12 and 1.18 ms). While VDDA still rises, VOUT follows it, which the sequencer must wait out (design review, case 14).
 
@@ -342,7 +338,7 @@ An integrator's top-level simulation starts from ngspice's ordinary operating po
      - both rails, the delay node
      - bypass PMOS to VDDA, NMOS to VSS
 
-VA and VB (with R1's inner nodes and the npn13G2's internal nodes) have no switch. Q1 and Q2 are diodes to VSS that carry the off cascodes' leakage, and they hold VA and VB between 2 mV (ss_cold) and 0.52 V (ff, -40 C). Switches to VSS there held the npn13G2 at exactly zero current, and the self-heating of the core's devices then stalled a 1 us supply ramp at fs, 3.6 V, -40 C. Afterwards the shunts' value still moved the bias block's node pb and the two inner nodes of the mirror's cascode diode, which sit between devices that both lead to VDDA, and at ff_hot the bias start-up's two stack nodes, which sit between two nodes held at VSS and are lifted by their own well's leakage to about 1 V. Their neighbours agree, so they have one solution, and we left them as they are. Without shunts the ordinary operating point of the disabled macro now converges by dynamic gmin stepping at all five corners, without the transient fallback. The disabled current stays at 32.9 nA at most (ff_hot; 1.7 nA at tt) (row disabled_current, ``signoff run``).
+VA and VB (with R1's inner nodes and the npn13G2's internal nodes) have no switch. Q1 and Q2 are diodes to VSS that carry the off cascodes' leakage, and they hold VA and VB between 2 mV (ss_cold) and 0.52 V (ff, -40 C). Switches to VSS there held the npn13G2 at exactly zero current, and the self-heating of the core's devices then stalled a 1 us supply ramp at fs, 3.6 V, -40 C. Afterwards the shunts' value still moved the bias block's node pb and the two inner nodes of the mirror's cascode diode, which sit between devices that both lead to VDDA, and at ff_hot the bias start-up's two stack nodes, which sit between two nodes held at VSS and are lifted by their own well's leakage to about 1 V. Their neighbours agree, so they have one solution, and we left them as they are. That comparison was made before the bias start-up lost its latch and was not made again. Without shunts the ordinary operating point of the disabled macro converges by dynamic gmin stepping, without the transient fallback, at the three corners and at ff and fs, 3.6 V, -40 C (settle bench, logs of ``signoff run`` of both configurations). The disabled current stays at 33.3 nA at most (ff_hot; 1.7 nA at tt) (row disabled_current, ``signoff run``).
 
 The macro in an integrator's simulation
 ---------------------------------------
@@ -355,7 +351,7 @@ An integrator runs the macro inside a radio's top level, from ngspice's ordinary
 
 Each change costs supply current (the bias block draws 7.1 uA at tt against 3.0 uA before) but no accuracy: the reference current changes by 0.14 % and the start-up settles 1.6 to 1.8 us after an enable instead of 1.3 us (``benches/blocks/bias.sp`` at tt, ss_cold and ff_hot, ``scripts/spice_run.py``, schematic). After a 1 ms dip to 0.2 V with EN high, VOUT is within 0.4 mV of its final value 6.9 us (ss_cold) and 2.2 us (ff_hot) after a 100 us return ends, and before a 1 ms return ends (``benches/blocks/brownout.sp``, schematic, ``scripts/spice_run.py``).
 
-``benches/op_enabled.sp`` runs ngspice's ordinary operating point of the enabled macro with ngspice's default options, 10 pF behind 500 ohm and no shunts, and then a 40 us transient operating point with the benches' options as the reference. Row op_enabled holds VOUT within 0.4 mV of the reference and row op_enabled_current the VDDA current within 2 %. Both are met at tt and ff_hot (``signoff run``, core extracted) and at the eight crossings (``signoff/dogts_crossings.toml``, schematic), where the operating point converges by dynamic gmin stepping. At ss_cold it does not converge, and both rows stand in ``signoff/pending``.
+``benches/op_enabled.sp`` runs ngspice's ordinary operating point of the enabled macro with ngspice's default options, 10 pF behind 500 ohm and no shunts, and then a 40 us transient operating point with the benches' options as the reference. Row op_enabled holds VOUT within 0.4 mV of the reference and row op_enabled_current the VDDA current within 2 %. At tt and ff_hot the operating point converges by dynamic gmin stepping, with VOUT within 0.02 mV and the current within 0.03 % (each run's log, ``signoff run``, core extracted), and both rows are met at the eight crossings (``signoff/dogts_crossings.toml``, schematic). At ss_cold it does not converge, so sign-off keeps no value of either row, and both stand in ``signoff/pending``.
 
 There the stepping fails on a smooth path. It stops at 7.17e-8 S after the npn13G2's self-heating limiter has reported a NaN ('The temperature limiting function received NaN'), while the operating points with 8e-8 and 6.5e-8 S, reached by the stepping with those values as its target, both exist and differ by less than 0.1 V. Where it fails has moved with changes that leave the circuit's function alone: during this work a netlist that differed only in the start-up's node and device names failed at ss_cold on the schematic, and the quiet rails' resistor split and the start-up's enable gate each moved the extracted run at ss_cold between converging, ending in ngspice's 1 us transient fallback with the supply current 41 % off, and failing. With the core's self-heating off in a scratch copy of the schematic, the stepping still stopped once on a smooth path at ss_cold. We found no further circuit cause. An integrator who needs an operating point with the sensor on (for an .op, .ac or .noise) should take it from a transient: ``optran 0 0 0 10n 40u 0`` before the analysis. ``benches/op_transient.sp`` does exactly that and runs 20 us of transient after it, and row op_transient_settled (VOUT moves less than 0.4 mV) holds at every corner and crossing. Our psrr, loop and noise benches take their operating points the same way. The datasheet gives the settings.
 
@@ -366,7 +362,9 @@ VDDA detector
 
 dogts_vdet gates ACK. Two npn13G2 branches (1 and 8 devices) hang from VDDA through Ra, with Rp across each diode and Re below VB. VB crosses VA where (Ra/Re) delta Vbe + (1 + Ra/Rp) Vbe equals VDDA, a scaled bandgap near 2.17 V. All its resistors are rhigh, so only ratios count, and the rising trip stays near 2.175 V over corners and temperature. A ninth Re unit, shorted while VDDA reads low, gives about 100 mV of hysteresis. The detector's reference is its own, because a reference taken from VA or VOUTC reads 0 V while the core is off or collapsing. A PMOS pair compares the branches, and its output pulls the node ``low`` down against 4 Mohm to ENH, with the pull-down limited so that ``low`` stays high where the comparator cannot work yet. ACK is a NAND of the shifted-down ENH and ``good`` on VDDD. The detector draws about 6.6 uA at tt and leakage only while disabled. It does not hold the analog side disabled below its trip, because the core's own start-up recovers after a dip.
 
-On an enable with VDDA up, ACK follows ENH within nanoseconds (5.6 ns at the worst crossing, ``signoff/dogts_crossings.toml``), and if VDDA is below the trip the detector pulls ACK down again once it has woken, 0.24 to 1.5 us later (``benches/blocks/vdet_trip.sp``, ``wake_1v9_us`` and ``wake_1v2_us``). The sequencer needs 25.6 us of unbroken ACK, so such a pulse only restarts its count.
+On an enable with VDDA up, ACK follows ENH within nanoseconds (3.6 ns at the worst crossing, ``signoff/dogts_crossings.toml``), and if VDDA is below the trip the detector pulls ACK down again once it has woken, 0.24 to 1.5 us later (``benches/blocks/vdet_trip.sp``, ``wake_1v9_us`` and ``wake_1v2_us``). The sequencer needs 25.6 us of unbroken ACK, so such a pulse only restarts its count.
+
+ACK stays low below the trip only on slow supply ramps. The detector alone holds ACK below 0.1 V while VDDA rises to 1.7 V in 200 us (``signoff/dogts_crossings.toml``, row vdet_block_low_supply), and in the vdet bench's 1 ms ramp ACK rises only at the trip. On faster ramps from 0 V with VDDD and EN up it fails: in the cosim bench's 100 us ramp with req already high, ACK pulses high at VDDA 0.74 V at ss_cold (``vdda_ack_first_v``, ``signoff run``, core extracted), so on ramps of 100 us or faster ACK can pulse high while VDDA is below 1.7 V. ACK is therefore no power-good signal. Logic reads it through dogts_seq's count, which restarts at each rise of ACK, so ready still waits the whole count after the last rise.
 
 The window below the trip is set by the lowest VDDA at which VOUT stays within 1 C (3 mV) of its 2.5 V value: 1.74 V at ff_hot, 1.71 V at sf and ss 125 C, and below 1.6 V elsewhere (``benches/blocks/vdet_window.sp``, schematic). Trip points (schematic, ``benches/blocks/vdet_trip.sp`` on a 2 mV/us ramp, ``scripts/spice_run.py``):
 
@@ -424,7 +422,9 @@ Over 30 mismatch samples at each sign-off corner (schematic, ``scripts/spice_run
 ADC sample
 ----------
 
-The sample bench closes a kit NMOS switch (20/0.5 um) onto 10 pF held at 0 V, 40 us after the enable. VOUT dips to 0.12 to 0.21 V and overshoots by up to 0.21 V on the way back, and the sampled voltage is within 0.4 mV of its final value 3.19 to 3.87 us after the switch closes, the longest at ss_cold (``signoff run``, row acquisition). The ADC must allow this acquisition time.
+The sample bench closes a kit NMOS switch (20/0.5 um) onto 10 pF held at 0 V, 40 us after the enable. VOUT dips to 0.10 to 0.17 V and overshoots by up to 0.22 V on the way back, and the sampled voltage is within 0.4 mV of its final value 2.24 to 2.49 us after the switch closes, the longest at tt (``signoff run``, row acquisition, core extracted). A sample held at 1.3 V takes 0.84 to 1.19 us (``acquisition_high_us``). The ADC must allow this acquisition time.
+
+The recovery is slew-limited: the sample pulls VOUT down, the buffer's output stage recharges the 10 pF and its tail slews Cc, and the kick also reaches the buffer's well rail (0.15 to 0.30 V, ``well_kick_mv``). The buffer's bias sink is therefore 2 uA, twice the forcing amplifier's, which doubles its tail and output stage.
 
 Mismatch on transistors
 -----------------------
@@ -439,29 +439,29 @@ The mismatch bench reads the whole circuit at -40, 27 and 125 C with one draw of
      - trimmed error, mean / sigma (C)
      - untrimmed error at 27 C, sigma (C)
    * - tt
-     - 1.50
-     - 0.46 / 0.44
-     - 13.5
+     - -0.97
+     - 0.16 / 0.41
+     - 12.7
    * - ss_cold
-     - 1.30
-     - 0.20 / 0.51
-     - 13.5
+     - -1.22
+     - -0.02 / 0.45
+     - 12.7
    * - ff_hot
-     - 1.74
-     - 0.71 / 0.38
-     - 13.5
+     - 0.95
+     - 0.44 / 0.33
+     - 12.7
 
-The trimmed error stays within the specification's 3 C in every sample. The previous landing gave sigmas of 0.33, 0.44 and 0.40 C; its samples were other draws, because the circuit's instances and devices changed, and its mirror was driven at VG directly. The untrimmed error comes from the kit's 10 % npn13G2 area mismatch and is PTAT, so the trim removes it, but it leaves the stretch row (10 C, 3 sigma) out of reach with nine devices (about 42 C, 3 sigma, at 27 C alone; 55 C over the range from the model).
+The trimmed error stays within the specification's 3 C in every sample. The untrimmed error comes from the kit's 10 % npn13G2 area mismatch and is PTAT, so the trim removes it, but it leaves the stretch row (10 C, 3 sigma) out of reach with nine devices (38.6 C, 3 sigma, at 27 C alone at ss_cold; 50.5 C over the range from the model at tt).
 
 Power-down
 ----------
 
-``benches/blocks/powerdown.sp`` holds a dogts_top disabled and powers a second one up from 0 V with EN high, both from zero. Disabled, the macro draws 2.2 nA from VDDA at tt, 1.7 nA at ss_cold and 29 nA at ff_hot (average from 40 to 60 us), and VOUT stays within 4 uV of VSS. On the 10 us supply ramp the core start-up releases at 6.4, 8.4 and 4.8 us (tt, ss_cold, ff_hot), and the output settles to the same value as in the settle bench (schematic, ``scripts/spice_run.py``). The vdet bench gives 1.6 to 28.6 nA disabled (``signoff run``, row disabled_current).
+``benches/blocks/powerdown.sp`` holds a dogts_top disabled and powers a second one up from 0 V with EN high, both from zero. Disabled, the macro draws 2.2 nA from VDDA at tt, 1.7 nA at ss_cold and 29 nA at ff_hot (average from 40 to 60 us), and VOUT stays within 4 uV of VSS. On the 10 us supply ramp the core start-up releases at 6.4, 8.4 and 4.8 us (tt, ss_cold, ff_hot), and the output settles to the same value as in the settle bench (schematic, ``scripts/spice_run.py``). Those figures come from a run before the bias block and the rails changed and were not run again. The vdet bench gives 1.3 to 33.3 nA disabled on the present circuit (``signoff run``, row disabled_current, core extracted).
 
 Noise
 -----
 
-The noise bench integrates the output noise of the whole circuit from 1 Hz to 10 kHz at tt: 0.033 C rms (``signoff run``, core extracted). This is an estimate from .noise. ``benches/blocks/rnoise.sp`` checks that rppd makes thermal noise in .noise (6.59 nV/rtHz for one unit, equal to 4kTR).
+The noise bench integrates the output noise of the whole circuit from 1 Hz to 10 kHz at tt: 91 uV, 0.030 C rms (``signoff run``, core extracted). This is an estimate from .noise. ``benches/blocks/rnoise.sp`` checks that rppd makes thermal noise in .noise (6.59 nV/rtHz for one unit, equal to 4kTR).
 
 Drawn core
 ----------
@@ -505,50 +505,49 @@ Our measurement is stricter than the kit's deck in three places. The deck flags 
 Crossings
 ---------
 
-``scripts/crossings.py`` runs the whole circuit's temp, settle, startup, loop, sample, supply-rejection and vdet benches and each block's shortest bench (bias, op-amp poles, level shifter, power-down, detector trip) at sf 2.5 V 125 C, ss 2.5 V 125 C (wcs), ff 2.5 V 125 C (bcs), fs 3.6 V -40 C (VDDD 1.08 V), ff 3.6 V -40 C (bcs), and tt with wcs and with bcs passives (schematic, ``doc/crossings.csv``). In the last run, on the benches as CI runs them, all 91 runs ran to their end. The temp bench sweeps -40 to 125 C at each crossing's process, passives and supply. The whole circuit gives, at the worst crossing:
+``signoff/dogts_crossings.toml`` holds the whole circuit and the blocks at eight crossings: tt at 3.0 V and 27 C, ss, sf, fs and ff at 3.6 V and -40 C (VDDD 1.08 V, 1.32 V at ff), ff at 2.5 V and 125 C (bcs), and tt with wcs and with bcs passives, each bench at the crossings where a case once failed (schematic). Its run gives (``signoff run signoff/dogts_crossings.toml``):
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Worst over the seven crossings
+     - Worst
      - Crossing
    * - slope (mV/C)
      - 2.989 to 3.009
-     - ss 2.5 V / ff 3.6 V
-   * - residual from the best-fit line (C)
-     - 0.092
+     - tt wcs / ff 3.6 V -40 C
+   * - forcing phase margin (deg)
+     - 65.9
      - ff 3.6 V -40 C
-   * - untrimmed error, no mismatch (C)
-     - 1.41
-     - ss 2.5 V 125 C
-   * - settling to 0.4 mV after enable, worst initial state (us); error at 20 us (mV)
-     - 7.57; 0.008
-     - ss 2.5 V 125 C
-   * - start-up ratio at 50 us, 10 us and 1 us ramps
-     - 0.996 to 1.000
-     - tt wcs / ff 2.5 V 125 C
-   * - output 20 us after a 100 us ramp, from its final value (mV)
-     - 0.034
-     - tt wcs
-   * - forcing / buffer phase margin (deg)
-     - 64.6 / 64.9
+   * - distance from the final output 20 us after enable, worst initial state (mV); settling to 0.4 mV (us)
+     - 0.0001; 5.2
+     - fs / ff 3.6 V -40 C
+   * - start-up ratio at 50 us
+     - 0.998
      - ff 3.6 V -40 C
-   * - supply rejection at 10 kHz / 100 kHz / 1 MHz / 10 MHz (dB)
-     - 64.6 / 44.1 / 40.3 / 49.0
-     - ss 2.5 V 125 C, ff 3.6 V -40 C
-   * - mean shift with 50 mV at 1 MHz (mV)
-     - 0.008
-     - ss 2.5 V 125 C
-   * - acquisition of a 10 pF sample (us)
-     - 4.77
-     - tt wcs
-   * - detector trips, rising / falling (V)
-     - 2.166 to 2.188 / 2.057 to 2.075
-     - ff 2.5 V 125 C, ss 2.5 V 125 C / sf 2.5 V 125 C, ff 3.6 V -40 C
+   * - detector in the whole circuit, rising trip on a 1 ms ramp (V)
+     - 2.173
+     - ff 3.6 V -40 C
    * - disabled supply current (nA)
-     - 24.7
+     - 1.96
+     - tt wcs
+   * - VOUT from ngspice's default operating point, from a settled one (mV); current (%)
+     - 0.019; 0.097
+     - ff 2.5 V 125 C; ss 3.6 V -40 C
+   * - VOUT over 20 us after a 40 us transient operating point (mV)
+     - 0.0057
      - ff 2.5 V 125 C
+   * - VDDD current with VDDA at 0 V (nA)
+     - no operating point at sf and ff 3.6 V -40 C (pending)
+     - 
+   * - level shifter, EN to ACK rising (ns)
+     - 3.6
+     - ss 3.6 V -40 C
+   * - detector alone, rising / falling trip on a 2 mV/us ramp (V)
+     - 2.165 to 2.184 / 2.063 to 2.095
+     - ff 2.5 V 125 C, tt wcs / ff 2.5 V 125 C, ss 3.6 V -40 C
+
+``scripts/crossings.py`` runs every bench of the whole circuit and each block's shortest bench at seven crossings (``doc/crossings.csv``, schematic). Its last run predates the bias block's new start-up, the buffer's doubled bias and the resized rails (``doc/signoff_runs.rst``), so its figures, among them the supply rejection and the acquisition at the crossings, describe that circuit and are not repeated here.
 
 Every case that failed once at a crossing is a row of ``signoff/dogts_crossings.toml`` (``doc/failures.rst`` gives the causes), and ``doc/signoff_runs.rst`` records the runs.
 
@@ -565,13 +564,13 @@ where m_a and m_o are the mirror's branch A (into Q1) and output branch over bra
 
 The parameters come from one ngspice run of ``model_blocks.sp`` at the corner and mismatch sample that sign-off gives, through its models and cells (the core extracted). The deck holds every instance of dogts_top in dogts_top's own order (the level shifter, the detector, the bias, the core, the mirror, the buffer, the quiet rails, the hold switch) and nothing ahead of them that draws, so it draws exactly the mismatch of the whole circuit in the same sample. Only the nets between the blocks differ. The mirror's drains are held at the core's voltages by ideal followers, its transconductor is driven by the forcing amplifier inside the core, and each of its three branch currents is copied into the core. The pair, R1, R2 and the forcing amplifier therefore run in place at the loop's own currents, and the buffer follows VOUTC into the ADC's 10 pF. Each temperature (-40, 27 and 125 C) is a transient from zero, enabled at 4 us and read at 16 us like the mismatch bench and the temp bench, at steps of at most 25 ns (Design failures, Self-heating NaN at the enable). Because both amplifiers run in place at their own operating points, their input errors are read directly and need no separate gain. An earlier version read the gain from a 0.1 V step on the amplifiers' outputs, but a second start-up with the step in place stalled the extracted core's npn13G2 at the enable in one ff_hot sample, and a step within the same transient moved the input error by less than the settling drift (the fitted gain came out negative). Every figure is then carried over temperature as the quadratic through its three points, so a mirror ratio or an offset that moves with temperature reaches the trimmed error, while one that does not is removed by the trim. The reading error is evaluated from -40 to 125 C in 5 C steps (``trim_error_c``, ``raw_error_c``), and at -40 and 125 C alone (``trim_ends_c``).
 
-The same command then runs ``benches/mismatch.sp`` on the whole circuit in the same sample and prints the transistors' trimmed and untrimmed error (``trimmed_error_c``, ``untrimmed_error_c``, rows mismatch_trimmed and mismatch_untrimmed) and the model's trimmed error less the transistors' at -40 and 125 C (``trim_difference_c``, row model_match, within 0.5 C in every sample). Both runs print the drawn threshold shift of the mirror's branch A source, which is drawn after the whole core, and the command fails if the two differ. In the sign-off run the two differ by at most 0.003 C in any of the 90 samples (ff_hot sample 22), and the sigma of the trimmed error over 30 samples is 0.442, 0.506 and 0.382 C from the model against 0.442, 0.506 and 0.383 C on transistors at tt, ss_cold and ff_hot (``signoff sim`` of the model bench at the three corners with 30 samples, core extracted, on the commit that CI then ran). At -40 and 125 C the model's parameters are read at those very temperatures, so this comparison shows that the equations put the blocks together without a missing term; between the three temperatures the model interpolates, and row model_agreement compares it with the temp bench at 34 temperatures (tt, no mismatch).
+The same command then runs ``benches/mismatch.sp`` on the whole circuit in the same sample and prints the transistors' trimmed and untrimmed error (``trimmed_error_c``, ``untrimmed_error_c``, rows mismatch_trimmed and mismatch_untrimmed) and the model's trimmed error less the transistors' at -40 and 125 C (``trim_difference_c``, row model_match, within 0.5 C in every sample). Both runs print the drawn threshold shift of the mirror's branch A source, which is drawn after the whole core, and the command fails if the two differ. In the sign-off run the two differ by at most 0.003 C in any of the 90 samples (ff_hot sample 12), and the sigma of the trimmed error over 30 samples is 0.407, 0.447 and 0.325 C from the model against 0.407, 0.447 and 0.325 C on transistors at tt, ss_cold and ff_hot (``signoff run``, model bench, core extracted). At -40 and 125 C the model's parameters are read at those very temperatures, so this comparison shows that the equations put the blocks together without a missing term; between the three temperatures the model interpolates, and row model_agreement compares it with the temp bench at 34 temperatures (tt, no mismatch).
 
 The previous model took its fixtures one by one with their own draws and forced a fixed PTAT reference current into the core. Compared sample by sample with the draws aligned, that fixture current put the model 0.06 to 0.18 C above the transistors at 125 C, because delta Vbe over nf kT/q depends on the current in each device beyond the ideal law (six samples at tt, schematic, ``signoff sim`` of the model bench). The pair term alone reproduced the gap, with or without self-heating. Running the core at the mirror's own currents removed it. Holding the mirror ratios or the forcing amplifier's offset at their 27 C values moved the error at the ends by up to 0.57 and 0.22 C, so both stay temperature-dependent.
 
 The kit's statistical library draws the rsil and rppd sheet resistances independently (4.67 % and 3.3 % sigma), while its bcs and wcs corners move both the same way, and sign-off's samples draw mismatch only. The model bench therefore runs the block deck once more with each sheet at its 3 sigma value, read from the kit's libraries, and prints each sheet's share and their root sum of squares (``trim_sheet_c``, ``raw_sheet_c``, at nominal only, added to no row):
 
-.. list-table:: Share of each sheet at 3 sigma in the reading error (C), model bench without mismatch (``signoff sim`` of the model bench, core extracted)
+.. list-table:: Share of each sheet at 3 sigma in the reading error (C), model bench without mismatch (``signoff run``, model bench, core extracted)
    :header-rows: 1
 
    * - Corner
@@ -605,14 +604,14 @@ The kit's statistical library draws the rsil and rppd sheet resistances independ
 
 A 3 sigma rsil sheet moves the curvature correction of R1, and a 3 sigma rppd sheet moves R1 and R2 together; after the one-point trim each leaves under 0.8 C at the worst temperature. The shares are not added to any row, because sign-off's samples hold the sheets at their corner values.
 
-The noise estimate takes the integrated noise from 1 Hz to 10 kHz of the forcing amplifier and the buffer (as followers), of the mirror's branches A and output with branch B held by a servo on VG as the forcing loop holds it, and adds the thermal noise of R1 and R2 and the shot noise of the pair. At tt without mismatch (``make model``, that is ``signoff sim`` of the model bench with the core extracted) it gives 85 uV (0.028 C rms), 88 and 82 uV at ss_cold and ff_hot, against 99 uV (0.033 C rms) from the noise bench on the whole circuit (``signoff run``, core extracted). The same run prints R1's parts and R2 with their fitted tc1: rppd 155 ppm/K and rsil 3100 ppm/K at tt; the forcing amplifier's 4.2 uV times R2/R1 is most of it.
+The noise estimate takes the integrated noise from 1 Hz to 10 kHz of the forcing amplifier and the buffer (as followers), of the mirror's branches A and output with branch B held by a servo on VG as the forcing loop holds it, and adds the thermal noise of R1 and R2 and the shot noise of the pair. At tt without mismatch (``signoff run``, model bench, core extracted) it gives 84 uV (0.028 C rms), 87 and 81 uV at ss_cold and ff_hot, against 91 uV (0.030 C rms) from the noise bench on the whole circuit (same run). The same run prints R1's parts and R2 with their fitted tc1: rppd 155 ppm/K and rsil 3100 ppm/K at tt; the forcing amplifier's 4.2 uV times R2/R1 is most of it.
 
 Sequencer
 ---------
 
-``rtl/dogts_seq.sv`` enables the macro while firmware holds req high and raises ready SETTLE_CYCLES clock cycles (1024 by default, 25.6 us at 40 MHz) after the synchronised ACK. req and ACK each pass two flops. A low req clears en, ready and the count at once, through the asynchronous clear of every flop, and the clear is released through the req synchroniser, so a low pulse shorter than a clock period restarts the whole sequence and a stopped clock can never leave en high. ACK low while req is high (a VDDA dip, or the detector's wake-up) clears ready and the count.
+``rtl/dogts_seq.sv`` enables the macro while firmware holds req high and raises ready SETTLE_CYCLES clock cycles (1024 by default, 25.6 us at 40 MHz) after the synchronised ACK. The flow times it at 40 MHz only, so its clock must be at most 40 MHz, and SETTLE_CYCLES times the clock period must be at least the specification's 20 us; at 200 MHz the default count would end 5.1 us after ACK, before VOUT has settled. req and ACK each pass two flops. A low req clears en, ready and the count at once, through the asynchronous clear of every flop, and the clear is released through the req synchroniser, so a low pulse shorter than a clock period restarts the whole sequence and a stopped clock can never leave en high. ACK low while req is high (a VDDA dip, or the detector's wake-up) clears ready and the count.
 
-The count covers the settling of the settle bench (7.6 us at ss_cold, 13.5 us before VG was referred to VDDA) with margin, and it must be longer than the detector's wake-up: when EN rises below the trip, ACK pulses for up to 1.5 us (VDDA detector, above), and with 16 cycles at 40 MHz the bench saw ready rise at VDDA 1.9 V. It does not cover the rest of a slow supply ramp, because ACK rises at the detector's trip near 2.2 V while VDDA may still rise to 3.6 V. Firmware therefore raises req only once VDDA has finished rising, which the datasheet states, and the whole-circuit run below shows both cases.
+The count covers the settling of the settle bench (7.35 us at ss_cold) with margin, and it must be longer than the detector's wake-up: when EN rises below the trip, ACK pulses for up to 1.5 us (VDDA detector, above), and with 16 cycles at 40 MHz the bench saw ready rise at VDDA 1.9 V. It does not cover the rest of a slow supply ramp, because ACK rises at the detector's trip near 2.2 V while VDDA may still rise to 3.6 V. Firmware therefore raises req only once VDDA has finished rising, which the datasheet states, and the whole-circuit run below shows both cases.
 
 ``tests/seq/seq_bench.sv`` checks the RTL against a behavioural model of the macro (ACK after the level shifter's delay and only above the detector's trips, the wake-up pulse, dips) through normal enables, dropped and sub-period req pulses, a stopped clock, dips, both supply orders and rst_n, at SETTLE_CYCLES of 1024 and 64. ``tests/seq/seq_reset.sv`` checks that en and ready are never unknown from reset onwards with req and ACK at 0, 1, x or z. ``scripts/seq_sim.py`` runs both in Icarus, and ``scripts/seq_flow.sh`` takes the RTL through the kit's stock OpenROAD flow (``flow/dogts_seq``): 40 MHz, slow and fast Liberty with a 5 % derate, the asynchronous inputs bounded at 5 ns to their first flops, about 70 cells on a 140 um die.
 
@@ -621,9 +620,11 @@ Whole circuit with the sequencer
 
 ``benches/cosim.sp`` runs dogts_top (core extracted) with ``rtl/dogts_seq.sv`` in ngspice's d_cosim under Icarus. The clock and the firmware's req are analog sources with 1 ns edges, read through an adc_bridge at half of VDDD, and en leaves through a dac_bridge with 1 ns edges and 2 kohm into EN. VDDD is up first, VDDA ramps from 0 V in 100 us, and req rises 5 us after the ramp ends. 45 us later VDDA dips to 1.5 V for 20 us. Then req drops, VDDA falls to 0 V, req rises again, and VDDA ramps a second time with req already high. The sign-off run uses a 625 kHz clock with SETTLE_CYCLES of 16, which is the same 25.6 us as 1024 cycles at 40 MHz, and starts once from ngspice's ordinary operating point and once from its transient one.
 
-At every corner ready rises 31.8 us after req with VOUT within 1 uV of its final value, falls 4.4 to 6.0 us into the dip, and rises again 27.2 us after VDDA returns, again within 1 uV (``signoff run``, rows cosim_*). With req already high on the ramp, ACK rises at 2.19 to 2.22 V, and at tt and ff_hot ready then comes before VDDA has settled: VOUT is 19 mV off at tt and 100 mV off at ff_hot, where the 100 us ramp to 3.6 V still has 11 us to go. VOUT reaches 0.4 mV of its final value 2.4 to 4.2 us after the ramp ends. At ss_cold the ramp ends at 2.5 V before the count does, and VOUT is right at ready. The datasheet therefore asks firmware to raise req only once VDDA has been at its final value for 5 us, as the bench does.
+At every corner ready rises 31.8 us after req with VOUT within 2 uV of its final value, falls 4.4 to 6.0 us into the dip, and rises again 27.2 us after VDDA returns, within 8 uV (``signoff run``, rows cosim_*, core extracted). With req already high on the ramp, ACK rises for good at 2.19 to 2.22 V (at ss_cold after a pulse at 0.74 V, VDDA detector above). At tt ready then comes 1.6 us after the ramp ends with VOUT 1.56 mV off, and at ff_hot 11 us before the ramp to 3.6 V ends with VOUT 0.15 mV off; VOUT reaches 0.4 mV of its final value 3.8 to 7.2 us after the ramp ends. At ss_cold the ramp ends at 2.5 V 16 us before ready, and VOUT is within 0.1 mV at ready. The datasheet therefore asks firmware to raise req only once VDDA has been at its final value for 5 us, as the bench does.
 
 Open items
 ----------
 
-The untrimmed error is the one row not met. It is a stretch row of the specification, and the kit's 10 % npn13G2 area mismatch puts it near 55 C (3 sigma at tt, model over -40 to 125 C; about 42 C at 27 C alone on transistors) with nine devices, as the budget in DOGTS architecture (section Budgets) says. More units in the same 1:8 ratio would reduce it by the square root of their count. No such attempt has been made yet.
+The untrimmed error is the one row of the specification not met. It is a stretch row, and the kit's 10 % npn13G2 area mismatch puts it near 50 C (3 sigma at tt, model over -40 to 125 C; 38.6 C at 27 C alone on transistors, ss_cold) with nine devices, as the budget in DOGTS architecture (section Budgets) says. More units in the same 1:8 ratio would reduce it by the square root of their count. No such attempt has been made yet.
+
+``signoff/pending`` also holds the enabled macro's ordinary operating point at ss_cold (rows op_enabled and op_enabled_current) and the operating point with VDDA at 0 V at sf and ff, 3.6 V, -40 C (row crossing_unpowered_vddd_current), both as 'tool:' rows with what was seen (The macro in an integrator's simulation), and ACK's pulses on fast supply ramps (VDDA detector).

@@ -105,7 +105,7 @@ The architecture was reviewed twice before design work, against the requirements
      - cosim bench at every corner; ``make cosim_long`` recorded in ``doc/signoff_runs.rst``.
    * - Review of the changed start-up and dogts_vdet, fault 1: the bias start-up latch may stay cut after a dip that kills the bias, or power up cut with EN high, so ready could follow a dead or unsettled sensor.
      - serious (as reported)
-     - Checked on our circuit: the bias latch is a node held by capacitance, set only while the bias runs, so in a deep dip it falls with VDDA and re-arms. ``benches/blocks/brownout.sp`` (dips to 0.2 V for 1 ms with 100 us and 1 ms returns, EN high) brings VOUT within 0.4 mV of its value before the dip no more than 4 us after the return ends, at ss_cold and ff_hot. What remains is the ramp of case 14.
+     - The bias start-up has no latch: it injects while a copy of the running bias is low, so a dip that kills the bias re-arms it. ``benches/blocks/brownout.sp`` (dips to 0.2 V for 1 ms with 100 us and 1 ms returns, EN high) brings VOUT within 0.4 mV of its value before the dip 6.9 us (ss_cold) and 2.2 us (ff_hot) after a 100 us return ends, and before a 1 ms return ends. What remains is the ramp of case 14.
      - ``benches/blocks/brownout.sp`` (run outside CI, recorded in ``doc/signoff_runs.rst``); rows vdet_recover_1v5 and vdet_recover_1v0 at every corner.
    * - Same review, fault 2: gates and drains see the full 3.6 V supply (the kit's model flags 3.0 V, the Process Specification gives 3.3 V), including the injector, the ISU clamp, the VG pull-up, the detector's switches and its ``good`` inverter.
      - moderate
@@ -153,21 +153,25 @@ The architecture was reviewed twice before design work, against the requirements
      - Rows vdet_recover_1v5 and vdet_recover_1v0 (dips with EN high) at every corner.
    * - Same review, correction 3: on ramps of 100 us and more with EN high the delay node follows ENH and the bypass stays off, so the wells lag by up to 0.77 V, and after an enable the bypass still conducts at 20 us.
      - correction
-     - The design note says so. On a 100 us ramp the pairs' sources run up to about 0.5 V ahead of their wells, limited by the tail sources, and the output recovers.
+     - The design note says so. On the startup bench's ramps the buffer's source runs up to 0.28 V ahead of its well, limited by the tail sources, and the output recovers.
      - Row ramp_recovery; the startup bench prints well_forward_mv.
    * - Finding 32: with EN tied high and no shunts, ngspice's default operating point (iteration, gmin and source stepping, its 1 us transient fallback) ends with every node NaN at tt once the core's npn13G2 carry self-heating, and a VDDA starting from 1.0 V fails at several corners. With VDDA at 0 V and VDDD up it fails at sf, -40 C.
      - serious for integration
      - Three circuit causes made the stepping fail, each found by stepping a conductance to VSS by hand: the bias start-up latch folded (tt), the multiplier's 0.5 uA cascode biases starved (ss_cold), and the level shifter latched disabled under a sagging buffered enable (ss, -40 C). The start-up is now a copy of the running bias against 2.7 Mohm with no latch, the cascode biases run at 2 uA, and the shifter's pull-down takes EN itself. The residue depends on the stepping's path, which the npn13G2's self-heating node can turn NaN, so the datasheet gives a 40 us transient operating point for analyses with the sensor on. With VDDA at 0 V the operating point still fails at sf and ff, 3.6 V, -40 C (a 'tool:' row of ``signoff/pending`` with what was seen). The 1.0 V case has no row: it converged at 7 of 12 corners and crossings tried (scratch decks on the schematic, before the quiet rails were resized).
-     - Rows op_enabled, op_enabled_current and op_transient_settled at every corner (``benches/op_enabled.sp``, core extracted) and crossing_op_enabled, crossing_op_enabled_current at the eight crossings (schematic); rows unpowered_vddd_current (every corner) and crossing_unpowered_vddd_current (every crossing) on ``benches/op_unpowered.sp``, EN low and high.
+     - Rows op_enabled and op_enabled_current (``benches/op_enabled.sp``, core extracted): met at tt and ff_hot, pending at ss_cold as a 'tool:' row. crossing_op_enabled and crossing_op_enabled_current at the eight crossings (schematic), and op_transient_settled at every corner and crossing (``benches/op_transient.sp``). Rows unpowered_vddd_current (every corner) and crossing_unpowered_vddd_current (every crossing, pending at sf and ff, 3.6 V, -40 C) on ``benches/op_unpowered.sp``, EN low and high.
    * - Finding 33: the sample from 0 V takes 4.57 us at ss_cold (3.87 us before the quiet rails), with 0.19 V of overshoot; from 1.3 V it takes 1.5 to 1.85 us.
      - moderate
      - The buffer's recovery is slew-limited: its 2 uA tail slews 5.4 pF of Cc and its ten 1 uA output units charge the 10 pF. The buffer's bias sink is now two 2/10 um units (2 uA), which doubles both, and the second stage's gm with them, so the buffer's margin rose.
-     - Row acquisition (5 us, at every corner); the sample bench also prints the acquisition from 1.3 V and the kick on the buffer's well rail. Rows phase_margin_buffer and the psrr rows.
+     - Row acquisition (5 us, at every corner): 2.24 to 2.49 us in the last CI run; the sample bench also prints the acquisition from 1.3 V and the kick on the buffer's well rail. Rows phase_margin_buffer and the psrr rows.
    * - Finding 34: the select lines cannot share the pair-well rail.
      - serious for the precision mode
      - Taken into the plan of the precision mode, which is built later.
      - Not yet covered; the precision mode's circuit brings its select rail and the rows on it.
    * - Finding 35: the quiet rails are half the drawn core (two 10 pF rails and a 3 pF delay of cap_cmim, about 15,500 um2 of capacitor).
      - moderate, for the drawn macro
-     - Each rail is 12.8 Mohm of rhigh in nine serpentines and 4.5 pF of cap_cmim (2.4 kHz), where the rhigh and cap_cmim areas of a rail are about equal, and the bypass delay is 5.7 Mohm and 1.9 pF. The capacitor area falls to about 7,300 um2 (design note, Supply rejection).
+     - Each rail is 12.8 Mohm of rhigh in nine serpentines and 4.5 pF of cap_cmim (2.4 kHz), where the rhigh and cap_cmim areas of a rail are about equal, and the bypass delay is 5.7 Mohm and 1.9 pF. The capacitor area falls to about 7,700 um2 with its Metal5 enclosure (design note, Supply rejection).
      - The psrr rows, ripple_shift_1meg, startup_fast, ramp_recovery, the settle rows and vdet_recover_* at every corner.
+   * - Documents gave figures from before four circuit changes, ACK's bound without its 200 us ramp, and no clock limit for dogts_seq.
+     - moderate
+     - Figures from the landing's CI run; fast ramps and the 40 MHz, 20 us rule stated.
+     - ``doc/signoff_runs.rst``.

@@ -2,9 +2,11 @@
 
 // DOGTS sequencer. It enables the analog macro while the firmware holds req high, and
 // raises ready once ack has been high for SETTLE_CYCLES clock cycles, which covers the
-// output's settling after enable. A low req clears everything at once, whatever the clock
-// does, and the clear is released through the req synchroniser. A drop of ack while req
-// is high (a VDDA dip) clears ready and restarts the count.
+// output's settling after enable while SETTLE_CYCLES times the clock period is at least the
+// specification's 20 us. The flow times it at 40 MHz, the fastest clock it may run at. A
+// low req clears everything at once, whatever the clock does, and the clear is released
+// through the req synchroniser. A drop of ack while req is high (a VDDA dip, or a pulse on
+// a fast VDDA ramp) clears ready and restarts the count.
 module dogts_seq #(
     parameter int SETTLE_CYCLES = 1024
 ) (

@@ -338,7 +338,10 @@ class Run:
         kind = KINDS.get(bench)
         if kind in ("RTL in Icarus", "routed sequencer", "model"):
             return kind
+        return ", ".join(part for part in (kind, self.netlist(bench)) if part)
 
+    def netlist(self, bench):
+        """The netlist a bench's runs took: schematic, or which cells were extracted."""
         cells = glob.glob(os.path.join(self.spec, bench, "*", "cells.spice"))
         if cells:
             extracted = set()
@@ -355,7 +358,7 @@ class Run:
                         for value in self.values.get(row.name, [])}
             netlist = ("extracted layout" if "layout" in netlists
                        else "schematic" if "schematic" in netlists else "")
-        return ", ".join(part for part in (kind, netlist) if part)
+        return netlist
 
     def merged(self, rows, figure, label, source):
         """One figure held by rows at different corners (a row a corner): their values together."""
@@ -892,7 +895,9 @@ class Datasheet:
             deck = os.path.join(folder, "run.sp")
             writes = os.path.isfile(deck) and "sample.txt" in open(deck, encoding="utf-8").read()
             if writes or os.path.isfile(path):
-                time, (vout, adc) = wrdata_columns(path, 2)
+                # VOUT, the sampled node and the buffer's well rail, of which the plot
+                # shows the first two
+                time, (vout, adc, _well) = wrdata_columns(path, 3)
                 waves[where] = (time, vout, adc)
         if waves:
             self.plots["sample"] = sample_plot(waves, f"signoff run, {main.source('sample')}")
@@ -973,7 +978,9 @@ class Datasheet:
             ["VSS", "ground", "", "ground and substrate"],
             ["EN", "input", "VDDD", "enables the analog side"],
             ["ACK", "output", "VDDD", "high while the analog side is enabled and VDDA is above "
-                                      "the detector's trip"],
+                                      "the detector's trip. On VDDA ramps from 0 V of 100 us or "
+                                      "faster, ACK can pulse high while VDDA is below 1.7 V, so "
+                                      "logic reads it through dogts_seq's count"],
             ["VOUT", "output", "VDDA", "3.0 mV/K into 10 pF, held at VSS while disabled"],
         ]
         sequencer = [
@@ -1095,7 +1102,9 @@ class Datasheet:
                 rows.append([hertz(frequency), corner] + ["missing, the run failed"] * 2)
         text += (f"Outside sign-off, {literal('make ripple')} (scripts/ripple_sweep.py) repeats "
                  "the ripple case from 10 kHz to 10 MHz at the three corners on the schematic and "
-                 f"writes {literal('doc/ripple_sweep.csv')}. These figures gate nothing.\n\n")
+                 f"writes {literal('doc/ripple_sweep.csv')}. These figures gate nothing, and "
+                 "they come from that target's last run, which may predate the circuit of the "
+                 f"sign-off runs: {literal('doc/signoff_runs.rst')} names its commit.\n\n")
         text += list_table(["Frequency", "Corner", "Ripple (mVpp)", "Shift of the mean (mV)"],
                            rows, "Ripple sweep, schematic, outside sign-off (make ripple)") + "\n"
         return text
@@ -1136,7 +1145,8 @@ class Datasheet:
                             "Source", "Run"], table) + "\n"
         text += (f"dogts_seq raises ready {cycles} clock cycles (parameter SETTLE_CYCLES) after "
                  f"ack has passed its two-flop synchroniser, which is "
-                 f"{number(1e6 * cycles / CLOCK_HZ)} us at a {number(CLOCK_HZ / 1e6)} MHz clock. "
+                 f"{number(1e6 * cycles / CLOCK_HZ)} us at a {number(CLOCK_HZ / 1e6)} MHz clock, "
+                 f"the fastest clock it is timed for (Sequencer). "
                  f"Counted from req, the two synchronisers add four cycles "
                  f"({number(1e6 * 4 / CLOCK_HZ)} us).")
         worst = max((value.value for value in settle_time.values), default=None)
@@ -1167,7 +1177,12 @@ class Datasheet:
                 "The sequencer's RTL runs in Icarus against a model of the macro, and its netlist "
                 "goes through the kit's stock OpenROAD flow. In the whole-circuit run (cosim) it "
                 "runs in ngspice's d_cosim with every analog block as transistors, at a slower "
-                "clock with the count scaled to the same time.\n\n")
+                "clock with the count scaled to the same time.\n\n"
+                f"dogts_seq is timed for a clock of at most {number(CLOCK_HZ / 1e6)} MHz, the "
+                "flow's only clock, and SETTLE_CYCLES times the clock period must be at least the "
+                "specification's 20 us. A faster clock is not timed, and the default count then "
+                f"ends sooner: at 200 MHz it ends {number(1e6 * settle_cycles() / 200e6)} us after "
+                "ack, before VOUT has settled (Timing).\n\n")
         text += list_table(["Parameter", "Min", "Typ (tt)", "Max", "Unit", "Limit", "Status",
                             "Source"], characteristics_rows(results))
         return text
@@ -1179,7 +1194,8 @@ class Datasheet:
             "vout": "VOUT and the error after the 27 C gain trim against temperature, no "
                     f"mismatch (temp bench, {self.origin('temp')}).",
             "trim": "Worst error after the trim, every sample sorted: transistors at -40 and 125 C "
-                    f"(mismatch bench, {main.source('mismatch')}) against the model over -40 to "
+                    f"(the mismatch deck that the model bench runs, {main.netlist('model')}) "
+                    "against the model over -40 to "
                     f"125 C in 5 C steps (model bench), from {literal(main.config.command)}.",
             "settle": "Settling after enable, ADC switch closed; the dotted lines mark 0.4 mV and "
                       f"20 us after enable (settle bench, {self.origin('settle')}).",
@@ -1278,18 +1294,28 @@ class Datasheet:
                 "ordinary operating point with ngspice's own options")
         parts = []
         for runs, row in ((self.main, "op_enabled"), (crossings, "crossing_op_enabled")):
+            # Sign-off keeps no value of a row when one of its runs gives none, so the
+            # figures come from what each corner's run printed.
             result = runs.result("op_enabled.error_mv", row=row)
-            names = [corner["name"] for corner in runs.config.corners]
-            measured = [name for name in names if result.at(name)]
-            missing = [name for name in names if name not in measured]
-            part = f"{literal(runs.config.command)}: "
-            if measured:
-                worst = max(result.values, key=lambda value: value.value)
-                part += (f"within {number(worst.value)} mV at {', '.join(measured)}")
-            if missing:
-                part += ("; " if measured else "") + f"no operating point at {', '.join(missing)}"
-            part += f", row {row} {result.status}"
-            parts.append(part)
+            errors, failed, absent = {}, [], []
+            for corner in runs.config.corners:
+                folder = os.path.join(runs.spec, "op_enabled", folder_name(corner["name"]))
+                if not os.path.isdir(folder):
+                    absent.append(corner["name"])
+                elif "error_mv" in printed_figures(folder):
+                    errors[corner["name"]] = printed_figures(folder)["error_mv"]
+                else:
+                    failed.append(corner["name"])
+            found = []
+            if errors:
+                found.append(f"within {number(max(errors.values()))} mV at {', '.join(errors)}")
+            if failed:
+                found.append(f"no operating point at {', '.join(failed)}")
+            if absent:
+                found.append(f"not run at {', '.join(absent)}")
+            parts.append(f"{literal(runs.config.command)}: {'; '.join(found)} (each run's log), "
+                         f"row {row} {result.status}"
+                         f"{', in the pending list' if result.pending else ''}")
         text += (" gives a VOUT close to the settled value where it converges (" +
                  "; ".join(parts) + "). It converges by gmin stepping, and that stepping can "
                  "fail on the way, after a not-a-number value of the npn13G2's self-heating "
@@ -1321,15 +1347,15 @@ class Datasheet:
     def power_sequencing(self):
         main = self.main
         text = ("Power sequencing\n~~~~~~~~~~~~~~~~\n\n"
-                "VOUT is valid only while ready is high. ACK rises when VDDA crosses the "
-                "detector's trip")
+                "VOUT is valid only while ready is high. On a slow supply ramp ACK rises when "
+                "VDDA crosses the detector's trip")
         trip = self.get("vdet.trip_rise_v")
         if trip.measured:
             low = min(value.value for value in trip.values)
             high = max(value.value for value in trip.values)
             text += f" ({number(low)} to {number(high)} V, vdet bench, {self.origin('vdet')})"
-        text += (", which is before a slow supply ramp ends, and a ramping supply couples "
-                 "millivolts into VOUT")
+        text += (", before the ramp ends, and the ramping supply couples millivolts into "
+                 "VOUT")
         coupling = self.get("vdet.vout_at_ack_mv", unit="mV")
         if coupling.measured:
             low = min(value.value for value in coupling.values)

@@ -36,49 +36,52 @@ The forcing amplifier holds VA equal to VB, so the delta Vbe of the 1:8 pair lie
 | VDDD | supply | 1.08 to 1.32 V | logic supply of the enable |
 | VSS | ground | | ground and substrate |
 | EN | input | VDDD | analog enable |
-| ACK | output | VDDD | high while the analog side is enabled and VDDA is above the detector's trip (2.17 V rising, 2.07 V falling) |
+| ACK | output | VDDD | high while the analog side is enabled and VDDA is above the detector's trip (2.17 V rising, 2.07 V falling). On VDDA ramps from 0 V of 100 us or faster, ACK can pulse high while VDDA is below 1.7 V, so logic reads it through dogts_seq's count |
 | VOUT | output | VDDA | 3.0 mV/K into 10 pF, held at VSS while disabled |
 
 ## Results
 
-The core is drawn (174 x 173.5 um, 30,189 um², [doc/plots/layout_core.png](doc/plots/layout_core.png)), and sign-off simulates its extracted netlist with the other blocks as schematics. The figures below come from the last `.ci/run` on a clean clone: `signoff run signoff/dogts.toml` (core extracted, "extracted" below; the model's block runs take the extracted core too) and `signoff run signoff/dogts_crossings.toml` (schematic); [doc/signoff_runs.rst](doc/signoff_runs.rst) lists the runs. "Worst" is the worst corner of tt (3.0 V, 27 C), ss_cold (ss, wcs passives, 2.5 V, -40 C) and ff_hot (ff, bcs passives, 3.6 V, 125 C).
+The core is drawn (174 x 173.5 um, 30,189 um², [doc/plots/layout_core.png](doc/plots/layout_core.png)), and sign-off simulates its extracted netlist with the other blocks as schematics. The figures below come from the clean-clone `.ci/run` that [doc/signoff_runs.rst](doc/signoff_runs.rst) names: `signoff run signoff/dogts.toml` (core extracted, "extracted" below; the model's block runs take the extracted core too), `signoff run signoff/dogts_core.toml` and `signoff run signoff/dogts_crossings.toml` (schematic). "Worst" is the worst corner of tt (3.0 V, 27 C), ss_cold (ss, wcs passives, 2.5 V, -40 C) and ff_hot (ff, bcs passives, 3.6 V, 125 C).
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
 | slope | 2.88 to 3.12 mV/C | 2.989 mV/C | ss_cold | extracted |
 | linearity (residual from the best-fit line) | 0.5 C | 0.071 C | tt | extracted |
-| line regulation, 2.5 to 3.6 V at 27 C | 2 mV | 0.026 mV | ss_cold | extracted |
-| phase margin, forcing loop | 55 deg | 64.7 deg | ff_hot | extracted |
-| phase margin, buffer with 10 pF | 55 deg | 65.2 deg | ff_hot | extracted (buffer schematic) |
-| settling 20 us after enable, worst of three initial states and the ADC switch open or closed, no node shunts | 0.4 mV | 0.007 mV (settled after 7.6 us at ss_cold) | ff_hot | extracted |
-| supply current, 3.0 V, 27 C | 100 uA | 56.7 uA | tt | extracted |
-| untrimmed error, no mismatch | 2 C at tt, 5 C at every corner | 0.78 C at tt, 1.41 C | ss_cold | extracted |
+| line regulation, 2.5 to 3.6 V at 27 C | 2 mV | 0.027 mV | ss_cold | extracted |
+| phase margin, forcing loop | 55 deg | 65.8 deg | ff_hot | extracted |
+| phase margin, buffer with 10 pF | 55 deg | 72.2 deg | ff_hot | extracted (buffer schematic) |
+| settling 20 us after enable, worst of three initial states and the ADC switch open or closed, no node shunts | 0.4 mV | 0.011 mV (settled after 7.35 us at ss_cold) | ff_hot | extracted |
+| supply current, 3.0 V, 27 C | 100 uA | 73.7 uA | tt | extracted |
+| untrimmed error, no mismatch | 2 C at tt, 5 C at every corner | 0.79 C at tt, 1.42 C | ss_cold | extracted |
 | start-up, output over ideal 50 us after a 10 us supply ramp, and after a 1 us ramp (own row) | 0.9 to 1.1 | 0.996 to 1.000 | ss_cold | extracted |
-| output 20 us after a 100 us supply ramp with EN high, from its final value (own row) | 0.4 mV | 0.070 mV | ss_cold | extracted |
-| supply rejection, VDDA to VOUT at 10 kHz / 100 kHz (own rows) | 40 dB | 68.4 / 48.3 dB | ff_hot / ss_cold | extracted |
-| supply rejection at 1 MHz / 10 MHz (own rows) | 20 dB | 42.3 / 49.1 dB | ff_hot / ss_cold | extracted |
-| shift of VOUT's mean with 50 mV of VDDA ripple at 1 MHz (own row) | 0.4 mV | 0.007 mV | ff_hot | extracted |
-| op-amp offset sigma, 30 samples | 0.4 mV | 0.21 mV | tt | schematic |
+| output 20 us after a 100 us supply ramp with EN high, from its final value (own row) | 0.4 mV | 0.065 mV | ss_cold | extracted |
+| supply rejection, VDDA to VOUT at 10 kHz / 100 kHz (own rows) | 40 dB | 69.5 / 50.2 dB | ff_hot / ss_cold | extracted |
+| supply rejection at 1 MHz / 10 MHz (own rows) | 20 dB | 34.5 / 45.7 dB | ff_hot / ss_cold | extracted |
+| shift of VOUT's mean with 50 mV of VDDA ripple at 1 MHz (own row) | 0.4 mV | 0.011 mV | ff_hot | extracted |
+| VDDA current disabled (own row) | 100 nA | 33.3 nA | ff_hot | extracted |
+| VOUT from ngspice's default operating point of the enabled macro, from a settled one (own row) | 0.4 mV | 0.020 mV at tt and ff_hot; no operating point at ss_cold (pending, 'tool:') | ff_hot | extracted |
+| VOUT over 20 us after a 40 us transient operating point (own row) | 0.4 mV | 0.0047 mV | ff_hot | extracted |
+| VDDD current with VDDA at 0 V, EN low and high (own row) | 100 nA | 0.89 nA | ff_hot | extracted |
+| op-amp offset sigma, 30 samples | 0.4 mV | 0.24 mV | tt | schematic |
 | output noise, 1 Hz to 10 kHz (stretch) | 0.05 C rms | 0.030 C rms | tt | extracted, estimate from .noise |
 | drawn core's VOUTC slope (`signoff/dogts_core.toml`) | 2.88 to 3.12 mV/C | 2.989 mV/C | ss_cold | extracted |
-| error after trim, 30 mismatch samples on transistors (own row) | ±3 C | 1.74 C | ff_hot | extracted |
-| untrimmed error at 27 C, 3 sigma on transistors (own stretch row) | ±10 C | about 42 C | ff_hot | extracted, missed (npn13G2 area mismatch) |
-| acquisition of a 10 pF sample from 0 V (own row) | 5 us | 4.57 us | ss_cold | extracted |
+| error after trim, 30 mismatch samples on transistors (own row) | ±3 C | -1.22 C | ss_cold | extracted |
+| untrimmed error at 27 C, 3 sigma on transistors (own stretch row) | ±10 C | 38.6 C | ss_cold | extracted, missed (npn13G2 area mismatch) |
+| acquisition of a 10 pF sample from 0 V (own row) | 5 us | 2.49 us | tt | extracted |
 | VDDA detector, rising / falling trip (own rows) | below 2.45 V / above 1.8 V | 2.183 / 2.049 V | ss_cold / ff_hot | extracted |
-| disabled supply current (own row) | 100 nA | 32.9 nA | ff_hot | extracted |
-| error after trim, 30 samples at every corner | ±3 C | 1.73 C | ff_hot | model, block runs with the core extracted |
+| error after trim, 30 samples at every corner | ±3 C | -1.22 C | ss_cold | model, block runs with the core extracted |
 | error after trim, no mismatch (own row) | ±3 C | 0.53 C | ff_hot | model, block runs with the core extracted |
-| untrimmed error, 3 sigma (stretch) | ±10 C | 55.3 C | tt | model, missed (npn13G2 area mismatch) |
+| untrimmed error, 3 sigma (stretch) | ±10 C | 50.5 C | tt | model, missed (npn13G2 area mismatch) |
 | model agreement with the temp bench | 0.5 C | 0.009 C | tt | model against extracted |
 | model's trimmed error at -40 and 125 C less the transistors', every sample of 30 at every corner (own row) | ±0.5 C | 0.003 C | ff_hot | model and extracted, same draws |
 | sequencer bench failures, reset unknowns | 0 | 0, 0 | | RTL in Icarus |
-| sequencer setup and hold slack, slow and fast Liberty, 5 % derate | 0 ns | 3.87 ns, 0.119 ns | | routed sequencer |
+| sequencer setup and hold slack at 40 MHz, slow and fast Liberty, 5 % derate | 0 ns | 3.87 ns, 0.119 ns | | routed sequencer |
 | sequencer routing and antenna violations | 0 | 0 | | routed sequencer |
-| whole circuit with the sequencer, VOUT from its final value when ready rises, after power-up and after a dip to 1.5 V (own rows) | 0.4 mV | 0.005 mV | every corner, both operating points | extracted, sequencer in Icarus |
-| level shifter, EN to ACK rising (own row) | 20 ns | 5.6 ns | ss, 3.6 V, 1.08 V, -40 C | schematic |
-| whole circuit at seven crossings (own rows where a case once failed) | as the corners | met | ff and fs at 3.6 V -40 C, ff 2.5 V 125 C, tt wcs and bcs | schematic |
+| whole circuit with the sequencer, VOUT from its final value when ready rises, after power-up and after a dip to 1.5 V (own rows) | 0.4 mV | 0.008 mV | ss_cold, both operating points | extracted, sequencer in Icarus |
+| level shifter, EN to ACK rising (own row) | 20 ns | 3.6 ns | ss, 3.6 V, 1.08 V, -40 C | schematic |
+| whole circuit at eight crossings (own rows where a case once failed, and the operating-point rows) | as the corners | met, but for VDDD's current with VDDA at 0 V at sf and ff, 3.6 V, -40 C: no operating point (pending, 'tool:') | ff, fs, sf and ss at 3.6 V -40 C, ff 2.5 V 125 C, tt, tt wcs and bcs | schematic |
 
-The datasheet is [doc/datasheet.rst](doc/datasheet.rst). What is not met stands in [signoff/pending](signoff/pending), which CI prints. The design is explained in [doc/design_note.rst](doc/design_note.rst), its failures in [doc/failures.rst](doc/failures.rst) and the review findings with their coverage in [doc/design_review.rst](doc/design_review.rst). The curves are in doc/plots/ (schematic, `make plots`).
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst). What is not met stands in [signoff/pending](signoff/pending), which CI prints. The design is explained in [doc/design_note.rst](doc/design_note.rst), its failures in [doc/failures.rst](doc/failures.rst) and the review findings with their coverage in [doc/design_review.rst](doc/design_review.rst). The datasheet's curves (doc/plots/datasheet_*.png) come from the same sign-off runs; `make plots` draws further curves on the schematic (doc/plots/loop_gain.png, settle.png, vout_temperature.png), whose last run predates the present circuit ([doc/signoff_runs.rst](doc/signoff_runs.rst)).
 
 ## Use
 
