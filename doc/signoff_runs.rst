@@ -1,7 +1,7 @@
 Sign-off runs
 =============
 
-The figures of the README, the design note and the datasheet come from one ``.ci/run`` in a clean clone of main with an empty HOME and nothing beside the clone, on 8 cores (commit "Design note: rails sized for area, bias block and rails in the blocks table, brown-out on the final circuit", the circuit as it stands), and from the runs below where a document names them. It exited 0 after 28 min 31 s: the Python environment, ``make layout``, 265 tests in 23 s, then the three configurations below, side by side. With no lock folder beside the clone, the lock check had nothing to compare. ``doc/datasheet.rst`` is written by ``scripts/datasheet.py`` from that run's ``build/signoff``. The commits after it change documents, comments and the wording of one row of ``signoff/dogts_crossings.toml`` (vdet_block_low_supply's description), and no circuit, bench or limit.
+The figures of the README, the design note and the datasheet come from one ``.ci/run`` in a clean clone of main with an empty HOME and nothing beside the clone, on 8 cores, at commit "Documents: figures of the present circuit, ACK on fast supply ramps, the sequencer's clock", and from the runs below where a document names them. It exited 0 after 28 min 49 s: the Python environment, ``make layout``, 265 tests in 23 s, then the three configurations below, side by side. With no lock folder beside the clone, the lock check had nothing to compare. ``doc/datasheet.rst`` was written by ``scripts/datasheet.py`` from that run's ``build/signoff``; the commit after it adds only that datasheet, its plots and this record. The same run on the commit before it ("Design note: rails sized for area, ...", the same circuit and benches) exited 0 after 28 min 31 s with the same values.csv in all three configurations.
 
 .. list-table:: Configurations in that run
    :header-rows: 1
@@ -12,15 +12,15 @@ The figures of the README, the design note and the datasheet come from one ``.ci
      - Longest part
    * - ``signoff/dogts.toml``
      - SIGNOFF OPEN: 54 of 56 spec items; op_enabled and op_enabled_current give no value, because ngspice's ordinary operating point fails at ss_cold, and stand in ``signoff/pending`` as 'tool:' rows. The stretch rows untrimmed_error (50.5 C at tt) and mismatch_untrimmed (38.6 C at ss_cold, 3 sigma) are missed. 3 of 3 faults caught.
-     - 1673 s (spec 1509 s, faults 164 s)
+     - 1693 s (spec 1522 s, faults 169 s)
      - the model bench's 93 runs, the settle bench and the co-simulation
    * - ``signoff/dogts_core.toml``
      - SIGNOFF PASS
-     - 589 s
+     - 580 s
      - core_temp with the extracted core, and the two planted layout faults
    * - ``signoff/dogts_crossings.toml``
      - SIGNOFF OPEN: 17 of 18 spec items; crossing_unpowered_vddd_current gives no value at sf and ff, 3.6 V, -40 C and stands in ``signoff/pending`` as a 'tool:' row.
-     - 659 s
+     - 675 s
      - temp at three crossings, settle at two, and the operating-point benches at eight
 
 The planted faults were all caught: ``rsil_as_rppd`` moved the model's trimmed error without mismatch to 6.41 to 6.62 C at the three corners (row trimmed_error_nominal), ``settle_count_short`` gave 78 and 86 failed checks in the sequencer bench, ``rz_open`` failed row phase_margin_buffer with no margin printed at tt, because the loop gain had no crossing, and ``tie_implant_swapped`` was caught by the kit's DRC (pSD.c) and by our LU.b measurement. No log of the run holds 'timestep too small' but those of the four failed operating points of the pending rows (one at ss_cold, three at the 3.6 V, -40 C crossings), where it is ngspice's own last rung.
