@@ -34,9 +34,6 @@ CONFIGS = (MAIN, CORE, CROSSINGS)
 VDDA_RAMP_US = 100.0
 REQ_AFTER_RAMP_US = 5.0
 
-# sequencer clock in the radio
-CLOCK_HZ = 40e6
-
 PLOT_BYTES = 60_000
 PLOT_NAMES = ("vout", "trim", "settle", "loops", "psrr", "sample")
 PLOT_TITLES = {"vout": "VOUT against temperature", "trim": "the error after trim over the samples",
@@ -521,6 +518,16 @@ def cosim_ramp(deck):
     if not (ramp and delay):
         raise DatasheetError(f"{deck}: no .param ramp= or t_req={{ramp + ...}} line")
     return spice_number(ramp.group(1)), spice_number(delay.group(1))
+
+
+def clock_hz(path=os.path.join(ROOT, "flow", "dogts_seq", "constraint.sdc")):
+    """The sequencer's clock, the one its flow times it at."""
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path} is missing")
+    found = re.search(r"^create_clock\b.*-period\s+([0-9.]+)", open(path).read(), re.MULTILINE)
+    if not found or float(found.group(1)) <= 0:
+        raise DatasheetError(f"{path}: no create_clock with a period")
+    return 1e9 / float(found.group(1))
 
 
 def settle_cycles(path=os.path.join(ROOT, "rtl", "dogts_seq.sv")):
@@ -1136,6 +1143,7 @@ class Datasheet:
                           result.source, literal(self.runs[config].config.command)])
 
         cycles = settle_cycles()
+        clock = clock_hz()
         text = ("Timing\n------\n\n"
                 "After EN rises the bias and the core start by themselves and VOUT settles on the "
                 "buffer's slew and bandwidth. The settle bench enables the macro from three "
@@ -1145,14 +1153,14 @@ class Datasheet:
                             "Source", "Run"], table) + "\n"
         text += (f"dogts_seq raises ready {cycles} clock cycles (parameter SETTLE_CYCLES) after "
                  f"ack has passed its two-flop synchroniser, which is "
-                 f"{number(1e6 * cycles / CLOCK_HZ)} us at a {number(CLOCK_HZ / 1e6)} MHz clock, "
+                 f"{number(1e6 * cycles / clock)} us at a {number(clock / 1e6)} MHz clock, "
                  f"the fastest clock it is timed for (Sequencer). "
                  f"Counted from req, the two synchronisers add four cycles "
-                 f"({number(1e6 * 4 / CLOCK_HZ)} us).")
+                 f"({number(1e6 * 4 / clock)} us).")
         worst = max((value.value for value in settle_time.values), default=None)
         if worst is not None:
             text += (f" The slowest settling above is {number(worst)} us, so ready comes "
-                     f"{number(1e6 * cycles / CLOCK_HZ - worst)} us after VOUT is within 0.4 mV.")
+                     f"{number(1e6 * cycles / clock - worst)} us after VOUT is within 0.4 mV.")
         text += "\n"
         return text
 
@@ -1178,7 +1186,7 @@ class Datasheet:
                 "goes through the kit's stock OpenROAD flow. In the whole-circuit run (cosim) it "
                 "runs in ngspice's d_cosim with every analog block as transistors, at a slower "
                 "clock with the count scaled to the same time.\n\n"
-                f"dogts_seq is timed for a clock of at most {number(CLOCK_HZ / 1e6)} MHz, the "
+                f"dogts_seq is timed for a clock of at most {number(clock_hz() / 1e6)} MHz, the "
                 "flow's only clock, and SETTLE_CYCLES times the clock period must be at least the "
                 "specification's 20 us. A faster clock is not timed, and the default count then "
                 f"ends sooner: at 200 MHz it ends {number(1e6 * settle_cycles() / 200e6)} us after "
@@ -1302,10 +1310,12 @@ class Datasheet:
                 folder = os.path.join(runs.spec, "op_enabled", folder_name(corner["name"]))
                 if not os.path.isdir(folder):
                     absent.append(corner["name"])
-                elif "error_mv" in printed_figures(folder):
-                    errors[corner["name"]] = printed_figures(folder)["error_mv"]
-                else:
+                    continue
+                error = printed_figures(folder).get("error_mv")
+                if error is None:
                     failed.append(corner["name"])
+                else:
+                    errors[corner["name"]] = error
             found = []
             if errors:
                 found.append(f"within {number(max(errors.values()))} mV at {', '.join(errors)}")

@@ -363,3 +363,24 @@ def test_garbled_ripple_sweep_fails(tmp_path, line):
         f"corner,frequency,status,ripple_mvpp,shift_mv\ntt,10k,ran,0.03,0\n{line}\n")
     with pytest.raises(DatasheetError, match="ripple_sweep.csv, line 3"):
         datasheet.build(str(signoff), str(runs), str(tmp_path))
+
+
+@pytest.mark.parametrize("period, hertz", [("25.0", 40e6), ("10", 100e6)])
+def test_clock_from_the_flow_constraints(tmp_path, period, hertz):
+    sdc = tmp_path / "constraint.sdc"
+    sdc.write_text(f"# clock\ncreate_clock -name clk -period {period} [get_ports clk]\n")
+    assert datasheet.clock_hz(str(sdc)) == approx(hertz)
+
+
+@pytest.mark.parametrize("text", ["", "create_clock -name clk [get_ports clk]\n",
+                                  "create_clock -name clk -period 0 [get_ports clk]\n"])
+def test_constraints_without_a_clock_fail(tmp_path, text):
+    sdc = tmp_path / "constraint.sdc"
+    sdc.write_text(text)
+    with pytest.raises(DatasheetError, match="no create_clock"):
+        datasheet.clock_hz(str(sdc))
+
+
+def test_missing_constraints_fail(tmp_path):
+    with pytest.raises(DatasheetError, match="missing"):
+        datasheet.clock_hz(str(tmp_path / "constraint.sdc"))
