@@ -1,7 +1,7 @@
 Sign-off runs
 =============
 
-The figures of the README, the design note and the datasheet come from one ``.ci/run`` in a clean clone of main with an empty HOME and nothing beside the clone, on 8 cores, at commit "Documents: figures of the present circuit, ACK on fast supply ramps, the sequencer's clock", and from the runs below where a document names them. It exited 0 after 28 min 49 s: the Python environment, ``make layout``, 265 tests in 23 s, then the three configurations below, side by side. With no lock folder beside the clone, the lock check had nothing to compare. ``doc/datasheet.rst`` was written by ``scripts/datasheet.py`` from that run's ``build/signoff``; the commit after it adds only that datasheet, its plots and this record. The same run on the commit before it ("Design note: rails sized for area, ...", the same circuit and benches) exited 0 after 28 min 31 s with the same values.csv in all three configurations.
+The figures of the README, the design note and the datasheet come from one ``.ci/run`` in a clean clone of main with an empty HOME and nothing beside the clone, on 8 cores, at commit "Documents: figures of the present circuit, ACK on fast supply ramps, the sequencer's clock", and from the runs below where a document names them. It exited 0 after 28 min 49 s: the Python environment, ``make layout``, 265 tests in 23 s, then the three configurations below, side by side. With no lock folder beside the clone, the lock check had nothing to compare. ``doc/datasheet.rst`` was written by ``scripts/datasheet.py`` from that run's ``build/signoff``; the commits after it add that datasheet, its plots and this record, and tidy the datasheet generator without changing what it writes. The same run on the commit before it ("Design note: rails sized for area, ...", the same circuit and benches) exited 0 after 28 min 31 s with the same values.csv in all three configurations.
 
 .. list-table:: Configurations in that run
    :header-rows: 1
@@ -49,7 +49,7 @@ Each run names its commit. The circuit changed four times after the runs marked 
      - trip table of the design note
    * - 40 MHz co-simulation over 1 ms ramps (the deck of ``make cosim_long``: ``benches/cosim.sp`` with period 25 ns and ramp 1 ms, transient operating point, tt, schematic core, ``scripts/spice_run.py``), earlier circuit
      - ran to the end in 110 min of one core (2.0 million time points). ready rose 25.7 us after req with VOUT within 0.1 uV of its final value, fell 1.2 us into the dip and rose again 25.2 us after VDDA returned, within 1 uV. With req already high, ACK rose at 2.177 V and ready came with 248.5 us of the ramp left, VOUT 10.8 mV off.
-   * - ``make bench`` (every sign-off bench at tt through one ``signoff sim``), during the operating-point work
-     - every bench ran in about 6 min with five jobs; the run's commit was not recorded, and it has not been run in a fresh clone since the circuit changed
+   * - ``make bench`` in a fresh clone with an empty HOME and nothing installed by hand (PDK_ROOT as the machine sets it), at commit "Datasheet: the sequencer's clock read from its flow constraints ...", present circuit
+     - built build/venv and the core, then every sign-off bench at tt through one ``signoff sim`` on 8 jobs: exit 0 after 5 min 8 s, every row it holds met (no mismatch samples), no log with 'timestep too small'
    * - ``make operating-points`` at commit "Drawn core follows the new forcing-amplifier drive ...", and ``make plots`` at commit "Design note, failures, review table and sign-off runs for the repaired start-up ...", earlier circuits
      - ``doc/operating_points`` and ``doc/plots/loop_gain.png``, ``settle.png``, ``vout_temperature.png`` (schematic)
