@@ -269,7 +269,7 @@ The rejection at VOUT (``benches/psrr.sp``, small signal at the operating point,
 
 The rows ask for 40 dB at 10 and 100 kHz, 20 dB at 1 and 10 MHz and a shift under 0.4 mV. Before the cure the same bench read a gain from VDDA to VOUT of about -12 dB at 10 kHz and +11 dB near 280 kHz, and a shift of -1.8 mV, at tt (schematic).
 
-The worst point lies between the rows' frequencies, near 500 to 630 kHz, where the buffer's loop gain has fallen and the rails' filters have not yet taken over. 50 mV of ripple at 1 MHz leaves at most 1.9 mV peak to peak on the 10 pF and moves its mean by at most 11 uV. ``make ripple`` puts the same ripple at 10 kHz, 100 kHz, 1 MHz and 10 MHz on VDDA at the three corners (``doc/ripple_sweep.csv``, schematic); its last run predates the buffer's doubled bias and the resized rails (``doc/signoff_runs.rst``), so its figures describe that circuit. The datasheet gives the curves.
+The worst point lies between the rows' frequencies, near 500 to 630 kHz, where the buffer's loop gain has fallen and the rails' filters have not yet taken over. 50 mV of ripple at 1 MHz leaves at most 1.9 mV peak to peak on the 10 pF and moves its mean by at most 11 uV. ``make ripple`` puts the same ripple at 10 kHz, 100 kHz, 1 MHz and 10 MHz on VDDA at the three corners (``doc/ripple_sweep.csv``, schematic); its last run predates the buffer's doubled bias and the resized rails (``doc/signoff_runs.rst``), so its figures describe that circuit, and the datasheet does not print them. The datasheet plots the rejection against frequency.
 
 Start-up and settling
 ---------------------
@@ -364,7 +364,7 @@ dogts_vdet gates ACK. Two npn13G2 branches (1 and 8 devices) hang from VDDA thro
 
 On an enable with VDDA up, ACK follows ENH within nanoseconds (3.6 ns at the worst crossing, ``signoff/dogts_crossings.toml``), and if VDDA is below the trip the detector pulls ACK down again once it has woken, 0.24 to 1.5 us later (``benches/blocks/vdet_trip.sp``, ``wake_1v9_us`` and ``wake_1v2_us``). The sequencer needs 25.6 us of unbroken ACK, so such a pulse only restarts its count.
 
-ACK stays low below the trip only on slow supply ramps. The detector alone holds ACK below 0.1 V while VDDA rises to 1.7 V in 200 us (``signoff/dogts_crossings.toml``, row vdet_block_low_supply), and in the vdet bench's 1 ms ramp ACK rises only at the trip. On faster ramps from 0 V with VDDD and EN up it fails: in the cosim bench's 100 us ramp with req already high, ACK pulses high at VDDA 0.74 V at ss_cold (``vdda_ack_first_v``, ``signoff run``, core extracted), so on ramps of 100 us or faster ACK can pulse high while VDDA is below 1.7 V. ACK is therefore no power-good signal. Logic reads it through dogts_seq's count, which restarts at each rise of ACK, so ready still waits the whole count after the last rise.
+The detector alone holds ACK below 0.1 V while VDDA rises to 1.7 V in 200 us (``signoff/dogts_crossings.toml``, row vdet_block_low_supply), and in the vdet bench's 1 ms ramp of the whole macro ACK rises only at the trip. With VDDD and EN up the whole macro does not hold ACK low on every ramp: in the cosim bench's 100 us ramp with req already high, ACK pulses high at VDDA 0.74 V at ss_cold (``vdda_ack_first_v``, ``signoff run``, core extracted), so on a VDDA ramp from 0 V ACK can pulse high while VDDA is below 1.7 V, and ACK is no power-good signal. No run of ours gives the ramp times on which these pulses stop. Logic reads it through dogts_seq's count, which restarts at each rise of ACK, so ready still waits the whole count after the last rise.
 
 The window below the trip is set by the lowest VDDA at which VOUT stays within 1 C (3 mV) of its 2.5 V value: 1.74 V at ff_hot, 1.71 V at sf and ss 125 C, and below 1.6 V elsewhere (``benches/blocks/vdet_window.sp``, schematic). Trip points (schematic, ``benches/blocks/vdet_trip.sp`` on a 2 mV/us ramp, ``scripts/spice_run.py``):
 
@@ -627,4 +627,4 @@ Open items
 
 The untrimmed error is the one row of the specification not met. It is a stretch row, and the kit's 10 % npn13G2 area mismatch puts it near 50 C (3 sigma at tt, model over -40 to 125 C; 38.6 C at 27 C alone on transistors, ss_cold) with nine devices, as the budget in DOGTS architecture (section Budgets) says. More units in the same 1:8 ratio would reduce it by the square root of their count. No such attempt has been made yet.
 
-``signoff/pending`` also holds the enabled macro's ordinary operating point at ss_cold (rows op_enabled and op_enabled_current) and the operating point with VDDA at 0 V at sf and ff, 3.6 V, -40 C (row crossing_unpowered_vddd_current), both as 'tool:' rows with what was seen (The macro in an integrator's simulation), and ACK's pulses on fast supply ramps (VDDA detector).
+``signoff/pending`` also holds the enabled macro's ordinary operating point at ss_cold (rows op_enabled and op_enabled_current) and the operating point with VDDA at 0 V at sf and ff, 3.6 V, -40 C (row crossing_unpowered_vddd_current), both as 'tool:' rows with what was seen (The macro in an integrator's simulation), and ACK's pulses on supply ramps from 0 V (VDDA detector).

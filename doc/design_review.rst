@@ -171,7 +171,7 @@ The architecture was reviewed twice before design work, against the requirements
      - moderate, for the drawn macro
      - Each rail is 12.8 Mohm of rhigh in nine serpentines and 4.5 pF of cap_cmim (2.4 kHz), where the rhigh and cap_cmim areas of a rail are about equal, and the bypass delay is 5.7 Mohm and 1.9 pF. The capacitor area falls to about 7,700 um2 with its Metal5 enclosure (design note, Supply rejection).
      - The psrr rows, ripple_shift_1meg, startup_fast, ramp_recovery, the settle rows and vdet_recover_* at every corner.
-   * - Documents gave figures from before four circuit changes, ACK's bound without its 200 us ramp, and no dogts_seq clock limit.
+   * - Documents gave figures from before four circuit changes, a false ACK ramp bound, an earlier circuit's ripple sweep, no dogts_seq clock limit.
      - moderate
-     - Figures from CI on the present circuit; fast ramps and the 40 MHz, 20 us rule written.
+     - Present-circuit CI figures; bound withdrawn; sweep dropped; 40 MHz, 20 us rule written.
      - ``doc/signoff_runs.rst``.

@@ -43,7 +43,6 @@ PLOT_TITLES = {"vout": "VOUT against temperature", "trim": "the error after trim
 # rejection rows of the psrr bench, at their frequencies
 REJECTION_HZ = {"psrr.psrr_10k_db": 10e3, "psrr.psrr_100k_db": 100e3, "psrr.psrr_1meg_db": 1e6,
                 "psrr.psrr_10meg_db": 10e6}
-RIPPLE_HEADER = ["corner", "frequency", "status", "ripple_mvpp", "shift_mv"]
 
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -451,32 +450,6 @@ def rejection_curve(path):
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
         raise DatasheetError(f"{path}: the frequencies do not rise from above 0 Hz")
     return frequency, rejection
-
-
-def read_ripple_sweep(path):
-    """Corner, frequency (Hz) and (ripple mVpp, shift mV) of each case, None where it failed."""
-    cases = []
-    with open(path, newline="", encoding="utf-8") as handle:
-        reader = csv.reader(handle)
-        if next(reader, None) != RIPPLE_HEADER:
-            raise DatasheetError(f"{path}: the header is not {','.join(RIPPLE_HEADER)}")
-        for line, cells in enumerate(reader, start=2):
-            if len(cells) != len(RIPPLE_HEADER) or cells[2] not in ("ran", "failed"):
-                raise DatasheetError(f"{path}, line {line}: not a corner, a frequency, ran or "
-                                     f"failed, and two figures")
-            corner, frequency, status, ripple, shift = cells
-            try:
-                frequency_hz = spice_number(frequency)
-                figures = (float(ripple), float(shift)) if status == "ran" else None
-            except (DatasheetError, ValueError):
-                raise DatasheetError(f"{path}, line {line}: {','.join(cells)} holds a value "
-                                     f"that is not a number") from None
-            if figures and not np.all(np.isfinite(figures)):
-                raise DatasheetError(f"{path}, line {line}: NaN or infinite values")
-            cases.append((corner, frequency_hz, figures))
-    if not cases:
-        raise DatasheetError(f"{path}: no cases")
-    return cases
 
 
 def temperature_curve(path):
@@ -985,9 +958,9 @@ class Datasheet:
             ["VSS", "ground", "", "ground and substrate"],
             ["EN", "input", "VDDD", "enables the analog side"],
             ["ACK", "output", "VDDD", "high while the analog side is enabled and VDDA is above "
-                                      "the detector's trip. On VDDA ramps from 0 V of 100 us or "
-                                      "faster, ACK can pulse high while VDDA is below 1.7 V, so "
-                                      "logic reads it through dogts_seq's count"],
+                                      "the detector's trip. On a VDDA ramp from 0 V, ACK can pulse "
+                                      "high while VDDA is below 1.7 V, so logic reads it through "
+                                      "dogts_seq's count"],
             ["VOUT", "output", "VDDA", "3.0 mV/K into 10 pF, held at VSS while disabled"],
         ]
         sequencer = [
@@ -1094,26 +1067,6 @@ class Datasheet:
                 "under Curves.\n\n")
         text += list_table(["Parameter", "Min", "Typ (tt)", "Max", "Unit", "Limit", "Status",
                             "Source"], characteristics_rows(results)) + "\n"
-
-        path = os.path.join(self.root, "doc", "ripple_sweep.csv")
-        if not os.path.isfile(path):
-            return text + ("The ripple sweep from 10 kHz to 10 MHz is missing, because "
-                           f"{literal('doc/ripple_sweep.csv')} does not exist "
-                           f"({literal('make ripple')} writes it).\n\n")
-        cases = sorted(read_ripple_sweep(path), key=lambda case: case[1])
-        rows = []
-        for corner, frequency, figures in cases:
-            if figures:
-                rows.append([hertz(frequency), corner] + [number(figure) for figure in figures])
-            else:
-                rows.append([hertz(frequency), corner] + ["missing, the run failed"] * 2)
-        text += (f"Outside sign-off, {literal('make ripple')} (scripts/ripple_sweep.py) repeats "
-                 "the ripple case from 10 kHz to 10 MHz at the three corners on the schematic and "
-                 f"writes {literal('doc/ripple_sweep.csv')}. These figures gate nothing, and "
-                 "they come from that target's last run, which may predate the circuit of the "
-                 f"sign-off runs: {literal('doc/signoff_runs.rst')} names its commit.\n\n")
-        text += list_table(["Frequency", "Corner", "Ripple (mVpp)", "Shift of the mean (mV)"],
-                           rows, "Ripple sweep, schematic, outside sign-off (make ripple)") + "\n"
         return text
 
     def timing(self):
@@ -1357,13 +1310,13 @@ class Datasheet:
     def power_sequencing(self):
         main = self.main
         text = ("Power sequencing\n~~~~~~~~~~~~~~~~\n\n"
-                "VOUT is valid only while ready is high. On a slow supply ramp ACK rises when "
-                "VDDA crosses the detector's trip")
+                "VOUT is valid only while ready is high. On the vdet bench's 1 ms supply ramp "
+                "ACK rises when VDDA crosses the detector's trip")
         trip = self.get("vdet.trip_rise_v")
         if trip.measured:
             low = min(value.value for value in trip.values)
             high = max(value.value for value in trip.values)
-            text += f" ({number(low)} to {number(high)} V, vdet bench, {self.origin('vdet')})"
+            text += f" ({number(low)} to {number(high)} V, {self.origin('vdet')})"
         text += (", before the ramp ends, and the ramping supply couples millivolts into "
                  "VOUT")
         coupling = self.get("vdet.vout_at_ack_mv", unit="mV")
@@ -1371,7 +1324,7 @@ class Datasheet:
             low = min(value.value for value in coupling.values)
             high = max(value.value for value in coupling.values)
             text += (f" ({number(low)} to {number(high)} mV from the final value when ACK rises "
-                     f"on the vdet bench's 1 ms ramp)")
+                     f"on that ramp)")
         text += (".\n\nFirmware must therefore raise req only once VDDA has reached its final "
                  f"value, and at least {number(REQ_AFTER_RAMP_US)} us later. Where firmware cannot "
                  "see the supply, the system states the supply's rise time and firmware waits that "

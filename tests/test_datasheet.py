@@ -261,9 +261,8 @@ def test_sparse_run_renders(tmp_path):
     assert "not in the last run, pending: the model is not built yet" in text
     assert " nan" not in text.lower()
 
-    # no psrr bench and no ripple sweep, so both are missing with the reason
+    # no psrr bench, so its curve is missing with the reason
     assert "No curve of supply rejection: the psrr bench is not in the last run." in text
-    assert "The ripple sweep from 10 kHz to 10 MHz is missing" in text
 
     # VOUT's highest value: the settled curve at tt, every other state missing
     table = text[text.index("VOUT's highest value\n"):text.index("VOUT without VDDD")]
@@ -322,12 +321,8 @@ def test_psrr_plot_and_section(tmp_path):
     assert ("   * - Rejection of VDDA at VOUT, 100 kHz\n     - \n     - \n     - \n     - \n"
             "     - \n     - not in the last run\n") in section
 
-    # the sweep in order of frequency, a failed case missing with its reason
-    assert ".. list-table:: Ripple sweep, schematic, outside sign-off (make ripple)" in section
-    sweep = section[section.index("Ripple sweep, schematic"):]
-    assert sweep.index("10 kHz") < sweep.index("1 MHz")
-    assert ("   * - 1 MHz\n     - ff_hot\n     - missing, the run failed\n"
-            "     - missing, the run failed\n") in sweep
+    # make ripple's sweep outside sign-off is not printed, though its file exists
+    assert "Ripple sweep" not in text and "ripple_sweep" not in text
     assert " nan" not in text.lower()
 
 
@@ -351,17 +346,6 @@ def test_garbled_psrr_file_fails(tmp_path, garble, message):
     path = spec_folder / "psrr" / "tt" / "psrr.txt"
     path.write_text("\n".join(garble(path.read_text().splitlines())) + "\n")
     with pytest.raises(DatasheetError, match=message):
-        datasheet.build(str(signoff), str(runs), str(tmp_path))
-
-
-@pytest.mark.parametrize("line", ["tt,1meg,ran,0.51,", "tt,fast,ran,0.51,0.1", "tt,1meg,done,0.5,0",
-                                  "tt,1meg,ran,0.51"])
-def test_garbled_ripple_sweep_fails(tmp_path, line):
-    signoff, runs, _ = sparse_run(tmp_path)
-    (tmp_path / "doc").mkdir()
-    (tmp_path / "doc" / "ripple_sweep.csv").write_text(
-        f"corner,frequency,status,ripple_mvpp,shift_mv\ntt,10k,ran,0.03,0\n{line}\n")
-    with pytest.raises(DatasheetError, match="ripple_sweep.csv, line 3"):
         datasheet.build(str(signoff), str(runs), str(tmp_path))
 
 

@@ -36,7 +36,7 @@ The forcing amplifier holds VA equal to VB, so the delta Vbe of the 1:8 pair lie
 | VDDD | supply | 1.08 to 1.32 V | logic supply of the enable |
 | VSS | ground | | ground and substrate |
 | EN | input | VDDD | analog enable |
-| ACK | output | VDDD | high while the analog side is enabled and VDDA is above the detector's trip (2.17 V rising, 2.07 V falling). On VDDA ramps from 0 V of 100 us or faster, ACK can pulse high while VDDA is below 1.7 V, so logic reads it through dogts_seq's count |
+| ACK | output | VDDD | high while the analog side is enabled and VDDA is above the detector's trip (2.17 V rising, 2.07 V falling). On a VDDA ramp from 0 V, ACK can pulse high while VDDA is below 1.7 V, so logic reads it through dogts_seq's count |
 | VOUT | output | VDDA | 3.0 mV/K into 10 pF, held at VSS while disabled |
 
 ## Results
