@@ -1,7 +1,7 @@
 Sign-off runs
 =============
 
-The figures of the README, the design note and the datasheet come from one ``.ci/run`` in a clean clone of main with an empty HOME and nothing beside the clone, on 8 cores, at commit "Documents: figures of the present circuit, ACK on fast supply ramps, the sequencer's clock", and from the runs below where a document names them. It exited 0 after 28 min 49 s: the Python environment, ``make layout``, 265 tests in 23 s, then the three configurations below, side by side. With no lock folder beside the clone, the lock check had nothing to compare. ``doc/datasheet.rst`` and its plots were written by ``scripts/datasheet.py`` from that run's ``build/signoff``. The commit "Documents: ACK's ramp bound withdrawn, the datasheet without the earlier circuit's ripple sweep" then changed the generator's wording and took that sweep out; ``make datasheet`` from the ``build/signoff`` of that commit's own ``.ci/run`` (a clean clone, as above), whose values.csv equal this run's in all three configurations, writes the committed datasheet and plots byte for byte. The same run on the commit before it ("Design note: rails sized for area, ...", the same circuit and benches) exited 0 after 28 min 31 s with the same values.csv in all three configurations.
+The figures of the README, the design note and the datasheet come from one ``.ci/run`` in a clean clone of main with an empty HOME and nothing beside the clone, on 8 cores, at commit "Documents: figures of the present circuit, ACK on fast supply ramps, the sequencer's clock", and from the runs below where a document names them. It exited 0 after 28 min 49 s: the Python environment, ``make layout``, 265 tests in 23 s, then the three configurations below, side by side. With no lock folder beside the clone, the lock check had nothing to compare. ``doc/datasheet.rst`` and its plots were written by ``scripts/datasheet.py`` from that run's ``build/signoff``. The commit "Documents: ACK's ramp bound withdrawn, the datasheet without the earlier circuit's ripple sweep" then changed the generator's wording and took that sweep out. That commit's own ``.ci/run`` (a clean clone, as above) exited 0 after 55 min 20 s with the verdicts and item counts of the table below, on a slower host: ``make bench``, run there as in the table of runs outside CI, took 8 min 55 s. ``make datasheet`` from that run's ``build/signoff`` writes the committed datasheet and plots byte for byte. The same run on the commit before it ("Design note: rails sized for area, ...", the same circuit and benches) exited 0 after 28 min 31 s with the same values.csv in all three configurations.
 
 .. list-table:: Configurations in that run
    :header-rows: 1
