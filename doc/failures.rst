@@ -259,3 +259,8 @@ The rail capacitor against MIM.g
 --------------------------------
 
 The old rails' 82 x 82 um cap_cmim breaks the kit's MIM.g rule (at most 5,625 um2 a device), which the kit's DRC confirmed on a test cell. The new 55 x 55 um capacitors keep under it.
+
+CI time-out of the settle bench
+-------------------------------
+
+The CI run of the commit "Runs record: the CI run of the ramp-bound and ripple-sweep commit, on a slower host" failed with exit 1 after 4404 s: the main configuration's spec check failed after 4340 s, and the part of its output on record does not name the item. ``.ci/run`` then ran the three configurations side by side, each on all eight cores, so up to 24 runs shared eight cores (load average 19). In a clean-clone ``.ci/run`` of the same commit on this project's host, which passed in 3636 s with the main configuration at 3579 s, the settle bench at ss_cold took 1764 s of wall time, 36 s under the 30 minutes that sign-off lets a run take, and the same deck alone on one core took 841 s. A run over its time fails, so the failed run, 21 % slower, most likely lost that run to its time-out; this was inferred and not reproduced. Fix: ``.ci/run`` gives each configuration its own share of the cores, the main configuration five of eight and the other two, one after another, the remaining three, so that no run waits for a core and a run's wall time is its CPU time.
