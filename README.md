@@ -94,6 +94,6 @@ Both create the Python environment build/venv from requirements.txt the first ti
 
 Other targets: `make samples` runs the benches whose rows read mismatch samples (the model bench with the whole circuit's 30 samples, and the offset bench) at typical, `make model` runs the model without mismatch at the three corners and its agreement with the transistors, `make seq` the sequencer's bench and reset test, `make seq_flow` its OpenROAD flow, `make cosim_long` the whole circuit with the sequencer at 40 MHz over 1 ms ramps, `make ripple` 50 mV of VDDA ripple from 10 kHz to 10 MHz at the three corners and the rejection with the wells driven alone, `make datasheet` writes doc/datasheet.rst from the last sign-off run, `make signoff` runs the three configurations, `make gmid` writes the gm/Id tables in doc/gmid/, `make operating-points` the device tables in doc/operating_points/, and `make plots` the curves.
 
-The tools are ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic and Netgen (for sign-off's DRC, LVS and extraction), Icarus Verilog 13 (the sequencer's benches and ngspice's d_cosim), Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with the packages of requirements.txt, and `make`. `.ci/run` runs `make test` in a fresh environment, runs `signoff run` on every configuration in signoff/ in two lanes side by side, each on its own share of the cores (the main configuration on five of eight, the other two one after another on the rest), and prints the pending list.
+The tools are ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic and Netgen (for sign-off's DRC, LVS and extraction), Icarus Verilog 13 (the sequencer's benches and ngspice's d_cosim), Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with the packages of requirements.txt, and `make`. `.ci/run` runs `make test` in a fresh environment, runs `signoff run` on every configuration in signoff/ in two lanes side by side, each on its own share of the cores (the main configuration on six of eight, the other two one after another on the rest), and prints the pending list.
 
 Longer runs outside CI are `python3 scripts/crossings.py` (every bench at seven crossings, doc/crossings.csv), `python3 scripts/rz_sweep.py` (buffer margin against Rz) and `make cosim_long`; [doc/signoff_runs.rst](doc/signoff_runs.rst) records their last results.
