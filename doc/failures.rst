@@ -263,4 +263,4 @@ The old rails' 82 x 82 um cap_cmim breaks the kit's MIM.g rule (at most 5,625 um
 CI time-out of the settle bench
 -------------------------------
 
-The CI run of the commit "Runs record: the CI run of the ramp-bound and ripple-sweep commit, on a slower host" failed with exit 1 after 4404 s: the main configuration failed its spec check and took 4340 s, and the part of its output on record does not name the item. ``.ci/run`` then ran the three configurations side by side, each on all eight cores, so up to 24 runs shared eight cores (load average 19). In a clean-clone ``.ci/run`` of the same commit on this project's host, which passed in 3636 s with the main configuration at 3579 s, the settle bench at ss_cold took 1764 s of wall time, 36 s under the 30 minutes that sign-off lets a run take, and the same deck, run by itself in ngspice on one core, took 841 s. A run over its time fails, so the failed run, 21 % slower, most likely lost that run to its time-out; this was inferred and not reproduced. Fix: ``.ci/run`` gives each configuration its own share of the cores, the main configuration six of eight and the other two, one after another, the remaining two, so that no run waits for a core. A first split of five and three ran the settle bench at ss_cold in 1092 s, but left three cores idle for the last 47 minutes and took 4935 s in all, against 3636 s on all cores at once. Its runs' times (the main configuration's spec runs about 20,400 s of one core, the other two about 6,100 s) put six and two at about 4,000 s.
+The CI run of the commit "Runs record: the CI run of the ramp-bound and ripple-sweep commit, on a slower host" failed with exit 1 after 4404 s: the main configuration failed its spec check and took 4340 s, and the part of its output on record does not name the item. ``.ci/run`` then ran the three configurations side by side, each on all eight cores, so up to 24 runs shared eight cores (load average 19). In a clean-clone ``.ci/run`` of the same commit on this project's host, which passed in 3636 s with the main configuration at 3579 s, the settle bench at ss_cold took 1764 s of wall time, 36 s under the 30 minutes that sign-off lets a run take, and the same deck, run by itself in ngspice on one core, took 841 s. A run over its time fails, so the failed run, 21 % slower, most likely lost that run to its time-out; this was inferred and not reproduced. Fix: ``.ci/run`` gives each configuration its own share of the cores, the main configuration six of eight and the other two, one after another, the remaining two, so that no run waits for a core. A first split of five and three ran the settle bench at ss_cold in 1092 s, but left three cores idle for the last 47 minutes and took 4935 s in all, against 3636 s on all cores at once. Its runs' times (the main configuration's spec runs about 20,400 s of one core, the other two about 6,100 s) put six and two at about 4,000 s. Six and two then took 3500 s in all, the main configuration 3441 s; its longest runs were the co-simulation at ss_cold (1085 s) and the settle bench at ss_cold (1037 s).

@@ -1,7 +1,7 @@
 Sign-off runs
 =============
 
-The figures of the README, the design note and the datasheet come from one ``.ci/run`` in a clean clone of main with an empty HOME and nothing beside the clone, on 8 cores, at commit "Documents: figures of the present circuit, ACK on fast supply ramps, the sequencer's clock", and from the runs below where a document names them. It exited 0 after 28 min 49 s: the Python environment, ``make layout``, 265 tests in 23 s, then the three configurations below, side by side. With no lock folder beside the clone, the lock check had nothing to compare. ``doc/datasheet.rst`` and its plots were written by ``scripts/datasheet.py`` from that run's ``build/signoff``. The commit "Documents: ACK's ramp bound withdrawn, the datasheet without the earlier circuit's ripple sweep" then changed the generator's wording and took that sweep out. That commit's own ``.ci/run`` (a clean clone, as above) exited 0 after 55 min 20 s with the verdicts and item counts of the table below, on a slower host: ``make bench``, run there as in the table of runs outside CI, took 8 min 55 s. ``make datasheet`` from that run's ``build/signoff`` writes the committed datasheet and plots byte for byte. The same run on the commit before it ("Design note: rails sized for area, ...", the same circuit and benches) exited 0 after 28 min 31 s with the same values.csv in all three configurations.
+The figures of the README, the design note and the datasheet come from one ``.ci/run`` in a clean clone of main with an empty HOME and nothing beside the clone, on 8 cores, at commit "Documents: figures of the present circuit, ACK on fast supply ramps, the sequencer's clock", and from the runs below where a document names them. It exited 0 after 28 min 49 s: the Python environment, ``make layout``, 265 tests in 23 s, then the three configurations below, side by side. With no lock folder beside the clone, the lock check had nothing to compare. ``doc/datasheet.rst`` and its plots were written by ``scripts/datasheet.py`` from that run's ``build/signoff``. The commit "Documents: ACK's ramp bound withdrawn, the datasheet without the earlier circuit's ripple sweep" then changed the generator's wording and took that sweep out. That commit's own ``.ci/run`` (a clean clone, as above) exited 0 after 55 min 20 s with the verdicts and item counts of the table below, on a slower host: ``make bench``, run there as in the table of runs outside CI, took 8 min 55 s. ``make datasheet`` from that run's ``build/signoff`` writes the committed datasheet and plots byte for byte. The same run on the commit before it ("Design note: rails sized for area, ...", the same circuit and benches) exited 0 after 28 min 31 s with the same values.csv in all three configurations. The project's CI then failed on "Runs record: the CI run of the ramp-bound and ripple-sweep commit, on a slower host" (exit 1 after 4404 s, in the main configuration's spec check), most likely on the 30-minute time-out of one run (failures, "CI time-out of the settle bench"). ``.ci/run`` now runs the main configuration on six cores of eight and the other two, one after another, on two. At commit "CI: six cores for the main configuration and two for the others" it exited 0 after 58 min 20 s in a clean clone placed beside the lock folder (so the lock check compared and passed), with an empty HOME: 267 tests, the main configuration 3441 s, dogts_core 912 s, dogts_crossings 1986 s, with the verdicts and item counts of the table below. The split of five and three before it exited 0 after 82 min 15 s. Both runs' values.csv are the same in all three configurations, and ``make datasheet`` from the later run writes the committed datasheet and plots byte for byte.
 
 .. list-table:: Configurations in that run
    :header-rows: 1
